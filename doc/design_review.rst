@@ -1,0 +1,153 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    findings on the plan and where each is covered
+.. ----------------------------------------------------------------------------
+
+==========================
+Design review of the plan
+==========================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed once before any design work. The table below keeps each
+finding with its severity, the fix or the reason for none, and the test or run
+that covers it. Where nothing covers a finding yet, the table says so and names
+the step of the plan's order of work that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A VDD track beside the weakly held wire carries a third of its
+       capacitance, so a 100 mV supply step moves the wire by 27 to 43 mV.
+     - high
+     - Both neighbours of the wire are VSS shields in the layout of
+       ``swing_link``, and the pi3 model couples its sidewall capacitance to
+       the neighbour ports, which every bench ties to vss.
+     - ``tests/test_wire.py`` (coupling of the generated pi3 into each
+       neighbour against the kit reader). The psrr benches and the comparison
+       of the coupling with the extraction of the drawn wire are not yet
+       covered (steps 2 and 7).
+   * - 2
+     - The wire corners of the specification reach no element of the
+       extracted link, which is extracted once at the typical variant.
+     - high
+     - The benches join the extracted driver and receiver through
+       ``benches/wire_pi3.sp``, whose values follow ``wire_r`` and ``wire_c``.
+     - ``tests/test_wire.py`` (the pi3 at each variant against the kit's
+       low, typical and high rules). The pi3 against Magic comparison is not
+       yet covered (step 7).
+   * - 3
+     - A full search at every corner costs about 35 hours on 8 cores.
+     - medium
+     - Four search corners, a 48-bit pattern and count budgets.
+     - Not yet covered (steps 2 and 6).
+   * - 4
+     - The 12-run Plackett-Burman screen aliases interactions and has runs
+       with no defined delay.
+     - medium
+     - Fold-over to 24 runs, responses defined in every run, Lenth's
+       pseudo standard error.
+     - Not yet covered (step 5).
+   * - 5
+     - MJ has no feasible point under the full constraints, and a
+       non-switching candidate would stop the search.
+     - high
+     - Own objective for the MJ hand sizing, explicit figures for a
+       non-switching candidate.
+     - Partly: the prbs post-processing reports a non-switching link as bit
+       errors and a delay that runs to the end of the run
+       (``tests/test_post.py``). The tool's failure semantics are not yet
+       covered (step 2).
+   * - 6
+     - The first own driver's held high level falls below its held low level
+       at ff and 125 degC.
+     - high
+     - A DC level study chooses the own driver's level scheme.
+     - Not yet covered (step 4).
+   * - 7
+     - A held level drifts for microseconds, so an idle figure taken a few
+       nanoseconds after an edge reads a wrong state.
+     - high
+     - The idle rows are taken at the DC operating point, and
+       ``hold_errors`` requires dout to equal din there.
+     - ``benches/idle.sp`` at every corner in ``signoff run``.
+   * - 8
+     - The wire's held low level turns on an NMOS gated by it, and no fixed
+       receiver threshold fits every corner.
+     - medium
+     - A receiver threshold referenced to a replica of the driver's
+       low-level device.
+     - Not yet covered (step 4). The first receiver has a fixed threshold.
+   * - 9
+     - ``signoff run`` on the converter, which has only stretch rows, stops.
+     - high
+     - The converter is not given to ``signoff run``.
+     - Not yet covered: the converter is not built (step 9).
+   * - 10
+     - A pending row under which nothing fails makes sign-off fail.
+     - medium
+     - Rows keyed ``swing_link:`` only for items that fail now; unbuilt parts
+       under ``todo:`` keys.
+     - ``signoff run`` in CI with the printed ``signoff/pending``.
+   * - 11
+     - The diode fault may not be caught at ss_cold for a ground-referenced
+       driver, and the wire had two names.
+     - medium
+     - The fault's row and corner follow the winner. One net name ``wire``,
+       labelled at both ends of the drawn wire.
+     - The one net name and both labels: LVS of ``swing_link`` in
+       ``signoff run``. The diode fault is not yet built (step 6).
+   * - 12
+     - At minimum width the wire's own RC delay reaches the delay limit.
+     - medium
+     - The wire width is bounded at 0.4 um or more on Metal3 to Metal5.
+     - The hand-sized wire is 0.5 um wide. The search bounds are not yet
+       covered (step 6).
+
+2. Cases from the second review
+===============================
+
+Three more cases were raised by reading the plan. Each was run on the first
+link as the shortest simulation that would show it. The table below gives the
+outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Case
+     - Change
+     - Covered by
+   * - 1
+     - No bench sends a single bit after a long hold, so the first bit after
+       an idle bus could be lost while every row passes.
+     - A new bench starts two links from the DC operating point, din held
+       high and held low, and sends one bit of the other level and 32 bits
+       of PRBS7.
+     - Rows ``hold_first_errors`` and ``hold_first_delay`` of the project's
+       configuration, at every corner.
+   * - 2
+     - No binding row covers mismatch.
+     - Bit errors and held bits are checked over fixed-seed mismatch samples
+       at ss_cold, ff_hot, sf_cold and fs_hot. The rule of 3 sigma of margin
+       between the receiver threshold and each wire level belongs to the
+       search, which is not built yet.
+     - Rows ``bit_errors_mismatch`` and ``hold_errors_mismatch`` of the
+       project's configuration. The search rule stands in
+       ``signoff/pending``.
+   * - 3
+     - Delay and energy are defined with no load on dout and no stated input
+       buffer.
+     - Every bench drives din from a two-inverter buffer of kit devices on
+       its own supply (1/2 um, then 2/4 um) and loads dout with 20 fF. The
+       buffer's energy is not counted in the link's energy.
+     - The decks under ``benches/``. The datasheet entry for the load and
+       din's capacitance is not built yet and stands in ``signoff/pending``.

@@ -1,0 +1,252 @@
+# ------------------------------------------------------------------------------
+# post.py    figures of the prbs and hold benches
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from misa_swing import prbs
+
+
+class PostError(Exception):
+    pass
+
+
+COLUMNS = ("time", "din", "dout", "wire_in", "i_vdd", "vdd")
+
+
+# ------------------------------------------------------------------------------
+# Waveform file
+# ------------------------------------------------------------------------------
+
+def read_waves(path, columns=COLUMNS):
+    # wrdata with wr_singlescale and wr_vecnames: one header line, then numbers
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"waveform file {path} not found")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise PostError(f"waveform file {path} holds no data")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise PostError(f"{path} line {number}: {len(fields)} fields, expected {len(columns)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise PostError(f"{path} line {number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise PostError(f"{path} holds a value that is not a finite number")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise PostError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+def crossings(time, value, level):
+    above = value > level
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        v0, v1 = value[index], value[index + 1]
+        t0, t1 = time[index], time[index + 1]
+        when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        found.append((when, 1 if v1 > v0 else -1))
+    return found
+
+
+def sample(time, value, when):
+    if when < time[0] or when > time[-1]:
+        raise PostError(f"sample at {when * 1e9:.3f} ns lies outside the run")
+    return float(np.interp(when, time, value))
+
+
+# ------------------------------------------------------------------------------
+# Edges and delays
+# ------------------------------------------------------------------------------
+
+def input_edges(waves, bits, start_ns, bit_ns, initial, half):
+    # din must follow the pattern edge for edge, else the file is not this bench's
+    edges = crossings(waves["time"], waves["din"], half)
+    nominal = []
+    level = initial
+    for index, bit in enumerate(bits):
+        if bit != level:
+            nominal.append(((start_ns + index * bit_ns) * 1e-9, 1 if bit else -1, index))
+            level = bit
+    if len(edges) != len(nominal):
+        raise PostError(f"din has {len(edges)} edges where the pattern has {len(nominal)}")
+    for (when, sense), (expected, expected_sense, index) in zip(edges, nominal):
+        if sense != expected_sense or abs(when - expected) > 0.5 * bit_ns * 1e-9:
+            raise PostError(f"din edge at {when * 1e9:.3f} ns does not match bit {index}")
+    offset = float(np.median([when - expected for (when, _), (expected, _, _) in zip(edges, nominal)]))
+    return edges, [index for _, _, index in nominal], offset
+
+
+def edge_delays(waves, edges, half):
+    # each din edge pairs with the first later dout edge of the same sense;
+    # a missing one counts to the end of the run, so a lost edge reads long
+    outputs = crossings(waves["time"], waves["dout"], half)
+    end = waves["time"][-1]
+    delays = []
+    for when, sense in edges:
+        later = [t for t, s in outputs if s == sense and t > when]
+        delays.append((later[0] - when, True) if later else (end - when, False))
+    return delays
+
+
+# ------------------------------------------------------------------------------
+# PRBS bench
+# ------------------------------------------------------------------------------
+
+@dataclass
+class PrbsFigures:
+    bit_errors: int
+    bits_checked: int
+    rate_gbps: float
+    swing_min_v: float
+    swing_max_v: float
+    delay_ps: float
+    energy_pj: float
+    latency_ps: float
+
+    def lines(self):
+        return [
+            f"bit_errors = {self.bit_errors}",
+            f"bits_checked = {self.bits_checked}",
+            f"rate_gbps = {self.rate_gbps:.6g}",
+            f"swing_min_v = {self.swing_min_v:.6g}",
+            f"swing_max_v = {self.swing_max_v:.6g}",
+            f"delay_ps = {self.delay_ps:.6g}",
+            f"energy_pj = {self.energy_pj:.6g}",
+            f"latency_ps = {self.latency_ps:.6g}",
+        ]
+
+
+def analyse_prbs(waves, bits=None, preamble=prbs.PREAMBLE, compared=prbs.COMPARED,
+                 start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
+    bits = prbs.pattern() if bits is None else bits
+    if len(bits) < preamble + compared:
+        raise PostError("pattern shorter than preamble and compared bits")
+    time = waves["time"]
+    vdd = float(np.median(waves["vdd"]))
+    if vdd <= 0:
+        raise PostError("vdd is not positive")
+    half = vdd / 2
+    period = bit_ns * 1e-9
+
+    edges, _, offset = input_edges(waves, bits, start_ns, bit_ns, 0, half)
+    delays = edge_delays(waves, edges, half)
+    first_compared = (start_ns + preamble * bit_ns) * 1e-9 + offset
+    preamble_delays = [d for (when, _), (d, found) in zip(edges, delays) if found and when < first_compared]
+    found_delays = [d for d, found in delays if found]
+    if preamble_delays:
+        latency = float(np.median(preamble_delays))
+    elif found_delays:
+        latency = float(np.median(found_delays))
+    else:
+        latency = 0.0
+
+    # bits sampled at dout, wire levels at bit ends
+    errors, highs, lows = 0, [], []
+    for index in range(preamble, preamble + compared):
+        begin = start_ns * 1e-9 + index * period + offset
+        level = sample(time, waves["dout"], begin + latency + period / 2) > half
+        errors += int(level != bool(bits[index]))
+        wire = sample(time, waves["wire_in"], begin + period)
+        (highs if bits[index] else lows).append(wire)
+    if not highs or not lows:
+        raise PostError("compared bits hold only one level")
+
+    # energy over the compared bits
+    stop = first_compared + compared * period
+    if stop > time[-1]:
+        raise PostError("run ends before the last compared bit")
+    window = (time >= first_compared) & (time <= stop)
+    grid = np.concatenate(([first_compared], time[window], [stop]))
+    power = -np.interp(grid, time, waves["i_vdd"]) * np.interp(grid, time, waves["vdd"])
+    energy = float(np.trapezoid(power, grid)) / compared
+
+    return PrbsFigures(
+        bit_errors=errors,
+        bits_checked=compared,
+        rate_gbps=1.0 / bit_ns,
+        swing_min_v=min(highs) - max(lows),
+        swing_max_v=max(highs) - min(lows),
+        delay_ps=max(d for d, _ in delays) * 1e12,
+        energy_pj=energy * 1e12,
+        latency_ps=latency * 1e12,
+    )
+
+
+# ------------------------------------------------------------------------------
+# Hold bench
+# ------------------------------------------------------------------------------
+
+HOLD_COLUMNS = ("time", "din_high", "dout_high", "din_low", "dout_low", "vdd")
+HOLD_BITS = 32
+
+
+def hold_bits(initial):
+    # one bit against the held level, then PRBS7
+    body = prbs.prbs7(HOLD_BITS)
+    first = 1 - initial
+    return [first] + body
+
+
+def analyse_hold(waves, start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
+    time = waves["time"]
+    vdd = float(np.median(waves["vdd"]))
+    if vdd <= 0:
+        raise PostError("vdd is not positive")
+    half = vdd / 2
+    period = bit_ns * 1e-9
+    errors, first_delays = 0, []
+    for initial, din, dout in ((1, "din_high", "dout_high"), (0, "din_low", "dout_low")):
+        bits = hold_bits(initial)
+        copy = {"time": time, "din": waves[din], "dout": waves[dout]}
+        edges, _, offset = input_edges(copy, bits, start_ns, bit_ns, initial, half)
+        delays = edge_delays(copy, edges, half)
+        first_delays.append(delays[0][0])
+        found = [delay for delay, ok in delays if ok]
+        latency = float(np.median(found)) if found else 0.0
+        for index, bit in enumerate(bits):
+            when = start_ns * 1e-9 + index * period + offset + latency + period / 2
+            if when > time[-1]:
+                raise PostError("run ends before the last held-bench bit")
+            errors += int((sample(time, waves[dout], when) > half) != bool(bit))
+    return [f"first_bit_errors = {errors}", f"first_delay_ps = {max(first_delays) * 1e12:.6g}"]
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (1, 2) or argv[0] not in ("prbs", "hold"):
+        print("usage: python3 -m misa_swing.post prbs|hold [WAVEFILE]", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = Path(argv[1]) if len(argv) == 2 else folder / f"{bench}_waves.txt"
+    try:
+        if bench == "prbs":
+            lines = analyse_prbs(read_waves(path)).lines()
+        else:
+            lines = analyse_hold(read_waves(path, HOLD_COLUMNS))
+    except PostError as error:
+        print(f"post {bench}: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

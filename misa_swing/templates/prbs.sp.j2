@@ -1,0 +1,40 @@
+* prbs    PRBS7 at {{ rate }} Gb/s through the link
+{{ header }}
+* ------------------------------------------------------------------------------
+* The extracted swing_drv and swing_rx are joined by the pi3 wire of the
+* corner's variant, both neighbours on vss. din comes from an input buffer
+* of kit devices on its own supply, and dout drives {{ load_ff }} fF.
+* The waveforms go to prbs_waves.txt for python3 -m misa_swing.post prbs.
+* ------------------------------------------------------------------------------
+
+* supplies
+Vdd  vdd  0 {vdd}
+Vbuf vbuf 0 {vdd}
+
+* pattern, {{ bits }} bits from {{ start_ns }} ns
+Vpat pat 0 PWL(
+{{ pwl }}
++ )
+Esrc src 0 pat 0 {vdd}
+
+* input buffer
+XB1N src_b src   0    0    sg13_lv_nmos w={{ buffer.wn1 }}u l=0.13u ng=1
+XB1P src_b src   vbuf vbuf sg13_lv_pmos w={{ buffer.wp1 }}u l=0.13u ng=1
+XB2N din   src_b 0    0    sg13_lv_nmos w={{ buffer.wn2 }}u l=0.13u ng=1
+XB2P din   src_b vbuf vbuf sg13_lv_pmos w={{ buffer.wp2 }}u l=0.13u ng=1
+
+* link
+Xdrv  din     wire    vdd 0 swing_drv
+Xwire wire    wire_in 0   0 wire_pi3
+Xrx   wire_in dout    vdd 0 swing_rx
+Cload dout    0       {{ load_ff }}f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 2p {{ stop_ns }}n
+wrdata prbs_waves.txt v(din) v(dout) v(wire_in) i(vdd) v(vdd)
+.endc
+
+.end

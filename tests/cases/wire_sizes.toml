@@ -1,0 +1,9 @@
+# ------------------------------------------------------------------------------
+# wire_sizes.toml    wire of the hand check for the wire tests
+# ------------------------------------------------------------------------------
+
+[wire]
+metal      = "Metal3"
+width_um   = 0.5
+spacing_um = 0.5
+length_um  = 2000

@@ -1,0 +1,207 @@
+# ------------------------------------------------------------------------------
+# test_post.py    prbs and hold bench figures
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from misa_swing import post, prbs
+
+STEP = 5e-12
+VDD = 1.2
+
+
+def square(bits, delay, initial=0, start_ns=prbs.START_NS):
+    # logic waveform with 20 ps ramps, bit k from start + k ns, shifted by delay
+    stop = (start_ns + len(bits) + 2) * 1e-9
+    time = np.arange(0.0, stop, STEP)
+    points = prbs.pwl(bits, start_ns=start_ns, initial=initial)
+    times = np.array([t for t, _ in points]) * 1e-9 + delay
+    levels = np.array([level for _, level in points], dtype=float)
+    return time, VDD * np.interp(time, times, levels)
+
+
+def prbs_waves(dout_delay=200e-12, high=0.8, low=0.4, current=50e-6):
+    bits = prbs.pattern()
+    time, din = square(bits, 30e-12)
+    _, dout = square(bits, 30e-12 + dout_delay)
+    _, wire = square(bits, 30e-12 + 100e-12)
+    wire = low + (high - low) * wire / VDD
+    return {
+        "time": time, "din": din, "dout": dout, "wire_in": wire,
+        "i_vdd": np.full_like(time, -current), "vdd": np.full_like(time, VDD),
+    }
+
+
+def bit_time(index):
+    return (prbs.START_NS + index) * 1e-9 + 30e-12
+
+
+# ------------------------------------------------------------------------------
+# Clean run against hand figures
+# ------------------------------------------------------------------------------
+
+def test_clean_run_matches_hand_figures():
+    figures = post.analyse_prbs(prbs_waves())
+    assert figures.bit_errors == 0
+    assert figures.bits_checked == 254
+    assert figures.rate_gbps == pytest.approx(1.0)
+    assert figures.delay_ps == pytest.approx(200, abs=2)
+    assert figures.latency_ps == pytest.approx(200, abs=2)
+    # 50 uA from 1.2 V over 1 ns
+    assert figures.energy_pj == pytest.approx(0.060, rel=1e-3)
+    assert figures.swing_min_v == pytest.approx(0.4, abs=1e-3)
+    assert figures.swing_max_v == pytest.approx(0.4, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Bit errors
+# ------------------------------------------------------------------------------
+
+def test_planted_bit_error_is_counted():
+    waves = prbs_waves()
+    bits = prbs.pattern()
+    index = 100
+    centre = bit_time(index) + 200e-12 + 0.5e-9
+    near = np.abs(waves["time"] - centre) < 0.1e-9
+    waves["dout"][near] = 0.0 if bits[index] else VDD
+    figures = post.analyse_prbs(waves)
+    assert figures.bit_errors == 1
+
+
+def test_dout_stuck_low_reads_errors_and_long_delay():
+    waves = prbs_waves()
+    waves["dout"] = np.zeros_like(waves["time"])
+    figures = post.analyse_prbs(waves)
+    ones = sum(prbs.pattern()[prbs.PREAMBLE:])
+    assert figures.bit_errors == ones
+    assert figures.delay_ps > 1000
+
+
+# ------------------------------------------------------------------------------
+# Worst edge and swing, unequal values in both orders
+# ------------------------------------------------------------------------------
+
+def slow_edge(waves, index, extra):
+    # delay one dout edge by extra seconds
+    edge = bit_time(index) + 200e-12
+    window = (waves["time"] > edge - 0.1e-9) & (waves["time"] < edge + 10e-12 + extra)
+    before = waves["dout"][np.argmin(np.abs(waves["time"] - (edge - 0.1e-9)))]
+    waves["dout"][window] = before
+
+
+@pytest.mark.parametrize("first, second", [(50e-12, 120e-12), (120e-12, 50e-12)])
+def test_worst_delay_taken_in_both_orders(first, second):
+    bits = prbs.pattern()
+    edges = [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+    waves = prbs_waves()
+    slow_edge(waves, edges[20], first)
+    slow_edge(waves, edges[40], second)
+    figures = post.analyse_prbs(waves)
+    assert figures.delay_ps == pytest.approx(200 + 120, abs=5)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_swing_extremes_in_both_orders(order):
+    waves = prbs_waves()
+    bits = prbs.pattern()
+    highs = [k for k in range(prbs.PREAMBLE, len(bits)) if bits[k]]
+    lows = [k for k in range(prbs.PREAMBLE, len(bits)) if not bits[k]]
+    picked = (highs[5], highs[50]) if order == 0 else (highs[50], highs[5])
+    for index, level in zip(picked, (0.70, 0.90)):
+        end = bit_time(index + 1)
+        near = np.abs(waves["time"] - end) < 3 * STEP
+        waves["wire_in"][near] = level
+    end = bit_time(lows[10] + 1)
+    waves["wire_in"][np.abs(waves["time"] - end) < 3 * STEP] = 0.35
+    figures = post.analyse_prbs(waves)
+    assert figures.swing_min_v == pytest.approx(0.70 - 0.4, abs=2e-3)
+    assert figures.swing_max_v == pytest.approx(0.90 - 0.35, abs=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+def write_waves(path, waves, columns=post.COLUMNS):
+    rows = np.column_stack([waves[name] for name in columns])
+    header = " ".join(columns)
+    np.savetxt(path, rows, header=header, comments="")
+
+
+def test_file_round_trip(tmp_path):
+    path = tmp_path / "prbs_waves.txt"
+    write_waves(path, prbs_waves())
+    assert post.main(["prbs", str(path)]) == 0
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert post.main(["prbs", str(tmp_path / "none.txt")]) == 1
+    assert "not found" in capsys.readouterr().err
+
+
+def test_garbled_line_fails(tmp_path, capsys):
+    path = tmp_path / "prbs_waves.txt"
+    write_waves(path, prbs_waves())
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert post.main(["prbs", str(path)]) == 1
+    assert "line 501" in capsys.readouterr().err
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "prbs_waves.txt"
+    write_waves(path, prbs_waves())
+    lines = path.read_text().splitlines()
+    lines[800] = " ".join(lines[800].split()[:4])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(post.PostError, match="fields"):
+        post.read_waves(path)
+
+
+def test_din_off_pattern_fails():
+    waves = prbs_waves()
+    waves["din"] = waves["din"][::-1].copy()
+    with pytest.raises(post.PostError, match="din"):
+        post.analyse_prbs(waves)
+
+
+def test_run_too_short_fails():
+    waves = prbs_waves()
+    keep = waves["time"] < (prbs.START_NS + 200) * 1e-9
+    with pytest.raises(post.PostError):
+        post.analyse_prbs({name: value[keep] for name, value in waves.items()})
+
+
+# ------------------------------------------------------------------------------
+# Hold bench
+# ------------------------------------------------------------------------------
+
+def hold_waves(delay_high=150e-12, delay_low=250e-12):
+    high = post.hold_bits(1)
+    low = post.hold_bits(0)
+    time, din_high = square(high, 30e-12, initial=1)
+    _, dout_high = square(high, 30e-12 + delay_high, initial=1)
+    _, din_low = square(low, 30e-12, initial=0)
+    _, dout_low = square(low, 30e-12 + delay_low, initial=0)
+    return {
+        "time": time, "din_high": din_high, "dout_high": dout_high,
+        "din_low": din_low, "dout_low": dout_low, "vdd": np.full_like(time, VDD),
+    }
+
+
+@pytest.mark.parametrize("high, low", [(150e-12, 250e-12), (250e-12, 150e-12)])
+def test_hold_first_delay_is_worse_copy(high, low):
+    lines = post.analyse_hold(hold_waves(high, low))
+    assert lines[0] == "first_bit_errors = 0"
+    assert float(lines[1].split("=")[1]) == pytest.approx(250, abs=2)
+
+
+def test_hold_lost_first_bit_is_counted():
+    waves = hold_waves()
+    # dout of the high copy never leaves its held level for the first bit
+    first = bit_time(0) + 0.1e-9
+    waves["dout_high"][(waves["time"] > first) & (waves["time"] < bit_time(1) + 0.3e-9)] = VDD
+    lines = post.analyse_hold(waves)
+    assert int(lines[0].split("=")[1]) >= 1

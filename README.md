@@ -1,0 +1,63 @@
+# misa-swing
+
+misa-swing is a low-swing on-chip link for 2 mm global buses on IHP SG13G2 at
+1.2 V, and the Python tool that sizes it. The link is a diode-connected driver
+(`swing_drv`), a 2 mm wire drawn between two VSS shields, and a level-converting
+receiver (`swing_rx`), joined in the top cell `swing_link`. Every cell is drawn
+from the kit's lv devices with SG13_dev PCells, checked in the kit's DRC and LVS,
+extracted by Magic and simulated at the seven corners of the specification.
+
+The present design is the first hand-sized link (doc/first_link.md). It does not
+meet the specification yet. Every unmet row, and every part of the specification
+not built yet, stands in `signoff/pending`, which CI prints.
+
+## 1. Commands
+
+Two commands do all the set-up on a fresh machine.
+
+| Command     | What it does |
+|-------------|--------------|
+| `make test` | creates `build/venv` with Python 3.11, installs the package and its dependencies, and runs the tests (pytest) |
+| `make run`  | the same installs, then builds every netlist, deck and layout from source and runs `signoff run signoff/swing_link.toml` |
+
+`.ci/run` installs the Debian packages it needs, runs both, and prints the
+pending list.
+
+## 2. Tools
+
+The following tools must be on the machine. They are not installed by the
+project.
+
+| Tool | Use |
+|------|-----|
+| `signoff` | the project's sign-off: DRC, LVS, Magic extraction and the benches on the extracted cells. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off. |
+| ngspice 45 | simulation, with the kit's `.spiceinit` beside each deck and `PDK=ihp-sg13g2` |
+| KLayout | layout scripts (`klayout -zz -r`), with `KLAYOUT_PATH` at the kit's klayout folder |
+| Magic, Netgen | extraction and LVS, run by `signoff` |
+| ihp-sg13g2 under `$PDK_ROOT` | models, PCells and Magic extraction rules |
+
+The Python dependencies (jinja2, spicelib, optuna, pymoo, numpy, pytest) are
+all served by PyPI under these names, so no substitute is used.
+
+## 3. Layout of the repository
+
+| Path | Contents |
+|------|----------|
+| `misa_swing/` | kit metal data, wire model, netlist and deck generators, bench post-processing |
+| `misa_swing/templates/` | Jinja2 templates of the cells and benches |
+| `design/sizes.toml` | sizes and wire choice, read by templates and layout scripts |
+| `cells/` | generated cell netlists |
+| `layout/` | KLayout scripts of each cell |
+| `benches/` | sign-off decks and the generated pi3 wire model |
+| `signoff/` | sign-off configuration, the copied specification, pending list |
+| `doc/` | hand sizing, design review table |
+| `tests/` | pytest; `tests/cases/` holds inputs written by the project |
+
+Generated files say in their first line which command wrote them. The
+specification files `signoff/*.limits.toml` are copies of the locked
+specification and are never edited.
+
+## 4. Not signed off in this release
+
+The 2:1 converter `sc_conv` has no layout and only stretch rows, so it is not
+given to `signoff run`. It is not built yet.
