@@ -19,6 +19,10 @@ class PostError(Exception):
 
 COLUMNS = ("time", "din", "dout", "wire_in", "i_vdd", "vdd")
 
+# A link that loses edges pairs din edges with far later dout edges, so the
+# sampling latency is held to this many bits, which the decks leave room for.
+LATENCY_BITS = 3
+
 
 # ------------------------------------------------------------------------------
 # Waveform file
@@ -151,6 +155,7 @@ def analyse_prbs(waves, bits=None, preamble=prbs.PREAMBLE, compared=prbs.COMPARE
         latency = float(np.median(found_delays))
     else:
         latency = 0.0
+    latency = min(latency, LATENCY_BITS * period)
 
     # bits sampled at dout, wire levels at bit ends
     errors, highs, lows = 0, [], []
@@ -214,7 +219,7 @@ def analyse_hold(waves, start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
         delays = edge_delays(copy, edges, half)
         first_delays.append(delays[0][0])
         found = [delay for delay, ok in delays if ok]
-        latency = float(np.median(found)) if found else 0.0
+        latency = min(float(np.median(found)) if found else 0.0, LATENCY_BITS * period)
         for index, bit in enumerate(bits):
             when = start_ns * 1e-9 + index * period + offset + latency + period / 2
             if when > time[-1]:

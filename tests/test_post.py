@@ -13,7 +13,7 @@ VDD = 1.2
 
 def square(bits, delay, initial=0, start_ns=prbs.START_NS):
     # logic waveform with 20 ps ramps, bit k from start + k ns, shifted by delay
-    stop = (start_ns + len(bits) + 2) * 1e-9
+    stop = (start_ns + len(bits) + 5) * 1e-9
     time = np.arange(0.0, stop, STEP)
     points = prbs.pwl(bits, start_ns=start_ns, initial=initial)
     times = np.array([t for t, _ in points]) * 1e-9 + delay
@@ -205,3 +205,10 @@ def test_hold_lost_first_bit_is_counted():
     waves["dout_high"][(waves["time"] > first) & (waves["time"] < bit_time(1) + 0.3e-9)] = VDD
     lines = post.analyse_hold(waves)
     assert int(lines[0].split("=")[1]) >= 1
+
+
+def test_sampling_latency_is_held_to_three_bits():
+    waves = prbs_waves(dout_delay=3.5e-9)
+    figures = post.analyse_prbs(waves)
+    assert figures.latency_ps == pytest.approx(3000)
+    assert figures.bit_errors > 0
