@@ -66,7 +66,7 @@ about 32 um of follower gate with a fan-out near 4.
 
 ### 2.3 Receiver
 
-The input inverter (NMOS 1 um, PMOS 2 um) switches near 0.55 to 0.6 V at tt,
+The input inverter (NMOS and PMOS both 1.5 um) switches near 0.55 to 0.6 V at tt,
 near the middle of the wire's levels within a bit (0.47 to 0.74 V). The output
 inverter (1 um and 2 um) drives the bench's 20 fF load.
 
