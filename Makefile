@@ -14,7 +14,7 @@ CELLS    := swing_drv swing_rx swing_link
 NETLISTS := $(CELLS:%=cells/%.spice)
 DECKS    := benches/prbs.sp benches/hold.sp benches/idle.sp
 GDS      := $(CELLS:%=build/gds/%.gds)
-LAYOUT_LIB := layout/common.py layout/wire.py
+LAYOUT_LIB := layout/common.py
 
 .PHONY: all install netlists layout test run signoff clean
 

@@ -345,16 +345,27 @@ def shielded_wire(cell, x, y, length=2000.0, metal="Metal3", width=0.5, space=0.
 # Sizes
 # ------------------------------------------------------------------------------
 
-def sizes(path=None):
-    """design/sizes.toml as a dict, or an empty one while that file does not exist."""
-    path = Path(path) if path else ROOT / "design" / "sizes.toml"
-    if not path.exists():
-        return {}
-    with open(path, "rb") as stream:
-        return tomllib.load(stream)
-
-
 def variable(name, default=None):
     """A value passed with 'klayout -rd name=value', which KLayout sets as a global of the script."""
     import __main__
     return getattr(__main__, name, default)
+
+
+def read_sizes(path):
+    """A sizes file as a dict. A missing file is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"sizes file {path} not found")
+    with open(path, "rb") as stream:
+        return tomllib.load(stream)
+
+
+def write_gds(cell, path):
+    """The cell's layout as GDS at path, which may be relative to the working folder."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = pya.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    cell.layout.write(str(path), options)
+    return path

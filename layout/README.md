@@ -44,7 +44,8 @@ Coordinates are in um and are snapped to the 5 nm grid. The helpers in `common.p
 | `cell.label(layer, text, x, y, pin)` | a net label on the metal's label layer (datatype 25), with an optional pin box |
 | `cell.save(folder)` | the GDS file, `build/gds/NAME.gds` by default |
 | `shielded_wire(cell, x, y, length, metal, width, space, shield, tie)` | a wire between two shield tracks, with tie bars at both ends, as a `ShieldedWire` |
-| `sizes(path)` | `design/sizes.toml` as a dict |
+| `read_sizes(path)` | a sizes file as a dict, an error where the file is missing |
+| `write_gds(cell, path)` | the GDS file at the given path, as `-rd out=` gives it |
 
 A `Mos` gives `box` (active area), `strips` (source and drain Metal1 from left to right), `source` and `drain` (the even and odd strips), `gates` (poly) and `well`. Source and drain can be swapped freely, because LVS permutes them.
 
