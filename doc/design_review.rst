@@ -133,7 +133,9 @@ outcome.
        high and held low, and sends one bit of the other level and 32 bits
        of PRBS7.
      - Rows ``hold_first_errors`` and ``hold_first_delay`` of the project's
-       configuration, at every corner.
+       configuration, at every corner. The case held in part: the first link
+       keeps the first bit wherever its PRBS run works, but the first edge
+       after a hold is its slowest edge (746 ps against 635 ps at tt).
    * - 2
      - No binding row covers mismatch.
      - Bit errors and held bits are checked over fixed-seed mismatch samples
@@ -141,7 +143,9 @@ outcome.
        between the receiver threshold and each wire level belongs to the
        search, which is not built yet.
      - Rows ``bit_errors_mismatch`` and ``hold_errors_mismatch`` of the
-       project's configuration. The search rule stands in
+       project's configuration. The case held: at sf_cold, where the
+       mean-model run loses bits, two of six samples lose none, so the
+       margin is a matter of samples. The search rule stands in
        ``signoff/pending``.
    * - 3
      - Delay and energy are defined with no load on dout and no stated input

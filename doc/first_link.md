@@ -80,11 +80,53 @@ referenced to a replica of the driver's level-setting device, with no static
 path at the levels within a bit either, is the tracking receiver of a later
 step.
 
-## 3. Expected misses
+## 3. Layout
 
-The follower's levels are set by two thresholds, so the swing within a bit is
-small at the slow corners and the delay is long. The schematic simulation of
-the sign-off decks (`signoff sim signoff/swing_link.toml prbs --schematic`)
-gave the figures below before layout.
+Each cell is drawn by a KLayout script under `layout/` from SG13_dev PCells,
+with every size read from `design/sizes.toml`. The cells are clean in the
+kit's DRC and match their schematics in LVS in the run of section 4.
 
-FIGURES_SCHEMATIC
+| Cell | Area | Notes |
+|------|------|-------|
+| `swing_drv` | 103.6 um2 (12.7 x 8.2 um) | pre-driver under one vdd n-well, followers in a column, the PMOS follower on an n-well island tied to the wire, wire pad on Metal3 at the right edge |
+| `swing_rx` | 47.4 um2 (6.2 x 7.7 um) | one row of NMOS and one of PMOS, wire_in pad on Metal3 at the left edge |
+| `swing_link` | 18238 um2 (2026.5 x 9.0 um) | the driver, the 2 mm Metal3 wire between two 1.0 um VSS shields 1.0 um away, the receiver, and Metal2 vdd and vss straps outside the shields |
+
+## 4. Results after extraction
+
+The table below gives the figures of `signoff run signoff/swing_link.toml` on
+commit 694e569 (SIGNOFF OPEN: drc, lvs, pex and lock pass, every missed row is
+on the pending list). The benches join the extracted driver and receiver
+through the pi3 wire of each corner's variant. Bold figures miss their limit.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot |
+|-----|-------|----|---------|--------|---------|--------|---------|--------|
+| bit_errors (bits) | max 0 | 0 | **126** | 0 | 0 | 0 | **128** | 0 |
+| bits_checked | min 254 | 254 | 254 | 254 | 254 | 254 | 254 | 254 |
+| rate_gbps | min 1.0 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| swing_min_v | min 0.35 | **0.253** | **0.081** | **0.224** | **0.310** | 0.502 | **0.194** | 0.351 |
+| swing_max_v | max 0.65 | 0.448 | 0.224 | 0.468 | 0.473 | **0.740** | 0.356 | 0.595 |
+| delay_ps | max 350 | **635** | **8080** | **846** | **475** | **392** | **7443** | **745** |
+| energy_pj | max 0.3 | 0.067 | 0.044 | 0.069 | 0.068 | 0.091 | 0.059 | 0.081 |
+| idle current_ua | max 1.0 | 0.0014 | 0.0001 | 0.016 | 0.0022 | 0.265 | 0.0020 | 0.044 |
+| hold_errors | max 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| hold first_bit_errors | max 0 | 0 | **2** | 0 | 0 | 0 | **7** | 0 |
+| hold first_delay_ps | max 350 | **746** | **8134** | **970** | **506** | **420** | **8047** | **812** |
+
+Over six mismatch samples at each of ss_cold, ff_hot, sf_cold and fs_hot, every
+ss_cold sample and four of the six sf_cold samples lose bits, and the others
+lose none. Held bits are kept in all 20 samples at each of the four corners.
+At ss_cold and sf_cold the delay runs to the end of the run because edges are
+lost, so those figures are bounds rather than delays. The psrr rows are not
+measured yet.
+
+The follower's levels are set by two threshold drops, so the swing within a
+bit collapses at ss_cold and spreads at ff_hot, and the last part of each edge
+follows the subthreshold slope, which keeps the delay above the limit at every
+corner. The receiver's fixed threshold lies above the wire's levels at sf_cold.
+These are the expected weaknesses of the DDC family that the own driver and
+the tracking receiver are meant to remove. The first edge after a level held
+from the DC operating point is 28 to 124 ps slower than the worst PRBS edge
+at the corners that work, which is expected because the held wire starts
+from near a rail (1.05 V or 0.03 V at tt) rather than from its level within a
+bit.
