@@ -143,9 +143,10 @@ outcome.
        between the receiver threshold and each wire level belongs to the
        search, which is not built yet.
      - Rows ``bit_errors_mismatch`` and ``hold_errors_mismatch`` of the
-       project's configuration. The case held: at sf_cold, where the
-       mean-model run loses bits, two of six samples lose none, so the
-       margin is a matter of samples. The search rule stands in
+       project's configuration. The samples split at sf_cold (two of six
+       lose no bits, four lose 128), so the receiver threshold lies within
+       mismatch of the wire's levels there, a spread that the mean-model
+       rows alone do not show. The search rule stands in
        ``signoff/pending``.
    * - 3
      - Delay and energy are defined with no load on dout and no stated input
