@@ -9,7 +9,7 @@ Design review of the plan
 1. Findings on the plan
 =======================
 
-The plan was reviewed once before any design work. The table below keeps each
+One review of the plan took place before any design work. The table below keeps each
 finding with its severity, the fix or the reason for none, and the test or run
 that covers it. Where nothing covers a finding yet, the table says so and names
 the step of the plan's order of work that will.
