@@ -9,7 +9,6 @@ from pathlib import Path
 
 import pya
 
-ROOT = Path(__file__).resolve().parent.parent
 GRID = 0.005
 
 # ------------------------------------------------------------------------------
@@ -292,18 +291,6 @@ class Cell:
         right = max([x + bar_half] + [gate.right for gate in gates])
         self.rect("GatPoly", left, y - bar_half, right, y + bar_half)
         return self.poly_contact(x, y)
-
-    # Output
-
-    def save(self, folder=None):
-        folder = Path(folder) if folder else ROOT / "build" / "gds"
-        folder.mkdir(parents=True, exist_ok=True)
-        path = folder / f"{self.name}.gds"
-        options = pya.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.write_context_info = False
-        self.layout.write(str(path), options)
-        return path
 
 
 # ------------------------------------------------------------------------------

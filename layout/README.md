@@ -42,7 +42,6 @@ Coordinates are in um and are snapped to the 5 nm grid. The helpers in `common.p
 | `cell.via(x, y, lower, upper, columns, rows)` | a cut stack with its pads, as {metal: pad} |
 | `cell.strap(strips, y, metal)` | a via on every strip at height y and a bar across them on Metal2 by default |
 | `cell.label(layer, text, x, y, pin)` | a net label on the metal's label layer (datatype 25), with an optional pin box |
-| `cell.save(folder)` | the GDS file, `build/gds/NAME.gds` by default |
 | `shielded_wire(cell, x, y, length, metal, width, space, shield, tie)` | a wire between two shield tracks, with tie bars at both ends, as a `ShieldedWire` |
 | `read_sizes(path)` | a sizes file as a dict, an error where the file is missing |
 | `write_gds(cell, path)` | the GDS file at the given path, as `-rd out=` gives it |
