@@ -12,7 +12,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZES    := design/sizes.toml
 CELLS    := swing_drv swing_rx swing_link
 NETLISTS := $(CELLS:%=cells/%.spice)
-DECKS    := benches/prbs.sp benches/hold.sp benches/idle.sp
+DECKS    := benches/prbs.sp benches/hold.sp benches/idle.sp benches/psrr.sp
 GDS      := $(CELLS:%=build/gds/%.gds)
 LAYOUT_LIB := layout/common.py
 
@@ -42,7 +42,7 @@ $(NETLISTS) &: $(SIZES) $(wildcard misa_swing/templates/swing_*.j2) misa_swing/n
 benches/wire_pi3.sp: $(SIZES) misa_swing/wire.py misa_swing/kit.py | install
 	$(PYTHON) -m misa_swing.wire $(SIZES) $@
 
-$(DECKS) &: $(wildcard misa_swing/templates/*.sp.j2) misa_swing/benches.py misa_swing/prbs.py misa_swing/post.py | install
+$(DECKS) &: $(wildcard misa_swing/templates/*.sp.j2) misa_swing/templates/batch.j2 misa_swing/benches.py misa_swing/prbs.py misa_swing/post.py | install
 	$(PYTHON) -m misa_swing.benches benches
 
 netlists: $(NETLISTS) benches/wire_pi3.sp $(DECKS)

@@ -31,9 +31,10 @@ the step of the plan's order of work that will.
        ``swing_link``, and the pi3 model couples its sidewall capacitance to
        the neighbour ports, which every bench ties to vss.
      - ``tests/test_wire.py`` (coupling of the generated pi3 into each
-       neighbour against the kit reader). The psrr benches and the comparison
-       of the coupling with the extraction of the drawn wire are not yet
-       covered (steps 2 and 7).
+       neighbour against the kit reader), and the psrr step and ripple rows,
+       whose bench joins the driver and receiver through the coupled pi3, at
+       every corner in ``signoff run``. The comparison of the coupling with
+       the extraction of the drawn wire is not yet covered (step 7).
    * - 2
      - The wire corners of the specification reach no element of the
        extracted link, which is extracted once at the typical variant.
@@ -47,7 +48,11 @@ the step of the plan's order of work that will.
      - A full search at every corner costs about 35 hours on 8 cores.
      - medium
      - Four search corners, a 48-bit pattern and count budgets.
-     - Not yet covered (steps 2 and 6).
+     - In part. The four search corners are the tool's search set
+       (``tests/test_corners.py``), and no ngspice run of the tool has a
+       time limit. The verify report records its simulations and CPU time
+       (2520 s for 180 decks in ``runs/verify_first_link``). The 48-bit
+       pattern and the size run's budget are not yet covered (step 6).
    * - 4
      - The 12-run Plackett-Burman screen aliases interactions and has runs
        with no defined delay.
@@ -61,10 +66,13 @@ the step of the plan's order of work that will.
      - high
      - Own objective for the MJ hand sizing, explicit figures for a
        non-switching candidate.
-     - Partly: the prbs post-processing reports a non-switching link as bit
-       errors and a delay that runs to the end of the run
-       (``tests/test_post.py``). The tool's failure semantics are not yet
-       covered (step 2).
+     - In part. ``tests/test_runner.py``: a deck that ngspice rejects, an
+       unparsable printed line, a missing figure and a log with an ngspice
+       error each stop the step, and a link whose dout never switches is an
+       infeasible candidate with 254 bit errors and no edge as its delay.
+       ``tests/test_aggregate.py``: a non-switching corner makes the
+       candidate infeasible. The empty feasible set of a search and the MJ
+       reproduction are not yet covered (steps 3 and 6).
    * - 6
      - The first own driver's held high level falls below its held low level
        at ff and 125 degC.
@@ -111,7 +119,56 @@ the step of the plan's order of work that will.
      - The hand-sized wire is 0.5 um wide. The search bounds are not yet
        covered (step 6).
 
-2. Cases from the second review
+2. Findings on the first change
+===============================
+
+The plan was changed after the first link, and one more review worked cases
+through the change on the kit's Magic rules. The table below keeps each of its
+findings with the fix in the plan and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Between about 1.6 and 8 um of spacing the extractor's shielded total
+       lies below the isolated wire's (111 fF against 138 fF for 2 mm of
+       Metal3 at 4 um), so a pi3 that copies it is no bound.
+     - high
+     - The pi3's total is never less than the isolated wire's at the same
+       variant, the shortfall going to the ground share.
+     - Not yet covered (step 7). The present pi3 adds the whole fringe and
+       the whole sidewall, which lies above the isolated wire at every
+       spacing. ``todo:check:pi3_isolated_floor`` in ``signoff/pending``.
+   * - 14
+     - A supply strap drawn across the wire is seen by no pi3 bench.
+     - medium
+     - The psrr benches also run on the extracted ``swing_link``, and the
+       extracted ``wire`` to ``vdd`` capacitance is reported.
+     - Not yet covered (step 7). The psrr benches exist on the pi3 link
+       only. ``todo:bench:psrr_drawn`` in ``signoff/pending``.
+   * - 15
+     - A two-sided 10 % test passes a pi3 lighter than the drawn wire.
+     - medium
+     - The pi3 must hold at least the drawn wire's R and C and at most 10 %
+       more.
+     - Not yet covered (step 7). ``todo:check:pi3_extraction`` in
+       ``signoff/pending``.
+   * - 16
+     - A delay comparison against the extraction passes a pi3 of any section
+       count, and a drawn-link bench may read the wire at the driver's end.
+     - low
+     - The pi3's step delay is held to a 50-section ladder within 3 %, and
+       the drawn-link bench reads the receiver's end and names that node.
+     - Not yet covered (step 7). ``todo:check:pi3_extraction`` and
+       ``todo:bench:prbs_drawn`` in ``signoff/pending``.
+
+3. Cases from the second review
 ===============================
 
 Three more cases were raised by reading the plan. Each was run on the first

@@ -59,13 +59,17 @@ class WireRC:
 # Rules file
 # ------------------------------------------------------------------------------
 
-def rules_path(kit=KIT):
+def kit_path(relative, what, kit=KIT):
     if kit != KIT:
         raise KitError(f"unsupported kit '{kit}', only {KIT} is known")
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError("PDK_ROOT is not set, so the kit rules cannot be found")
-    return Path(root) / KIT / RULES_FILE
+        raise KitError(f"PDK_ROOT is not set, so the {what} cannot be found")
+    return (Path(root) / KIT / relative).absolute()
+
+
+def rules_path(kit=KIT):
+    return kit_path(RULES_FILE, "kit rules", kit)
 
 
 def parse_variants(text):

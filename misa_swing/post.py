@@ -118,6 +118,12 @@ class PrbsFigures:
     delay_ps: float
     energy_pj: float
     latency_ps: float
+    dout_edges: int
+    edges_lost: int
+
+    @property
+    def switching(self):
+        return self.dout_edges > 0
 
     def lines(self):
         return [
@@ -129,6 +135,7 @@ class PrbsFigures:
             f"delay_ps = {self.delay_ps:.6g}",
             f"energy_pj = {self.energy_pj:.6g}",
             f"latency_ps = {self.latency_ps:.6g}",
+            f"edges_lost = {self.edges_lost}",
         ]
 
 
@@ -186,6 +193,8 @@ def analyse_prbs(waves, bits=None, preamble=prbs.PREAMBLE, compared=prbs.COMPARE
         delay_ps=max(d for d, _ in delays) * 1e12,
         energy_pj=energy * 1e12,
         latency_ps=latency * 1e12,
+        dout_edges=len(crossings(time, waves["dout"], half)),
+        edges_lost=sum(1 for _, found in delays if not found),
     )
 
 
@@ -204,6 +213,19 @@ def hold_bits(initial):
     return [first] + body
 
 
+@dataclass
+class HoldFigures:
+    first_bit_errors: int
+    first_delay_ps: float
+    first_edges_lost: int
+
+    def lines(self):
+        return [
+            f"first_bit_errors = {self.first_bit_errors}",
+            f"first_delay_ps = {self.first_delay_ps:.6g}",
+        ]
+
+
 def analyse_hold(waves, start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
     time = waves["time"]
     vdd = float(np.median(waves["vdd"]))
@@ -211,13 +233,14 @@ def analyse_hold(waves, start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
         raise PostError("vdd is not positive")
     half = vdd / 2
     period = bit_ns * 1e-9
-    errors, first_delays = 0, []
+    errors, first_delays, lost = 0, [], 0
     for initial, din, dout in ((1, "din_high", "dout_high"), (0, "din_low", "dout_low")):
         bits = hold_bits(initial)
         copy = {"time": time, "din": waves[din], "dout": waves[dout]}
         edges, _, offset = input_edges(copy, bits, start_ns, bit_ns, initial, half)
         delays = edge_delays(copy, edges, half)
         first_delays.append(delays[0][0])
+        lost += int(not delays[0][1])
         found = [delay for delay, ok in delays if ok]
         latency = min(float(np.median(found)) if found else 0.0, LATENCY_BITS * period)
         for index, bit in enumerate(bits):
@@ -225,26 +248,126 @@ def analyse_hold(waves, start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
             if when > time[-1]:
                 raise PostError("run ends before the last held-bench bit")
             errors += int((sample(time, waves[dout], when) > half) != bool(bit))
-    return [f"first_bit_errors = {errors}", f"first_delay_ps = {max(first_delays) * 1e12:.6g}"]
+    return HoldFigures(errors, max(first_delays) * 1e12, lost)
+
+
+# ------------------------------------------------------------------------------
+# Supply attenuation bench
+# ------------------------------------------------------------------------------
+
+PSRR_LINKS = ("ref", "up", "down", "rip")
+PSRR_COLUMNS = ("time", "din", *(f"wire_{link}" for link in PSRR_LINKS),
+                *(f"vdd_{link}" for link in PSRR_LINKS))
+STEP_V = 0.1
+STEP_EDGE_NS = 0.1
+STEP_BITS = 32
+RIPPLE_V = 0.05          # amplitude, 100 mV peak to peak
+RIPPLE_MHZ = 100.0
+RIPPLE_BITS = 64
+
+# The disturbance must be in the deck as defined, so each applied vdd is
+# held to its nominal form at every sampling instant within this.
+SUPPLY_TOLERANCE_V = 2e-3
+
+
+@dataclass
+class PsrrTiming:
+    # the step falls mid-bit, away from the data edges, after the preamble
+    step_ns: float = prbs.START_NS + (prbs.PREAMBLE + 0.5) * prbs.BIT_NS
+    ripple_ns: float = prbs.START_NS + prbs.PREAMBLE * prbs.BIT_NS
+
+
+def psrr_bits():
+    return prbs.prbs7(prbs.PREAMBLE + RIPPLE_BITS + 2)
+
+
+@dataclass
+class PsrrFigures:
+    step_coeff: float
+    step_up_coeff: float
+    step_down_coeff: float
+    ripple_coeff: float
+    sample_times: list
+
+    def lines(self):
+        return [
+            f"step_coeff = {self.step_coeff:.6g}",
+            f"step_up_coeff = {self.step_up_coeff:.6g}",
+            f"step_down_coeff = {self.step_down_coeff:.6g}",
+            f"ripple_coeff = {self.ripple_coeff:.6g}",
+        ]
+
+
+def bit_ends(after, count, offset, bits, start_ns, bit_ns):
+    # sampling instants of the prbs bench, the first count bit ends after a time
+    ends = [(start_ns + (index + 1) * bit_ns) * 1e-9 + offset for index in range(len(bits))]
+    chosen = [when for when in ends if when > after][:count]
+    if len(chosen) < count:
+        raise PostError(f"the pattern holds {len(chosen)} bit ends after "
+                        f"{after * 1e9:.3f} ns, {count} are needed")
+    return chosen
+
+
+def analyse_psrr(waves, bits=None, timing=None, start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
+    bits = psrr_bits() if bits is None else bits
+    timing = PsrrTiming() if timing is None else timing
+    time = waves["time"]
+    vdd = float(np.median(waves["vdd_ref"]))
+    if vdd <= 0:
+        raise PostError("vdd_ref is not positive")
+    _, _, offset = input_edges(waves, bits, start_ns, bit_ns, 0, vdd / 2)
+
+    step_after = (timing.step_ns + STEP_EDGE_NS) * 1e-9
+    step_times = bit_ends(step_after, STEP_BITS, offset, bits, start_ns, bit_ns)
+    ripple_times = bit_ends(timing.ripple_ns * 1e-9, RIPPLE_BITS, offset, bits, start_ns, bit_ns)
+
+    def change(name, times):
+        return np.array([sample(time, waves[name], when) - sample(time, waves["wire_ref"], when)
+                         for when in times])
+
+    def check_supply(name, times, expected):
+        applied = np.array([sample(time, waves[name], when) - sample(time, waves["vdd_ref"], when)
+                            for when in times])
+        worst = float(np.max(np.abs(applied - expected)))
+        if worst > SUPPLY_TOLERANCE_V:
+            raise PostError(f"{name} is {worst * 1e3:.1f} mV off its defined disturbance")
+
+    check_supply("vdd_up", step_times, STEP_V)
+    check_supply("vdd_down", step_times, -STEP_V)
+    phase = 2 * np.pi * RIPPLE_MHZ * 1e6 * (np.array(ripple_times) - timing.ripple_ns * 1e-9)
+    check_supply("vdd_rip", ripple_times, RIPPLE_V * np.sin(phase))
+
+    up = float(np.max(np.abs(change("wire_up", step_times)))) / STEP_V
+    down = float(np.max(np.abs(change("wire_down", step_times)))) / STEP_V
+    ripple = float(np.max(np.abs(change("wire_rip", ripple_times)))) / RIPPLE_V
+    return PsrrFigures(
+        step_coeff=max(up, down), step_up_coeff=up, step_down_coeff=down,
+        ripple_coeff=ripple, sample_times=ripple_times,
+    )
 
 
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
+ANALYSES = {
+    "prbs": (analyse_prbs, COLUMNS),
+    "hold": (analyse_hold, HOLD_COLUMNS),
+    "psrr": (analyse_psrr, PSRR_COLUMNS),
+}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (1, 2) or argv[0] not in ("prbs", "hold"):
-        print("usage: python3 -m misa_swing.post prbs|hold [WAVEFILE]", file=sys.stderr)
+    if len(argv) not in (1, 2) or argv[0] not in ANALYSES:
+        print("usage: python3 -m misa_swing.post prbs|hold|psrr [WAVEFILE]", file=sys.stderr)
         return 2
     bench = argv[0]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     path = Path(argv[1]) if len(argv) == 2 else folder / f"{bench}_waves.txt"
+    analyse, columns = ANALYSES[bench]
     try:
-        if bench == "prbs":
-            lines = analyse_prbs(read_waves(path)).lines()
-        else:
-            lines = analyse_hold(read_waves(path, HOLD_COLUMNS))
+        lines = analyse(read_waves(path, columns)).lines()
     except PostError as error:
         print(f"post {bench}: {error}", file=sys.stderr)
         return 1

@@ -193,7 +193,7 @@ def hold_waves(delay_high=150e-12, delay_low=250e-12):
 
 @pytest.mark.parametrize("high, low", [(150e-12, 250e-12), (250e-12, 150e-12)])
 def test_hold_first_delay_is_worse_copy(high, low):
-    lines = post.analyse_hold(hold_waves(high, low))
+    lines = post.analyse_hold(hold_waves(high, low)).lines()
     assert lines[0] == "first_bit_errors = 0"
     assert float(lines[1].split("=")[1]) == pytest.approx(250, abs=2)
 
@@ -203,8 +203,8 @@ def test_hold_lost_first_bit_is_counted():
     # dout of the high copy never leaves its held level for the first bit
     first = bit_time(0) + 0.1e-9
     waves["dout_high"][(waves["time"] > first) & (waves["time"] < bit_time(1) + 0.3e-9)] = VDD
-    lines = post.analyse_hold(waves)
-    assert int(lines[0].split("=")[1]) >= 1
+    figures = post.analyse_hold(waves)
+    assert figures.first_bit_errors >= 1
 
 
 def test_sampling_latency_is_held_to_three_bits():

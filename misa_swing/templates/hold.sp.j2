@@ -1,12 +1,14 @@
 * hold    first bit after a held level
 {{ header }}
+{% import "batch.j2" as batch %}
 * ------------------------------------------------------------------------------
 * Two links start from the DC operating point, one with din held high and one
 * with din held low, so each starts from a hold of any length. Each then gets
 * one bit of the other level and {{ body }} bits of PRBS7. The waveforms go to
-* hold_waves.txt for python3 -m misa_swing.post hold.
+* {{ "hold_N.raw" if tool else "hold_waves.txt" }} for python3 -m misa_swing.post hold.
 * ------------------------------------------------------------------------------
 
+{{ batch.setup(tool, setup) -}}
 * supplies
 Vdd  vdd  0 {vdd}
 Vbuf vbuf 0 {vdd}
@@ -43,12 +45,17 @@ XwireL wire_l   wirein_l 0  0 wire_pi3
 XrxL   wirein_l dout_l  vdd 0 swing_rx
 CloadL dout_l   0       {{ load_ff }}f
 
-.control
+{% call(index) batch.control(tool, candidates) %}
+{% if tool %}
+tran 2p {{ stop_ns }}n
+write hold_{{ index }}.raw v(din_h) v(dout_h) v(din_l) v(dout_l) v(vdd)
+{% else %}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 2p {{ stop_ns }}n
 wrdata hold_waves.txt v(din_h) v(dout_h) v(din_l) v(dout_l) v(vdd)
-.endc
+{% endif %}
+{% endcall %}
 
 .end

@@ -1,10 +1,12 @@
 * idle    supply current and held bits at the DC operating point
 {{ header }}
+{% import "batch.j2" as batch %}
 * ------------------------------------------------------------------------------
 * One link with din held high and one with din held low, each on its own
 * supply. The operating point is the state after a hold of any length.
 * ------------------------------------------------------------------------------
 
+{{ batch.setup(tool, setup) -}}
 * supplies
 Vddh vddh 0 {vdd}
 Vddl vddl 0 {vdd}
@@ -23,7 +25,7 @@ XwireL wire_l   wirein_l 0    0 wire_pi3
 XrxL   wirein_l dout_l   vddl 0 swing_rx
 CloadL dout_l   0        {{ load_ff }}f
 
-.control
+{% call(index) batch.control(tool, candidates) %}
 op
 let current_high_ua = -i(vddh) * 1e6
 let current_low_ua  = -i(vddl) * 1e6
@@ -41,12 +43,13 @@ if v(dout_l) > half
 end
 let wire_high_v = v(wirein_h)
 let wire_low_v  = v(wirein_l)
-print current_ua
-print hold_errors
-print current_high_ua
-print current_low_ua
-print wire_high_v
-print wire_low_v
-.endc
+{% for name in ("current_ua", "hold_errors", "current_high_ua", "current_low_ua", "wire_high_v", "wire_low_v") %}
+{% if tool %}
+echo "misa: {{ name }} = $&{{ name }}"
+{% else %}
+print {{ name }}
+{% endif %}
+{% endfor %}
+{% endcall %}
 
 .end

@@ -1,12 +1,14 @@
 * prbs    PRBS7 at {{ rate }} Gb/s through the link
 {{ header }}
+{% import "batch.j2" as batch %}
 * ------------------------------------------------------------------------------
 * The extracted swing_drv and swing_rx are joined by the pi3 wire of the
 * corner's variant, both neighbours on vss. din comes from an input buffer
 * of kit devices on its own supply, and dout drives {{ load_ff }} fF.
-* The waveforms go to prbs_waves.txt for python3 -m misa_swing.post prbs.
+* The waveforms go to {{ "prbs_N.raw" if tool else "prbs_waves.txt" }} for python3 -m misa_swing.post prbs.
 * ------------------------------------------------------------------------------
 
+{{ batch.setup(tool, setup) -}}
 * supplies
 Vdd  vdd  0 {vdd}
 Vbuf vbuf 0 {vdd}
@@ -29,12 +31,17 @@ Xwire wire    wire_in 0   0 wire_pi3
 Xrx   wire_in dout    vdd 0 swing_rx
 Cload dout    0       {{ load_ff }}f
 
-.control
+{% call(index) batch.control(tool, candidates) %}
+{% if tool %}
+tran 2p {{ stop_ns }}n
+write prbs_{{ index }}.raw v(din) v(dout) v(wire_in) i(vdd) v(vdd)
+{% else %}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 2p {{ stop_ns }}n
 wrdata prbs_waves.txt v(din) v(dout) v(wire_in) i(vdd) v(vdd)
-.endc
+{% endif %}
+{% endcall %}
 
 .end

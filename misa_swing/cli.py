@@ -1,0 +1,225 @@
+# ------------------------------------------------------------------------------
+# cli.py    misa-swing command line
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import shlex
+import subprocess
+import sys
+from pathlib import Path
+
+from tqdm import tqdm
+
+from misa_swing import aggregate, corners, netlist, runner
+from misa_swing.aggregate import AggregateError, CornerFigures
+from misa_swing.corners import CornerError
+from misa_swing.post import PostError
+from misa_swing.runner import RunError
+from misa_swing.wire import SizesError as WireSizesError
+
+ROOT = corners.ROOT
+LIMITS = ROOT / "signoff/swing_link.limits.toml"
+PROJECT_ROWS = ROOT / "signoff/swing_link.toml"
+BENCHES = ("prbs", "idle", "hold", "psrr")
+CORNER_SETS = {
+    "full":    lambda: corners.full_set(),
+    "signoff": lambda: corners.signoff_set(),
+    "search":  lambda: corners.search_set(),
+}
+
+# figures of the per-corner table of the report
+CORNER_COLUMNS = (
+    ("prbs.bit_errors", "bit errors", "{:.0f}"),
+    ("prbs.swing_min_v", "swing min V", "{:.3f}"),
+    ("prbs.swing_max_v", "swing max V", "{:.3f}"),
+    ("prbs.delay_ps", "delay ps", "{:.0f}"),
+    ("prbs.energy_pj", "energy pJ", "{:.3f}"),
+    ("psrr.step_coeff", "step", "{:.3f}"),
+    ("psrr.ripple_coeff", "ripple", "{:.3f}"),
+    ("idle.current_ua", "idle uA", "{:.4f}"),
+    ("idle.hold_errors", "hold errors", "{:.0f}"),
+    ("hold.first_bit_errors", "first errors", "{:.0f}"),
+    ("hold.first_delay_ps", "first delay ps", "{:.0f}"),
+)
+
+
+# ------------------------------------------------------------------------------
+# Formatting
+# ------------------------------------------------------------------------------
+
+def show(value, form="{:.4g}"):
+    if value is None:
+        return "-"
+    if math.isinf(value):
+        return "no edge" if value > 0 else "-inf"
+    return form.format(value)
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                              capture_output=True, text=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               check=True, capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (no git work tree)"
+    return f"{head}, with uncommitted changes" if dirty else head
+
+
+def worst_table(summary):
+    lines = [
+        "| Row | Figure | Limit | Worst | Corner | Margin | Result |",
+        "|-----|--------|-------|-------|--------|--------|--------|",
+    ]
+    for worst in summary.worst:
+        row = worst.row
+        limit = f"{row.sense} {row.limit:g}"
+        result = "pass" if worst.passed else "FAIL"
+        if row.stretch:
+            result += " (stretch)"
+        lines.append(f"| {row.name} | {row.figure} | {limit} | {show(worst.value)} | "
+                     f"{worst.corner} | {show(worst.margin)} | {result} |")
+    return lines
+
+
+def corner_table(results):
+    header = "| Corner | " + " | ".join(title for _, title, _ in CORNER_COLUMNS) + " |"
+    rule = "|--------|" + "|".join("-" * (len(title) + 2) for _, title, _ in CORNER_COLUMNS) + "|"
+    lines = [header, rule]
+    for result in results:
+        cells = [show(result.values.get(figure), form) for figure, _, form in CORNER_COLUMNS]
+        lines.append(f"| {result.corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# verify
+# ------------------------------------------------------------------------------
+
+def measured_rows(rows, bench_names):
+    kept, left = [], []
+    for row in rows:
+        if row.samples:
+            left.append((row, f"mismatch row of the sign-off run ({row.samples} samples)"))
+        elif row.figure.split(".")[0] not in BENCHES:
+            left.append((row, f"no {row.figure.split('.')[0]} bench in the tool yet"))
+        elif row.figure.split(".")[0] not in bench_names:
+            left.append((row, f"the {row.figure.split('.')[0]} bench was not asked for"))
+        else:
+            kept.append(row)
+    return kept, left
+
+
+def verify(arguments, command):
+    sizes_path = Path(arguments.sizes)
+    sizes = netlist.load_sizes(sizes_path)
+    points = CORNER_SETS[arguments.corners]()
+    bench_names = arguments.benches.split(",")
+    unknown = [name for name in bench_names if name not in BENCHES]
+    if unknown:
+        raise RunError(f"unknown bench {', '.join(unknown)}, expected some of {', '.join(BENCHES)}")
+    rows, left = measured_rows(aggregate.load_rows(LIMITS, PROJECT_ROWS), bench_names)
+
+    folder = Path(arguments.runs) / arguments.name
+    work = folder / "work"
+    decks = [runner.prepare(bench, corner, [sizes], work / f"{bench}_{corner.name}", command)
+             for corner in points for bench in bench_names]
+
+    with tqdm(total=len(decks), desc="verify", unit="deck", file=sys.stderr) as bar:
+        batch = runner.run(decks, parallel=arguments.jobs, progress=bar.update)
+
+    results = []
+    for corner in points:
+        values, feasible, reasons = {}, True, []
+        for deck, outcomes in zip(batch.decks, batch.outcomes):
+            if deck.corner.name == corner.name:
+                values.update(outcomes[0].values)
+                if not outcomes[0].feasible:
+                    feasible = False
+                    reasons.append(f"{deck.bench}: {outcomes[0].reason}")
+        results.append(CornerFigures(corner.name, values, feasible, "; ".join(reasons)))
+    summary = aggregate.aggregate(rows, results)
+
+    table = worst_table(summary)
+    print("\n".join(table))
+    verdict = "every measured row passes" if summary.passed else "rows fail"
+    print(f"verify: {verdict}; report in {folder / 'report.md'}")
+
+    chosen_by = sizes.get("source", {}).get("chosen_by", "not stated")
+    report = [
+        f"# Verify run {arguments.name}",
+        "",
+        "This report was written by `misa-swing verify`.",
+        "",
+        f"- Command: `{command}`",
+        f"- Commit: {commit()}",
+        f"- Sizes: `{sizes_path}` ({chosen_by})",
+        f"- Corners: {arguments.corners} set, {len(points)} points",
+        f"- Benches: {', '.join(bench_names)}, at schematic level with the pi3 wire of each corner's variant",
+        f"- Simulations: {batch.simulations} in {len(decks)} decks, ngspice one thread each, "
+        f"{arguments.jobs or runner.cores()} at once, {batch.cpu_seconds:.0f} s of CPU",
+        "",
+        "## 1. Worst case over corners",
+        "",
+        "Each row's worst case over the corners, the corner that set it and the margin "
+        "against the limit (negative where the row fails) are listed below.",
+        "",
+        *table,
+        "",
+    ]
+    if not summary.feasible:
+        report += ["Corners where the link did not switch are listed below.", ""]
+        report += [f"- {corner}: {reason}" for corner, reason in summary.infeasible]
+        report.append("")
+    report += [
+        "## 2. Figures at each corner",
+        "",
+        "The main figures at every corner are listed below. A delay shown as \"no edge\" "
+        "means that at least one edge did not reach dout.",
+        "",
+        *corner_table(results),
+        "",
+        "## 3. Rows not measured here",
+        "",
+        "The rows below are not measured by this run.",
+        "",
+        *[f"- {row.name} ({row.figure}): {reason}" for row, reason in left],
+        "",
+    ]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.md").write_text("\n".join(report).rstrip() + "\n")
+    return 0 if summary.passed else 1
+
+
+# ------------------------------------------------------------------------------
+# Entry point
+# ------------------------------------------------------------------------------
+
+def parser():
+    top = argparse.ArgumentParser(prog="misa-swing", description="Sizing tool of the low-swing link")
+    steps = top.add_subparsers(dest="step", required=True)
+    check = steps.add_parser("verify", help="every bench over a corner set, worst case of each row")
+    check.add_argument("--sizes", default="design/sizes.toml", help="sizes file of the design")
+    check.add_argument("--name", default="verify", help="run folder under the runs folder")
+    check.add_argument("--runs", default="runs", help="folder that holds the run folders")
+    check.add_argument("--corners", choices=sorted(CORNER_SETS), default="full")
+    check.add_argument("--benches", default=",".join(BENCHES), help="comma-separated benches")
+    check.add_argument("--jobs", type=int, default=None, help="decks at once (default: cores)")
+    return top
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    arguments = parser().parse_args(argv)
+    command = shlex.join(["misa-swing", *argv])
+    try:
+        return verify(arguments, command)
+    except (RunError, AggregateError, CornerError, PostError,
+            netlist.SizesError, WireSizesError) as error:
+        print(f"misa-swing {arguments.step}: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,305 @@
+# ------------------------------------------------------------------------------
+# runner.py    batched ngspice runs through spicelib
+# ------------------------------------------------------------------------------
+
+import logging
+import math
+import os
+import re
+import resource
+import shutil
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead, SimRunner
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from misa_swing import benches, netlist, post, wire
+from misa_swing.kit import KIT, KitError, kit_path
+
+SPICEINIT = "libs.tech/ngspice/.spiceinit"
+DECK = "deck.sp"
+RUN = "run.sp"
+CELLS = ("swing_drv", "swing_rx")
+
+# Every ngspice complaint that voids a run contains one of these words. The
+# kit prints no such line on a clean run.
+ERROR = re.compile(r"\b(error|fatal|aborted|interrupted)\b", re.IGNORECASE)
+FIGURE = re.compile(r"^misa: ([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+# traces of each bench's raw file, by post-processing column
+TRACES = {
+    "prbs": {"din": "v(din)", "dout": "v(dout)", "wire_in": "v(wire_in)",
+             "i_vdd": "i(vdd)", "vdd": "v(vdd)"},
+    "hold": {"din_high": "v(din_h)", "dout_high": "v(dout_h)", "din_low": "v(din_l)",
+             "dout_low": "v(dout_l)", "vdd": "v(vdd)"},
+    "psrr": {"din": "v(din_ref)",
+             **{f"wire_{link}": f"v(wire_in_{link})" for link in post.PSRR_LINKS},
+             **{f"vdd_{link}": f"v(vdd_{link})" for link in post.PSRR_LINKS}},
+}
+PRINTED = {"idle": ("current_ua", "hold_errors", "current_high_ua", "current_low_ua",
+                    "wire_high_v", "wire_low_v")}
+
+
+class RunError(Exception):
+    pass
+
+
+@dataclass
+class Deck:
+    bench:      str
+    corner:     object             # corners.Corner
+    folder:     Path
+    candidates: list[dict]         # full sizes of each candidate
+
+    @property
+    def name(self):
+        return f"{self.bench} deck {self.folder / DECK}"
+
+    def where(self):
+        return f"{self.name} at corner {self.corner.name}"
+
+
+@dataclass
+class Outcome:
+    values:   dict[str, float]
+    feasible: bool = True
+    reason:   str = ""
+
+
+@dataclass
+class Batch:
+    decks:       list[Deck]
+    outcomes:    list[list[Outcome]] = field(default_factory=list)
+    simulations: int = 0
+    cpu_seconds: float = 0.0
+
+
+# ------------------------------------------------------------------------------
+# Simulator
+# ------------------------------------------------------------------------------
+
+class FolderNgspice(NGspiceSimulator):
+    """ngspice started in the deck's own folder, where its .spiceinit lies."""
+
+    _compatibility_mode = None
+
+    @classmethod
+    def run(cls, netlist_file, cmd_line_switches=None, timeout=None, stdout=None,
+            stderr=None, cwd=None, exe_log=False):
+        # limits are counts of runs, so no run is ever cut off by time
+        folder = Path(netlist_file).parent
+        return super().run(netlist_file, cmd_line_switches, None, stdout, stderr,
+                           cwd=folder, exe_log=exe_log)
+
+
+def cores():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+# ------------------------------------------------------------------------------
+# Deck preparation
+# ------------------------------------------------------------------------------
+
+def spiceinit(kit=KIT):
+    try:
+        path = kit_path(SPICEINIT, "kit's .spiceinit", kit)
+    except KitError as error:
+        raise RunError(str(error)) from None
+    if not path.is_file():
+        raise RunError(f"the kit's .spiceinit is missing: {path}")
+    return path
+
+
+def number(value):
+    return f"{value:.10g}"
+
+
+def prepare(bench, corner, candidates, folder, command, mismatch=False):
+    """Write one deck that loads the corner once and steps through candidates."""
+    if not candidates:
+        raise RunError(f"{bench} deck at corner {corner.name}: no candidate")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+    first = candidates[0]
+    parameters = [netlist.size_parameters(sizes) for sizes in candidates]
+    for index, (sizes, values) in enumerate(zip(candidates, parameters)):
+        if sizes["wire"] != first["wire"]:
+            raise RunError(f"{bench} deck at corner {corner.name}: candidate {index} has "
+                           f"another wire, and one deck holds one wire model")
+        if values.keys() != parameters[0].keys():
+            raise RunError(f"{bench} deck at corner {corner.name}: candidate {index} has "
+                           f"other size names than candidate 0")
+
+    shutil.copy(spiceinit(), folder / ".spiceinit")
+    cells = [netlist.render(cell, first, command, parametric=True) for cell in CELLS]
+    (folder / "cells.spice").write_text("\n".join(cells))
+    (folder / "wire_pi3.sp").write_text(wire.render_wire(first["wire"], command))
+
+    setup = corner.header(mismatch)
+    setup += [f".param {name}={number(value)}" for name, value in parameters[0].items()]
+    setup += [".include cells.spice", ".include wire_pi3.sp"]
+    steps = [{name: number(value) for name, value in values.items()} for values in parameters]
+    form = benches.ToolForm(setup=setup, candidates=steps)
+    (folder / DECK).write_text(benches.render(bench, command, form))
+    return Deck(bench, corner, folder, list(candidates))
+
+
+# ------------------------------------------------------------------------------
+# Log and raw files
+# ------------------------------------------------------------------------------
+
+def parse_log(text, deck):
+    """Figures printed by each candidate of a tool deck, in order."""
+    errors = [line.strip() for line in text.splitlines()
+              if ERROR.search(line) and not line.startswith("misa:")]
+    if errors:
+        raise RunError(f"{deck.where()}: ngspice reports: {' | '.join(errors[:3])}")
+
+    groups, done = [], False
+    for line in text.splitlines():
+        if not line.startswith("misa:"):
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise RunError(f"{deck.where()}: unparsable line '{line.strip()}'")
+        name, value = match.groups()
+        try:
+            value = float(value)
+        except ValueError:
+            raise RunError(f"{deck.where()}: unparsable value in '{line.strip()}'") from None
+        if not math.isfinite(value):
+            raise RunError(f"{deck.where()}: {name} is not a finite number")
+        if done:
+            raise RunError(f"{deck.where()}: figure printed after the end mark")
+        if name == "candidate":
+            if int(value) != len(groups):
+                raise RunError(f"{deck.where()}: candidate {int(value)} out of order")
+            groups.append({})
+        elif name == "done":
+            done = True
+        elif not groups:
+            raise RunError(f"{deck.where()}: figure {name} before the first candidate")
+        else:
+            groups[-1][name] = value
+
+    if not done:
+        raise RunError(f"{deck.where()}: the deck stopped before its end mark")
+    if len(groups) != len(deck.candidates):
+        raise RunError(f"{deck.where()}: {len(groups)} candidates ran, "
+                       f"{len(deck.candidates)} were given")
+    return groups
+
+
+def read_raw(path, traces, deck):
+    if not path.is_file():
+        raise RunError(f"{deck.where()}: raw file {path.name} is missing")
+    try:
+        raw = RawRead(str(path), dialect="ngspice", verbose=False)
+    except Exception as error:
+        raise RunError(f"{deck.where()}: raw file {path.name} cannot be read: {error}") from None
+    names = {name.lower(): name for name in raw.get_trace_names()}
+    waves = {"time": np.asarray(raw.get_trace(names["time"]).get_wave(0), dtype=float)}
+    for column, trace in traces.items():
+        if trace not in names:
+            raise RunError(f"{deck.where()}: raw file {path.name} has no trace {trace}")
+        waves[column] = np.asarray(raw.get_trace(names[trace]).get_wave(0), dtype=float)
+    if not all(np.all(np.isfinite(values)) for values in waves.values()):
+        raise RunError(f"{deck.where()}: raw file {path.name} holds a value that is not finite")
+    if np.any(np.diff(waves["time"]) <= 0):
+        raise RunError(f"{deck.where()}: time does not increase in {path.name}")
+    return waves
+
+
+def figures(deck, index, printed):
+    bench = deck.bench
+    if bench in PRINTED:
+        missing = [name for name in PRINTED[bench] if name not in printed]
+        if missing:
+            raise RunError(f"{deck.where()}: candidate {index} printed no {', '.join(missing)}")
+        return Outcome({f"{bench}.{name}": printed[name] for name in PRINTED[bench]})
+
+    waves = read_raw(deck.folder / f"{bench}_{index}.raw", TRACES[bench], deck)
+    try:
+        if bench == "prbs":
+            result = post.analyse_prbs(waves)
+        elif bench == "hold":
+            result = post.analyse_hold(waves)
+        else:
+            result = post.analyse_psrr(waves)
+    except post.PostError as error:
+        raise RunError(f"{deck.where()}: candidate {index}: {error}") from None
+
+    values = {f"{bench}.{name}": float(value) for name, value in vars(result).items()
+              if isinstance(value, (int, float))}
+    if bench == "prbs":
+        if result.edges_lost:
+            values["prbs.delay_ps"] = math.inf
+        if not result.switching:
+            values["prbs.bit_errors"] = float(result.bits_checked)
+            return Outcome(values, False, "no edge at dout")
+    if bench == "hold" and result.first_edges_lost:
+        values["hold.first_delay_ps"] = math.inf
+    return Outcome(values)
+
+
+def collect(deck, task):
+    if task is None:
+        raise RunError(f"{deck.where()}: spicelib did not start the run")
+    log = deck.folder / "run.log"
+    if task.retcode != 0:
+        failed = deck.folder / "run.fail"
+        text = failed.read_text(errors="replace") if failed.is_file() else ""
+        errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+        detail = " | ".join(errors[:3]) or "no log"
+        raise RunError(f"{deck.where()}: ngspice exited with {task.retcode}: {detail}")
+    if not log.is_file():
+        raise RunError(f"{deck.where()}: ngspice wrote no log")
+    printed = parse_log(log.read_text(errors="replace"), deck)
+    return [figures(deck, index, values) for index, values in enumerate(printed)]
+
+
+# ------------------------------------------------------------------------------
+# Batch
+# ------------------------------------------------------------------------------
+
+def run(decks, parallel=None, progress=None):
+    """Run every deck, as many at once as there are cores, one thread each."""
+    os.environ["PDK"] = KIT
+    os.environ["OMP_NUM_THREADS"] = "1"
+    logging.getLogger("spicelib").setLevel(logging.CRITICAL)
+    parallel = parallel or cores()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    runner = SimRunner(simulator=FolderNgspice, parallel_sims=parallel, timeout=math.inf)
+    tasks, reported = [], 0
+
+    def advance():
+        nonlocal reported
+        runner.update_completed()
+        finished = len(runner.completed_tasks)
+        if progress is not None and finished > reported:
+            progress(finished - reported)
+        reported = finished
+
+    for deck in decks:
+        tasks.append(runner.run(deck.folder / DECK, run_filename=RUN, exe_log=True))
+        advance()
+    while runner.active_tasks:
+        time.sleep(0.2)
+        advance()
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    batch = Batch(decks=list(decks))
+    batch.outcomes = [collect(deck, task) for deck, task in zip(decks, tasks)]
+    batch.simulations = sum(len(deck.candidates) for deck in decks)
+    batch.cpu_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return batch

@@ -1,0 +1,36 @@
+{#- control block of every bench, in the sign-off or the tool's form -#}
+{% macro control(tool, candidates) %}
+.control
+{% if tool %}
+set num_threads=1
+set filetype=binary
+{% for candidate in candidates %}
+{% if not loop.first %}
+{% for name, value in candidate.items() %}
+alterparam {{ name }}={{ value }}
+{% endfor %}
+reset
+{% endif %}
+echo "misa: candidate = {{ loop.index0 }}"
+{{ caller(loop.index0) -}}
+destroy all
+{% endfor %}
+echo "misa: done = 1"
+{% else %}
+{{ caller(none) -}}
+{% endif %}
+.endc
+{% endmacro %}
+
+{#- models, corner and cells of the tool's form -#}
+{% macro setup(tool, lines) %}
+{% if tool %}
+* ------------------------------------------------------------------------------
+* Tool set-up
+* ------------------------------------------------------------------------------
+{% for line in lines %}
+{{ line }}
+{% endfor %}
+
+{% endif %}
+{% endmacro %}

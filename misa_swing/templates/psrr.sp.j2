@@ -1,0 +1,53 @@
+* psrr    supply step and ripple during PRBS7
+{{ header }}
+{% import "batch.j2" as batch %}
+* ------------------------------------------------------------------------------
+* Four links see the same PRBS7 din, each from its own input buffer on vbuf.
+* The reference link keeps vdd steady. The others get a {{ step_mv }} mV step up,
+* a {{ step_mv }} mV step down ({{ edge_ps }} ps edges, at {{ step_ns }} ns) or {{ ripple_mhz }} MHz ripple of
+* {{ ripple_pp_mv }} mV peak to peak (from {{ ripple_ns }} ns). The wire is read at each receiver
+* input at bit ends, against the reference link. The waveforms go to
+* {{ "psrr_N.raw" if tool else "psrr_waves.txt" }} for python3 -m misa_swing.post psrr.
+* ------------------------------------------------------------------------------
+
+{{ batch.setup(tool, setup) -}}
+* supplies
+Vref  vdd_ref  0 {vdd}
+Vup   vdd_up   0 PWL(0 {vdd} {{ step_ns }}n {vdd} {{ step_end_ns }}n {vdd+{{ step_v }}})
+Vdown vdd_down 0 PWL(0 {vdd} {{ step_ns }}n {vdd} {{ step_end_ns }}n {vdd-{{ step_v }}})
+Vrip  vdd_rip  0 SIN({vdd} {{ ripple_v }} {{ ripple_mhz }}meg {{ ripple_ns }}n)
+Vbuf  vbuf     0 {vdd}
+
+* pattern, {{ bits }} bits from {{ start_ns }} ns
+Vpat pat 0 PWL(
+{{ pwl }}
++ )
+Esrc src 0 pat 0 {vdd}
+{% for link in links %}
+
+* link {{ link }}
+XB1N_{{ link }}  src_b_{{ link }}   src              0    0    sg13_lv_nmos w={{ buffer.wn1 }}u l=0.13u ng=1
+XB1P_{{ link }}  src_b_{{ link }}   src              vbuf vbuf sg13_lv_pmos w={{ buffer.wp1 }}u l=0.13u ng=1
+XB2N_{{ link }}  din_{{ link }}     src_b_{{ link }} 0    0    sg13_lv_nmos w={{ buffer.wn2 }}u l=0.13u ng=1
+XB2P_{{ link }}  din_{{ link }}     src_b_{{ link }} vbuf vbuf sg13_lv_pmos w={{ buffer.wp2 }}u l=0.13u ng=1
+Xdrv_{{ link }}  din_{{ link }}     wire_{{ link }}    vdd_{{ link }} 0 swing_drv
+Xwire_{{ link }} wire_{{ link }}    wire_in_{{ link }} 0        0 wire_pi3
+Xrx_{{ link }}   wire_in_{{ link }} dout_{{ link }}    vdd_{{ link }} 0 swing_rx
+Cload_{{ link }} dout_{{ link }}    0                  {{ load_ff }}f
+{% endfor %}
+
+{% set vectors %}v(din_ref){% for link in links %} v(wire_in_{{ link }}){% endfor %}{% for link in links %} v(vdd_{{ link }}){% endfor %}{% endset %}
+{% call(index) batch.control(tool, candidates) %}
+{% if tool %}
+tran 2p {{ stop_ns }}n
+write psrr_{{ index }}.raw {{ vectors }}
+{% else %}
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 2p {{ stop_ns }}n
+wrdata psrr_waves.txt {{ vectors }}
+{% endif %}
+{% endcall %}
+
+.end

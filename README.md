@@ -23,6 +23,12 @@ Two commands do all the set-up on a fresh machine.
 `.ci/run` installs the Debian packages it needs, runs both, and prints the
 pending list.
 
+The tool's own evaluation is run by hand, outside CI. `misa-swing verify`
+(in `build/venv/bin`) runs every bench over the full set of 45 corners on the
+design in `design/sizes.toml`, prints the worst case of each row, and writes
+`runs/NAME/report.md`. It takes about 6 minutes on 8 cores. doc/tool.md
+describes the corner sets, the batched runner and the failure rules.
+
 ## 2. Tools
 
 The following tools must be on the machine. They are not installed by the
@@ -43,15 +49,16 @@ all served by PyPI under these names, so no substitute is used.
 
 | Path | Contents |
 |------|----------|
-| `misa_swing/` | kit metal data, wire model, netlist and deck generators, bench post-processing |
+| `misa_swing/` | kit metal data, wire model, corner sets, netlist and deck generators, batched runner, bench post-processing, worst-case aggregator, command line |
 | `misa_swing/templates/` | Jinja2 templates of the cells and benches |
 | `design/sizes.toml` | sizes and wire choice, read by templates and layout scripts |
 | `cells/` | generated cell netlists |
 | `layout/` | KLayout scripts of each cell |
 | `benches/` | sign-off decks and the generated pi3 wire model |
 | `signoff/` | sign-off configuration, the copied specification, pending list |
-| `doc/` | hand sizing, design review table |
-| `tests/` | pytest; `tests/cases/` holds inputs written by the project |
+| `doc/` | hand sizing, tool description, design review table |
+| `runs/` | reports of quoted tool runs |
+| `tests/` | pytest; `tests/cases/` holds inputs written by the project, `tests/faults/` the patches of planted faults |
 
 Generated files say in their first line which command wrote them. The
 specification files `signoff/*.limits.toml` are copies of the locked

@@ -130,3 +130,44 @@ from the DC operating point is 28 to 124 ps slower than the worst PRBS edge
 at the corners that work, which is expected because the held wire starts
 from near a rail (1.05 V or 0.03 V at tt) rather than from its level within a
 bit.
+
+## 5. Supply attenuation
+
+The supply attenuation benches of the tool core (doc/tool.md section 6) were
+run on the first link both ways. The table below gives the two coefficients
+on the extracted cells from `signoff run signoff/swing_link.toml` on the work
+tree of the commit that added the benches (SIGNOFF OPEN, both rows on the
+pending list).
+
+| Corner | step_coeff | ripple_coeff |
+|--------|------------|--------------|
+| tt | 0.926 | 0.893 |
+| ss_cold | 0.920 | 0.809 |
+| ss_hot | 0.924 | 0.882 |
+| ff_cold | 0.927 | 0.901 |
+| ff_hot | 0.927 | 0.904 |
+| sf_cold | 0.928 | 0.862 |
+| fs_hot | 0.926 | 0.896 |
+
+At schematic level over the full set of 45 corners (`runs/verify_first_link`),
+the step coefficient lies between 0.920 and 0.932, worst at sf_m40_lo (sf,
+−40 °C, low wire), and the ripple coefficient between 0.810 and 0.907, worst at
+sf_27_lo. Both miss the limit of 0.3 by a factor of
+about three at every corner.
+
+The cause is the driver's high level. The NMOS follower's gate is driven from
+vdd by the pre-driver, so a step on vdd moves its gate and drain together, and
+its source (the wire) follows with the follower's gain. At tt the wire moves by
+90 to 93 mV of a 100 mV step at the ends of high bits and by less than 5 mV at
+the ends of low bits, where the PMOS follower's gate is at vss. A driver whose
+high level is referenced to ground, as planned for `grd`, is needed to meet
+the row.
+
+## 6. Full corner set
+
+The verify run on the full set also shows where the first link fails outside
+the seven signed-off corners. At fs and −40 °C, which no signed-off corner
+covers, the first bit after a hold is lost (2 to 6 errors) at every wire
+variant, and the PRBS run loses 24 bits with the high-RC wire. At ss and −40 °C
+every wire variant loses bits, the low-RC wire included. The figures of every
+point are in section 2 of the run's report.

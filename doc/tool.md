@@ -1,0 +1,127 @@
+# misa-swing tool core
+
+## 1. Design
+
+The tool evaluates a link design from its sizes file over a set of corners and
+reduces every figure to its worst case. It renders each bench from the same
+Jinja2 template as the sign-off deck under `benches/`, runs the decks through
+spicelib's runner and takes the figures from ngspice's printed lines and raw
+files. `misa-swing verify` is the first step built on it.
+
+The modules are listed below.
+
+| Module | Contents |
+|--------|----------|
+| `misa_swing/corners.py` | corner sets read from the kit's `cornerMOSlv.lib` and the locked limits file |
+| `misa_swing/templates/` | cell and bench templates, with `batch.j2` for the control block of both forms |
+| `misa_swing/benches.py` | renders a bench in its sign-off form or in the tool's form |
+| `misa_swing/runner.py` | writes run folders, starts ngspice through spicelib, reads logs and raw files |
+| `misa_swing/post.py` | figures of the prbs, hold and psrr benches from their waveforms |
+| `misa_swing/aggregate.py` | worst case of each row over corners, with its corner and margin |
+| `misa_swing/cli.py` | the `misa-swing` command |
+
+## 2. Corners
+
+Each corner loads one process section of `cornerMOSlv.lib` (`mos_tt`, `mos_ss`,
+`mos_ff`, `mos_sf`, `mos_fs`, or its `_mismatch` section), sets the temperature
+and sets `vdd`, `wire_r` and `wire_c`. The sections are read from the kit under
+$PDK_ROOT, and a missing section is an error before any deck is written.
+
+The tool knows three corner sets, which are listed below.
+
+| Set | Points | Source |
+|-----|--------|--------|
+| full | 45: five processes at −40, 27 and 125 °C, each with the low, typical and high wire | built by the tool, named `PROCESS_TEMP_WIRE` (`ss_m40_hi`) |
+| signoff | the seven corners of the specification | the `[[corner]]` tables of `signoff/swing_link.limits.toml` |
+| search | `ss_cold`, `ff_hot`, `fs_hot`, `sf_cold` | taken from the signoff set |
+
+Every signed-off corner is a point of the full set, and a test holds them equal.
+
+## 3. Decks and runs
+
+A bench template renders in two forms. The sign-off form is a plain deck for
+`signoff run`, which supplies the models, temperature, parameters and cells
+itself. The tool's form adds the corner's `.lib`, `.temp` and `.param` lines,
+every size of the driver and receiver as a global `.param`, and the cell
+netlists rendered with those parameters in place of numbers. Its control block
+runs the first candidate, then sets each further candidate with `alterparam`
+and `reset`, so the corner's models are loaded once per deck. Candidates in one
+deck share the wire model.
+
+Each deck runs in its own folder under the run folder, with a copy of the
+kit's `.spiceinit` beside it, PDK=ihp-sg13g2 and OMP_NUM_THREADS=1. spicelib's
+`SimRunner` starts as many decks at once as the process may use cores. No run
+has a time limit, so the size of a run is set only by its count of decks and
+candidates.
+
+## 4. Figures and failures
+
+Each candidate's figures are printed as `misa: NAME = VALUE` lines between a
+candidate mark and an end mark, or written to a raw file per candidate that
+spicelib reads. The cases below stop the step with an error that names the
+deck and the corner.
+
+- ngspice exits with an error, or its log holds a line with "error", "fatal",
+  "aborted" or "interrupted"
+- a `misa:` line that does not parse, a value that is not a finite number, a
+  candidate out of order or the end mark missing
+- a figure that the bench must print is missing, or a raw file or trace is
+  missing or not finite
+- the post-processing cannot read the run, for example because din does not
+  follow the pattern or a supply disturbance is not as defined
+
+A link that simulates cleanly but never switches dout is an infeasible
+candidate and not an error. Its bit errors are set to the bits compared and its
+delay to no edge (infinity), and the caller goes on. An edge that never reaches
+dout also records the delay as no edge.
+
+## 5. Worst case
+
+The rows are the `[[spec]]` tables of the locked limits file and of
+`signoff/swing_link.toml`. The worst case is the greatest value over the
+corners for a max row and the least for a min row, and the first corner wins a
+tie. The margin is limit minus value for a max row and value minus limit for a
+min row, so it is negative where the row fails. A corner that did not switch
+makes the candidate infeasible. The mismatch rows of the sign-off configuration
+are not aggregated by the tool, which runs mean models.
+
+## 6. Supply attenuation bench
+
+Four copies of the link see the same PRBS7 din, each from its own input buffer.
+The reference copy keeps `vdd` steady. The second and third get a 100 mV step up
+and down (100 ps edges) in the middle of bit 16, and the fourth 100 MHz ripple
+of 100 mV peak to peak from the start of bit 16. The wire is sampled at each
+receiver input at the bit ends of the prbs bench, and each disturbed copy is
+compared with the reference copy at the same instants. The figures are listed
+below.
+
+| Figure | Definition |
+|--------|------------|
+| `step_coeff` | the worse of the two steps: the largest change over the 32 bit ends after the step, over 100 mV |
+| `step_up_coeff`, `step_down_coeff` | the same for each step alone |
+| `ripple_coeff` | the largest change over the 64 bit ends after the ripple starts, over 50 mV |
+
+The post-processing checks each applied disturbance against its definition at
+every sampling instant (within 2 mV) and fails the run where it differs. The
+figures were held to a closed form on a wire held only by a 300 Ω and 100 Ω
+divider, which gives 0.25 for both steps and 0.25 times the largest sampled
+sine for the ripple (`tests/test_psrr.py`).
+
+## 7. verify
+
+`misa-swing verify` runs the prbs, idle, hold and psrr benches at every corner
+of a set on the design in a sizes file, at schematic level with the π3 wire of
+each corner's variant. It prints the worst case of each row, its corner and its
+margin, and writes `runs/NAME/report.md` with the command, the commit, the
+count of simulations and their CPU time. Its options are listed below.
+
+| Option | Default | Use |
+|--------|---------|-----|
+| `--sizes` | `design/sizes.toml` | the design |
+| `--name` | `verify` | the run folder under `runs/` |
+| `--corners` | `full` | `full`, `signoff` or `search` |
+| `--benches` | `prbs,idle,hold,psrr` | a subset of the benches |
+| `--jobs` | the cores the process may use | decks at once |
+
+The command exits with 0 when every measured binding row passes, 1 when one
+fails and 2 when the step stops with an error.
