@@ -112,6 +112,8 @@ def measured_rows(rows, bench_names):
 
 
 def verify(arguments, command):
+    # the commit is taken before the run, so that later edits are not credited to it
+    revision = commit()
     sizes_path = Path(arguments.sizes)
     sizes = netlist.load_sizes(sizes_path)
     points = CORNER_SETS[arguments.corners]()
@@ -153,7 +155,7 @@ def verify(arguments, command):
         "This report was written by `misa-swing verify`.",
         "",
         f"- Command: `{command}`",
-        f"- Commit: {commit()}",
+        f"- Commit: {revision}",
         f"- Sizes: `{sizes_path}` ({chosen_by})",
         f"- Corners: {arguments.corners} set, {len(points)} points",
         f"- Benches: {', '.join(bench_names)}, at schematic level with the pi3 wire of each corner's variant",

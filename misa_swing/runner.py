@@ -126,6 +126,10 @@ def prepare(bench, corner, candidates, folder, command, mismatch=False):
         raise RunError(f"{bench} deck at corner {corner.name}: no candidate")
     folder = Path(folder)
     if folder.exists():
+        # only an earlier run folder is cleared, never a folder of other files
+        if any(folder.iterdir()) and not (folder / DECK).is_file():
+            raise RunError(f"{bench} deck at corner {corner.name}: {folder} holds files "
+                           f"but no {DECK}, so it is not a run folder")
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
 

@@ -84,6 +84,13 @@ def test_no_candidate_fails(tmp_path):
         runner.prepare("idle", signed_off("tt"), [], tmp_path / "idle", "test")
 
 
+def test_folder_of_other_files_is_kept(tmp_path):
+    (tmp_path / "notes.txt").write_text("keep")
+    with pytest.raises(runner.RunError, match="not a run folder"):
+        runner.prepare("idle", signed_off("tt"), [design()], tmp_path, "test")
+    assert (tmp_path / "notes.txt").is_file()
+
+
 def test_missing_spiceinit_fails(tmp_path, monkeypatch):
     corner = signed_off("tt")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))

@@ -135,8 +135,8 @@ bit.
 
 The supply attenuation benches of the tool core (doc/tool.md section 6) were
 run on the first link both ways. The table below gives the two coefficients
-on the extracted cells from `signoff run signoff/swing_link.toml` on the work
-tree of the commit that added the benches (SIGNOFF OPEN, both rows on the
+on the extracted cells from the `signoff run signoff/swing_link.toml` of
+`.ci/run` on a clean clone of commit 619f1a7 (SIGNOFF OPEN, both rows on the
 pending list).
 
 | Corner | step_coeff | ripple_coeff |
@@ -149,7 +149,8 @@ pending list).
 | sf_cold | 0.928 | 0.862 |
 | fs_hot | 0.926 | 0.896 |
 
-At schematic level over the full set of 45 corners (`runs/verify_first_link`),
+At schematic level over the full set of 45 corners (`runs/verify_first_link`,
+commit 619f1a7),
 the step coefficient lies between 0.920 and 0.932, worst at sf_m40_lo (sf,
 −40 °C, low wire), and the ripple coefficient between 0.810 and 0.907, worst at
 sf_27_lo. Both miss the limit of 0.3 by a factor of
