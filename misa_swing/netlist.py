@@ -89,6 +89,8 @@ def size_parameters(sizes):
             if isinstance(value, dict):
                 walk(value, name)
             elif is_number(value):
+                if value <= 0:
+                    raise SizesError(f"size {name} = {value} is not positive")
                 found[name] = float(value)
 
     for table in SIZED:

@@ -28,7 +28,7 @@ def read_wire(sizes_path):
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"{path}: {error}") from None
 
-    return check_wire(sizes.get("wire"), path)
+    return sizes.get("wire")
 
 
 def check_wire(wire, path):
@@ -55,10 +55,11 @@ def pick(name, values):
 
 def render(sizes_path, out_name):
     command = shlex.join(["python3", "-m", "misa_swing.wire", str(sizes_path), str(out_name)])
-    return render_wire(read_wire(sizes_path), command)
+    return render_wire(read_wire(sizes_path), command, sizes_path)
 
 
-def render_wire(wire, command):
+def render_wire(wire, command, source="the [wire] table"):
+    check_wire(wire, source)
     metal = wire["metal"]
     width = wire["width_um"]
     spacing = wire["spacing_um"]

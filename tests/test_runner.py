@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from misa_swing import corners, netlist, prbs, runner
+from misa_swing import corners, netlist, prbs, runner, wire
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -77,6 +77,20 @@ def test_candidates_with_two_wires_fail(tmp_path):
     other["wire"]["spacing_um"] = 2.0
     with pytest.raises(runner.RunError, match="another wire"):
         runner.prepare("idle", signed_off("tt"), [design(), other], tmp_path / "idle", "test")
+
+
+def test_non_positive_size_fails(tmp_path):
+    sizes = design()
+    sizes["receiver"]["input"]["wn"] = 0.0
+    with pytest.raises(netlist.SizesError, match="receiver_input_wn = 0.0 is not positive"):
+        runner.prepare("idle", signed_off("tt"), [sizes], tmp_path / "idle", "test")
+
+
+def test_wire_without_width_fails(tmp_path):
+    sizes = design()
+    del sizes["wire"]["width_um"]
+    with pytest.raises(wire.SizesError, match="no 'width_um'"):
+        runner.prepare("idle", signed_off("tt"), [sizes], tmp_path / "idle", "test")
 
 
 def test_no_candidate_fails(tmp_path):
