@@ -12,11 +12,12 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZES    := design/sizes.toml
 CELLS    := swing_drv swing_rx swing_link
 NETLISTS := $(CELLS:%=cells/%.spice)
-DECKS    := benches/prbs.sp benches/hold.sp benches/idle.sp benches/psrr.sp
+DECKS    := benches/prbs.sp benches/hold.sp benches/idle.sp benches/psrr.sp \
+            benches/prbs_drawn.sp benches/psrr_drawn.sp
 GDS      := $(CELLS:%=build/gds/%.gds)
 LAYOUT_LIB := layout/common.py
 
-.PHONY: all install netlists layout test run signoff clean
+.PHONY: all install netlists layout test pi3check run signoff clean
 
 all: netlists layout
 
@@ -65,6 +66,12 @@ layout: $(GDS)
 
 test: install
 	$(PYTHON) -m pytest -q
+
+# the drawn wire is the link's wire net less the cells' own, read from
+# signoff's extraction
+pi3check: netlists layout
+	signoff extract signoff/swing_link.toml
+	$(PYTHON) -m misa_swing.pi3check benches/wire_pi3.sp build/extracted cells/swing_link.spice
 
 signoff: netlists layout
 	signoff run signoff/swing_link.toml

@@ -33,8 +33,9 @@ the step of the plan's order of work that will.
      - ``tests/test_wire.py`` (coupling of the generated pi3 into each
        neighbour against the kit reader), and the psrr step and ripple rows,
        whose bench joins the driver and receiver through the coupled pi3, at
-       every corner in ``signoff run``. The comparison of the coupling with
-       the extraction of the drawn wire is not yet covered (step 7).
+       every corner in ``signoff run``. The pi3's total against the
+       extraction of the drawn wire is held by ``make pi3check`` in CI, and
+       the drawn link's own psrr rows run in ``signoff run`` (finding 14).
    * - 2
      - The wire corners of the specification reach no element of the
        extracted link, which is extracted once at the typical variant.
@@ -42,8 +43,10 @@ the step of the plan's order of work that will.
      - The benches join the extracted driver and receiver through
        ``benches/wire_pi3.sp``, whose values follow ``wire_r`` and ``wire_c``.
      - ``tests/test_wire.py`` (the pi3 at each variant against the kit's
-       low, typical and high rules). The pi3 against Magic comparison is not
-       yet covered (step 7).
+       low, typical and high rules). The pi3 at the typical variant is held
+       to Magic's extraction of the drawn wire by ``make pi3check`` in CI
+       (finding 15). The drawn wire itself is simulated at its typical
+       extraction only.
    * - 3
      - A full search at every corner costs about 35 hours on 8 cores.
      - medium
@@ -142,31 +145,39 @@ findings with the fix in the plan and what covers it now.
      - high
      - The pi3's total is never less than the isolated wire's at the same
        variant, the shortfall going to the ground share.
-     - Not yet covered (step 7). The present pi3 adds the whole fringe and
-       the whole sidewall, which lies above the isolated wire at every
-       spacing. ``todo:check:pi3_isolated_floor`` in ``signoff/pending``.
+     - ``tests/test_wire.py``: the pi3 total at 4 um and 8.1 um against the
+       wire alone at every variant, and the 26.3 fF shortfall added to ground
+       at 4 um. The shielded fringe itself is checked against a hand value in
+       ``tests/test_kit.py`` and against Magic on 198 straight wires in
+       ``tests/test_fringe_table.py``.
    * - 14
      - A supply strap drawn across the wire is seen by no pi3 bench.
      - medium
      - The psrr benches also run on the extracted ``swing_link``, and the
        extracted ``wire`` to ``vdd`` capacitance is reported.
-     - Not yet covered (step 7). The psrr benches exist on the pi3 link
-       only. ``todo:bench:psrr_drawn`` in ``signoff/pending``.
+     - Rows ``drawn_psrr_step`` and ``drawn_psrr_ripple`` in
+       ``signoff run``, and ``drawn_c_vdd_ff`` printed by ``make pi3check``
+       in CI. The supply straps were also moved onto the wire's metal
+       beyond the shields, and the layout script refuses any lower metal
+       within 8 um of the run.
    * - 15
      - A two-sided 10 % test passes a pi3 lighter than the drawn wire.
      - medium
      - The pi3 must hold at least the drawn wire's R and C and at most 10 %
        more.
-     - Not yet covered (step 7). ``todo:check:pi3_extraction`` in
-       ``signoff/pending``.
+     - ``make pi3check`` in CI, on the extraction of every commit.
+       ``tests/test_pi3check.py`` plants models at 0.95 and 1.12 of the
+       drawn C and at half its R, which fail, and one at 1.05, which passes.
    * - 16
      - A delay comparison against the extraction passes a pi3 of any section
        count, and a drawn-link bench may read the wire at the driver's end.
      - low
      - The pi3's step delay is held to a 50-section ladder within 3 %, and
        the drawn-link bench reads the receiver's end and names that node.
-     - Not yet covered (step 7). ``todo:check:pi3_extraction`` and
-       ``todo:bench:prbs_drawn`` in ``signoff/pending``.
+     - ``make pi3check`` (ladder ratio, and the receiver's input node of the
+       extraction against the node the drawn decks read).
+       ``tests/test_pi3check.py`` rejects a pi1 of the same totals and holds
+       the ladder to 0.3787 RC.
 
 3. Cases from the second review
 ===============================

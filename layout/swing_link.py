@@ -21,24 +21,32 @@ width  = wire["width_um"]
 space  = wire["spacing_um"]
 length = wire["length_um"]
 shield = wire["shield_width_um"]
+end_um = wire["end_um"]
 
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
 # The driver, the wire and the receiver lie in one row along x, with the wire
-# at the height of both cells' wire pads. The shields carry vss, and a vss
-# strap below them and a vdd strap above them run the whole length on the
-# metal under the wire, outside the wire's own footprint. Both straps drop to
-# the cells' Metal1 rails in the gaps at the ends of the wire.
+# at the height of both cells' wire pads. The shields carry vss. A vss strap
+# below them and a vdd strap above them run the whole length on the wire's
+# own metal, where the shields screen them from the wire. Both straps drop to
+# the cells' Metal1 rails on the metal below in the gaps at the ends.
+#
+# Magic counts fringe from the wire's edges down to any lower metal within its
+# side halo, even past a shield, so the metal below is kept clear of the run
+# for HALO on either side, apart from the tie bars.
 
-STRAP_METAL  = common.METALS[common.METALS.index(metal) - 1]
+STRAP_METAL  = metal
+DROP_METAL   = common.METALS[common.METALS.index(metal) - 1]
 STRAP_WIDTH  = 2.0
-STRAP_SPACE  = 0.5    # vdd strap to the tie bars
+STRAP_SPACE  = max(0.5, common.WIDE_SPACE[metal])    # strap to shield
+STRAP_CUTS   = 2      # rows of cuts from a strap to its drop
 DROP_WIDTH   = 0.6    # strap to rail connections
 DROP_PITCH   = 1.2
-END_GAP      = 1.0    # cell edge or tie bar to the nearest drop
+END_GAP      = 0.5    # cell edge or tie bar to the nearest drop
 RAIL_OVERLAP = 0.5    # rail extension into a cell's own rail
 EDGE         = 0.5    # most a wire pad may lie inside its cell's edge
+HALO         = 8.0    # Magic's sidehalo in the kit's rules
 
 cell = common.Cell("swing_link")
 
@@ -95,12 +103,13 @@ def join_pad(layer, pad, x, y):
 
 
 def drop(x, strap, rail_layer, rail):
-    """A bar from a strap down or up to a cell's rail at x, and the rail run on to it."""
+    """A bar on the drop metal from a strap down or up to a cell's rail at x, and the rail run on to it."""
     y = rail.center().y
     half = DROP_WIDTH / 2
-    cell.rect(STRAP_METAL, x - half, min(y - half, strap.bottom), x + half, max(y + half, strap.top))
-    if rail_layer != STRAP_METAL:
-        cell.via(x, y, *sorted((rail_layer, STRAP_METAL), key=common.METALS.index))
+    cell.via(x, strap.center().y, DROP_METAL, STRAP_METAL, rows=STRAP_CUTS)
+    cell.rect(DROP_METAL, x - half, min(y - half, strap.bottom), x + half, max(y + half, strap.top))
+    if rail_layer != DROP_METAL:
+        cell.via(x, y, *sorted((rail_layer, DROP_METAL), key=common.METALS.index))
     if x > rail.right:
         cell.rect(rail_layer, rail.right - RAIL_OVERLAP, rail.bottom, x + half, rail.top)
     else:
@@ -139,7 +148,7 @@ rx = place(receiver, rx_left - receiver.dbbox().left, wire_y - rx_wire_in.center
 # ------------------------------------------------------------------------------
 
 line = common.shielded_wire(cell, start, wire_y, length=length, metal=metal, width=width, space=space,
-                            shield=shield, tie=STRAP_METAL)
+                            shield=shield, tie=DROP_METAL)
 join_pad(wire_pad_layer, wire_pad, start, wire_y)
 rx_pad_layer, rx_pad = need(rx, "wire_in", "swing_rx")
 join_pad(rx_pad_layer, rx_pad, end, wire_y)
@@ -147,14 +156,16 @@ join_pad(rx_pad_layer, rx_pad, end, wire_y)
 # ------------------------------------------------------------------------------
 # Supply straps
 # ------------------------------------------------------------------------------
-# The vss strap overlaps the tie bars, so the shields and the strap form one
-# ring. The vdd strap keeps clear of them on the far side of the upper shield.
+# The lower shield is bridged to the vss strap over each tie bar. The shields
+# and the strap then form one ring.
 
-low, high = line.ties[0].bottom, line.ties[0].top
-vss_strap = cell.rect(STRAP_METAL, near_vss_x - DROP_WIDTH / 2, low - STRAP_WIDTH,
-                      far_vss_x + DROP_WIDTH / 2, low + shield / 2)
+low, high = line.shields[0].bottom, line.shields[1].top
+vss_strap = cell.rect(STRAP_METAL, near_vss_x - DROP_WIDTH / 2, low - STRAP_SPACE - STRAP_WIDTH,
+                      far_vss_x + DROP_WIDTH / 2, low - STRAP_SPACE)
 vdd_strap = cell.rect(STRAP_METAL, near_vdd_x - DROP_WIDTH / 2, high + STRAP_SPACE,
                       far_vdd_x + DROP_WIDTH / 2, high + STRAP_SPACE + STRAP_WIDTH)
+for tie in line.ties:
+    cell.rect(STRAP_METAL, tie.left, vss_strap.top, tie.right, low)
 
 drop(near_vdd_x, vdd_strap, *need(drv, "vdd", "swing_drv"))
 drop(near_vss_x, vss_strap, *need(drv, "vss", "swing_drv"))
@@ -173,5 +184,31 @@ cell.label(din_layer, "din", din_pad.center().x, din_pad.center().y)
 cell.label(dout_layer, "dout", dout_pad.center().x, dout_pad.center().y)
 cell.label(STRAP_METAL, "vdd", near_vdd_x, vdd_strap.center().y)
 cell.label(STRAP_METAL, "vss", near_vss_x, vss_strap.center().y)
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+# End lengths
+# The wire model counts each end at the run's R and C per um and allows end_um
+# for it. An end is measured from the run's end to the far edge of the pad.
+
+ends = {"swing_drv": start - wire_pad.left, "swing_rx": rx_pad.right - end}
+for name, stub in ends.items():
+    print(f"wire end at {name}: {stub:.3f} um (end_um {end_um:g})")
+for name, stub in ends.items():
+    if stub > end_um + common.GRID / 2:
+        raise RuntimeError(f"the wire end at {name} is {stub:.3f} um long, over end_um = {end_um:g} um")
+
+# Metal below the run
+
+band = pya.DBox(start, line.wire.bottom - HALO, end, line.wire.top + HALO)
+below = pya.Region(cell.top.begin_shapes_rec(cell.layer(DROP_METAL)))
+below &= pya.Region(band.to_itype(cell.layout.dbu))
+for tie in line.ties:
+    below -= pya.Region(tie.to_itype(cell.layout.dbu))
+if not below.is_empty():
+    found = below.bbox().to_dtype(cell.layout.dbu)
+    raise RuntimeError(f"{DROP_METAL} within {HALO:g} um of the wire along its run, at {found}")
 
 print(common.write_gds(cell, out))

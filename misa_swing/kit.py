@@ -2,6 +2,7 @@
 # kit.py    metal RC rules read from the PDK
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -29,6 +30,17 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 RESIST_LAYER = re.compile(r"\((allm\d+)\)/(metal\d+)")
 CAP_KEYWORDS = ("defaultareacap", "defaultperimeter", "defaultsidewall")
 
+# Fringe under a same-layer neighbour, as Magic's halo model treats it: the
+# substrate keeps FRINGE_SHARE * atan(FRINGE_MULT * area cap * spacing) of
+# an edge's fringe, and a neighbour beyond the side halo is not seen at all.
+FRINGE_SHARE = 0.6366
+FRINGE_MULT  = 0.02    # per um, per aF/um^2 of area cap
+
+# Magic moves a sidewall offset toward zero onto this grid, and at some values
+# one step further (tests/cases/magic_fringe). The smaller of the kit's value
+# and the truncated one is used, so the coupling is never below the extractor's.
+OFFSET_STEP_UM = 0.01
+
 
 class KitError(Exception):
     pass
@@ -45,14 +57,16 @@ class MetalRules:
     fringe_af_um:       float   # aF/um per edge to substrate
     sidewall_af_um:     float   # aF/um times um of spacing
     sidewall_offset_um: float
+    halo_um:            float   # side halo of the extract style
 
 
 @dataclass(frozen=True)
 class WireRC:
-    rules:           MetalRules
-    r_per_um:        float                 # ohm/um
-    c_ground_per_um: float                 # F/um
-    c_side_per_um:   tuple[float, float]   # F/um to nb1 and nb2
+    rules:             MetalRules
+    r_per_um:          float                 # ohm/um
+    c_ground_per_um:   float                 # F/um, area and shielded fringe
+    c_side_per_um:     tuple[float, float]   # F/um to nb1 and nb2
+    c_isolated_per_um: float                 # F/um, area and whole fringe
 
 
 # ------------------------------------------------------------------------------
@@ -81,20 +95,14 @@ def parse_variants(text):
     return frozenset(name[1:-1] for name in names)
 
 
-def read_rules(path):
-    """Metal rules of the extract section, in file order.
-
-    Each entry is (variants, keyword, layer, numbers, line number), where
-    variants is a set of Magic variant names ("" is typical) or None for all.
-    """
+def extract_section(path):
+    """(line number, words) of every line of the extract section."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise KitError(f"kit rules file not found: {path}") from None
 
-    rules = []
-    variants = None
     inside = False
     for number, line in enumerate(lines, start=1):
         words = line.split("#", 1)[0].split()
@@ -104,8 +112,21 @@ def read_rules(path):
             inside = words == ["extract"]
             continue
         if words == ["end"]:
-            break
+            return
+        yield number, words
+    if not inside:
+        raise KitError(f"{path}: no extract section")
 
+
+def read_rules(path):
+    """Metal rules of the extract section, in file order.
+
+    Each entry is (variants, keyword, layer, numbers, line number), where
+    variants is a set of Magic variant names ("" is typical) or None for all.
+    """
+    rules = []
+    variants = None
+    for number, words in extract_section(path):
         keyword = words[0]
         if keyword == "variants":
             try:
@@ -133,10 +154,19 @@ def read_rules(path):
             if not NUMBER.fullmatch(value):
                 raise KitError(f"{path}:{number}: garbled number '{value}' in {keyword} of {layer}")
         rules.append((variants, keyword, int(index), [float(value) for value in values], number))
-
-    if not inside:
-        raise KitError(f"{path}: no extract section")
     return rules
+
+
+def read_halo(path):
+    """Side halo in um of the extract section's first style."""
+    for number, words in extract_section(path):
+        if words[0] == "variants":
+            break
+        if words[0] == "sidehalo":
+            if len(words) != 2 or not NUMBER.fullmatch(words[1]):
+                raise KitError(f"{path}:{number}: unreadable sidehalo line")
+            return float(words[1])
+    raise KitError(f"{path}: no sidehalo in the extract section")
 
 
 def find_rule(rules, path, metal, index, keyword, variant):
@@ -168,6 +198,7 @@ def metal_rules(metal, r_variant=0, c_variant=0, kit=KIT, rules_file=None):
 
     path = Path(rules_file) if rules_file else rules_path(kit)
     rules = read_rules(path)
+    halo = read_halo(path)
     index = METALS[metal]
     r_name = R_VARIANTS[r_variant]
     c_name = C_VARIANTS[c_variant]
@@ -190,12 +221,38 @@ def metal_rules(metal, r_variant=0, c_variant=0, kit=KIT, rules_file=None):
         fringe_af_um=fringe[0],
         sidewall_af_um=sidewall[0],
         sidewall_offset_um=sidewall[1] if len(sidewall) == 2 else 0.0,
+        halo_um=halo,
     )
 
 
 # ------------------------------------------------------------------------------
 # Wire RC per micron
 # ------------------------------------------------------------------------------
+
+def shielded_fringe(rules, spacing_um):
+    """Fringe of one edge that reaches substrate past a neighbour at spacing_um, aF/um."""
+    if spacing_um >= rules.halo_um:
+        return rules.fringe_af_um
+    seen = FRINGE_SHARE * math.atan(FRINGE_MULT * rules.area_af_um2 * spacing_um)
+    return rules.fringe_af_um * seen
+
+
+def sidewall_offset(offset_um):
+    """The kit's offset or its truncation to the extractor's grid, whichever is smaller."""
+    steps = math.trunc(round(offset_um / OFFSET_STEP_UM, 6))
+    return min(offset_um, steps * OFFSET_STEP_UM)
+
+
+def sidewall(rules, spacing_um):
+    """Coupling of one edge to a neighbour at spacing_um, aF/um."""
+    if spacing_um >= rules.halo_um:
+        return 0.0
+    gap = spacing_um + sidewall_offset(rules.sidewall_offset_um)
+    if not gap > 0:
+        raise KitError(f"{rules.source}: spacing {spacing_um} um plus sidewall offset "
+                       f"{rules.sidewall_offset_um} um of {rules.metal} is not positive")
+    return rules.sidewall_af_um / gap
+
 
 def wire_rc(metal, width_um, spacing_um, r_variant=0, c_variant=0, kit=KIT, rules_file=None):
     """R and C per um of a wire with one neighbour on each side at spacing_um."""
@@ -205,15 +262,12 @@ def wire_rc(metal, width_um, spacing_um, r_variant=0, c_variant=0, kit=KIT, rule
         raise KitError(f"wire spacing must be positive, not {spacing_um!r} um")
 
     rules = metal_rules(metal, r_variant, c_variant, kit, rules_file)
-    gap = spacing_um + rules.sidewall_offset_um
-    if not gap > 0:
-        raise KitError(f"{rules.source}: spacing {spacing_um} um plus sidewall offset "
-                       f"{rules.sidewall_offset_um} um of {metal} is not positive")
-
-    side = rules.sidewall_af_um / gap * 1e-18
+    area = rules.area_af_um2 * width_um
+    side = sidewall(rules, spacing_um) * 1e-18
     return WireRC(
         rules=rules,
         r_per_um=rules.sheet_mohm * 1e-3 / width_um,
-        c_ground_per_um=(rules.area_af_um2 * width_um + 2 * rules.fringe_af_um) * 1e-18,
+        c_ground_per_um=(area + 2 * shielded_fringe(rules, spacing_um)) * 1e-18,
         c_side_per_um=(side, side),
+        c_isolated_per_um=(area + 2 * rules.fringe_af_um) * 1e-18,
     )

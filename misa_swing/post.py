@@ -28,7 +28,7 @@ LATENCY_BITS = 3
 # Waveform file
 # ------------------------------------------------------------------------------
 
-def read_waves(path, columns=COLUMNS):
+def read_waves(path, columns=COLUMNS, headers=None):
     # wrdata with wr_singlescale and wr_vecnames: one header line, then numbers
     path = Path(path)
     if not path.is_file():
@@ -36,6 +36,10 @@ def read_waves(path, columns=COLUMNS):
     lines = path.read_text().splitlines()
     if len(lines) < 3:
         raise PostError(f"waveform file {path} holds no data")
+    if headers is not None:
+        names = lines[0].split()
+        if len(names) != len(headers) or any(name not in allowed for name, allowed in zip(names, headers)):
+            raise PostError(f"{path}: columns {' '.join(names)} are not those of the deck")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -350,6 +354,20 @@ def analyse_psrr(waves, bits=None, timing=None, start_ns=prbs.START_NS, bit_ns=p
 # Command line
 # ------------------------------------------------------------------------------
 
+def probe(*names):
+    """Header names that a column may carry: the node's voltage or an alias."""
+    return frozenset(names) | {f"v({name})" for name in names}
+
+
+# vector names that the decks write, column by column
+HEADERS = {
+    "prbs": (probe("time"), probe("din"), probe("dout"), probe("wire_in"), {"i(vdd)"}, probe("vdd")),
+    "hold": (probe("time"), probe("din_h"), probe("dout_h"), probe("din_l"), probe("dout_l"), probe("vdd")),
+    "psrr": (probe("time"), probe("din_ref"),
+             *(probe(f"wire_in_{link}", f"wire_{link}") for link in PSRR_LINKS),
+             *(probe(f"vdd_{link}") for link in PSRR_LINKS)),
+}
+
 ANALYSES = {
     "prbs": (analyse_prbs, COLUMNS),
     "hold": (analyse_hold, HOLD_COLUMNS),
@@ -367,7 +385,7 @@ def main(argv=None):
     path = Path(argv[1]) if len(argv) == 2 else folder / f"{bench}_waves.txt"
     analyse, columns = ANALYSES[bench]
     try:
-        lines = analyse(read_waves(path, columns)).lines()
+        lines = analyse(read_waves(path, columns, HEADERS[bench])).lines()
     except PostError as error:
         print(f"post {bench}: {error}", file=sys.stderr)
         return 1

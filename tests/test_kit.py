@@ -26,12 +26,38 @@ def copy_rules(tmp_path, monkeypatch, edit):
 
 def test_hand_check_metal3():
     # 88 mohm/sq, 11.994 aF/um^2, 31.352 aF/um, 37.679 aF/um at offset -0.045 um
+    # fringe seen past a neighbour at 0.5 um: 0.6366 atan(0.02 * 11.994 * 0.5) = 0.07599
     rc = wire_rc("Metal3", 0.5, 0.5)
     length = 2000
     assert relative_error(rc.r_per_um * length, 352.0) < 0.005
-    assert relative_error(rc.c_ground_per_um * length, 137.4e-15) < 0.005
+    assert relative_error(rc.c_ground_per_um * length, 21.52e-15) < 0.005
+    assert relative_error(rc.c_isolated_per_um * length, 137.4e-15) < 0.005
     assert relative_error(rc.c_side_per_um[0] * length, 165.6e-15) < 0.005
     assert relative_error(rc.c_side_per_um[1] * length, 165.6e-15) < 0.005
+
+
+def test_hand_check_fringe_at_4um():
+    # 0.6366 atan(0.9595) = 0.4868 of 31.352 aF/um on each edge, 73.04 fF with the area
+    # over 2 mm, and 37.679 / 3.955 = 9.527 aF/um to each shield: 111.1 fF in all
+    rc = wire_rc("Metal3", 0.5, 4.0)
+    length = 2000
+    assert relative_error(rc.c_ground_per_um * length, 73.04e-15) < 0.005
+    assert relative_error(rc.c_side_per_um[0] * length, 19.05e-15) < 0.005
+    total = (rc.c_ground_per_um + 2 * rc.c_side_per_um[0]) * length
+    assert relative_error(total, 111.1e-15) < 0.005
+
+
+@pytest.mark.parametrize("spacing", [8.0, 8.1, 12.0])
+def test_neighbour_past_halo_is_not_seen(spacing):
+    rc = wire_rc("Metal3", 0.5, spacing)
+    assert rc.c_side_per_um == (0.0, 0.0)
+    assert rc.c_ground_per_um == rc.c_isolated_per_um
+
+
+def test_neighbour_just_inside_halo_is_seen():
+    rc = wire_rc("Metal3", 0.5, 7.99)
+    assert rc.c_side_per_um[0] > 0
+    assert rc.c_ground_per_um < rc.c_isolated_per_um
 
 
 def test_raw_numbers_metal3():
@@ -41,6 +67,7 @@ def test_raw_numbers_metal3():
     assert rules.fringe_af_um == 31.352
     assert rules.sidewall_af_um == 37.679
     assert rules.sidewall_offset_um == -0.045
+    assert rules.halo_um == 8
 
 
 @pytest.mark.parametrize("metal", ["Metal1", "Metal3", "Metal5", "TopMetal1", "TopMetal2"])
@@ -107,6 +134,25 @@ def test_garbled_number(tmp_path, monkeypatch):
     with pytest.raises(KitError, match="garbled number '37.6x9' in defaultsidewall of allm3") as error:
         wire_rc("Metal3", 0.5, 0.5)
     assert str(target) in str(error.value)
+
+
+def test_missing_side_halo(tmp_path, monkeypatch):
+    target = copy_rules(tmp_path, monkeypatch, lambda text: text.replace(" sidehalo 8\n", ""))
+    with pytest.raises(KitError, match="no sidehalo") as error:
+        wire_rc("Metal3", 0.5, 0.5)
+    assert str(target) in str(error.value)
+
+
+def test_garbled_side_halo(tmp_path, monkeypatch):
+    copy_rules(tmp_path, monkeypatch, lambda text: text.replace(" sidehalo 8\n", " sidehalo 8x\n"))
+    with pytest.raises(KitError, match="unreadable sidehalo"):
+        wire_rc("Metal3", 0.5, 0.5)
+
+
+def test_no_extract_section(tmp_path, monkeypatch):
+    copy_rules(tmp_path, monkeypatch, lambda text: text.replace("\nextract\n", "\nextracted\n"))
+    with pytest.raises(KitError, match="no extract section"):
+        wire_rc("Metal3", 0.5, 0.5)
 
 
 def test_unknown_metal():

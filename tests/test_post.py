@@ -123,9 +123,11 @@ def test_swing_extremes_in_both_orders(order):
 # Bad input
 # ------------------------------------------------------------------------------
 
-def write_waves(path, waves, columns=post.COLUMNS):
+DECK_HEADER = "time v(din) v(dout) v(wire_in) i(vdd) v(vdd)"
+
+
+def write_waves(path, waves, columns=post.COLUMNS, header=DECK_HEADER):
     rows = np.column_stack([waves[name] for name in columns])
-    header = " ".join(columns)
     np.savetxt(path, rows, header=header, comments="")
 
 
@@ -133,6 +135,24 @@ def test_file_round_trip(tmp_path):
     path = tmp_path / "prbs_waves.txt"
     write_waves(path, prbs_waves())
     assert post.main(["prbs", str(path)]) == 0
+
+
+def test_drawn_deck_alias_is_read(tmp_path):
+    path = tmp_path / "prbs_waves.txt"
+    write_waves(path, prbs_waves(), header="time v(din) v(dout) wire_in i(vdd) v(vdd)")
+    assert post.main(["prbs", str(path)]) == 0
+
+
+@pytest.mark.parametrize("header", [
+    "time v(din) v(wire_in) v(dout) i(vdd) v(vdd)",
+    "time v(din) v(dout) v(wire) i(vdd) v(vdd)",
+    "time v(din) v(dout) v(wire_in) i(vdd)",
+])
+def test_columns_not_of_the_deck_fail(tmp_path, capsys, header):
+    path = tmp_path / "prbs_waves.txt"
+    write_waves(path, prbs_waves(), header=header)
+    assert post.main(["prbs", str(path)]) == 1
+    assert "are not those of the deck" in capsys.readouterr().err
 
 
 def test_missing_file_fails(tmp_path, capsys):

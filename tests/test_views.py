@@ -20,7 +20,7 @@ def test_cell_netlist_is_rebuilt(cell):
     assert (ROOT / f"cells/{cell}.spice").read_text() == netlist.render(cell, sizes, command)
 
 
-@pytest.mark.parametrize("bench", benches.BENCHES)
+@pytest.mark.parametrize("bench", benches.BENCHES + benches.DRAWN_BENCHES)
 def test_bench_deck_is_rebuilt(bench):
     command = "python3 -m misa_swing.benches benches"
     assert (ROOT / f"benches/{bench}.sp").read_text() == benches.render(bench, command)

@@ -88,3 +88,77 @@ def test_committed_bench_is_current(monkeypatch):
     monkeypatch.chdir(ROOT)
     committed = Path("benches/wire_pi3.sp").read_text()
     assert committed == wire.render("design/sizes.toml", "benches/wire_pi3.sp")
+
+
+# ------------------------------------------------------------------------------
+# Isolated floor and variant order
+# ------------------------------------------------------------------------------
+
+def table(spacing, end=0.0):
+    return {"metal": "Metal3", "width_um": 0.5, "spacing_um": spacing, "length_um": 2000.0, "end_um": end}
+
+
+@pytest.mark.parametrize("spacing", [4.0, 8.1])
+def test_total_never_below_isolated_wire(spacing):
+    model = wire.totals(table(spacing))
+    for index in range(3):
+        assert model.capacitance(index) >= model.isolated[index] * (1 - 1e-12)
+
+
+def test_shortfall_goes_to_ground_at_4um():
+    # the shielded wire holds 111.1 fF against 137.4 fF alone at typical
+    model = wire.totals(table(4.0))
+    assert model.raised[1] == pytest.approx(26.25e-15, rel=0.01)
+    assert model.capacitance(1) == pytest.approx(137.4e-15, rel=0.005)
+    assert model.side[1] == pytest.approx(19.05e-15, rel=0.005)
+
+
+def test_no_shortfall_at_1um():
+    model = wire.totals(table(1.0))
+    assert model.raised == (0.0, 0.0, 0.0)
+    assert model.capacitance(1) == pytest.approx(188.6e-15, rel=0.005)
+
+
+def test_ends_add_length():
+    bare = wire.totals(table(1.0))
+    ended = wire.totals(table(1.0, end=6.0))
+    assert ended.length_um == 2012.0
+    assert ended.resistance[1] / bare.resistance[1] == pytest.approx(1.006)
+    assert ended.capacitance(1) / bare.capacitance(1) == pytest.approx(1.006)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ((1.0, 2.0, 3.0), (1.0, 2.0, 3.0)),
+    ((3.0, 2.0, 1.0), (2.0, 2.0, 2.0)),
+    ((2.5, 2.0, 3.0), (2.0, 2.0, 3.0)),
+    ((1.0, 2.0, 1.5), (1.0, 2.0, 2.0)),
+])
+def test_bounded_orders_variants(values, expected):
+    assert wire.bounded(values) == expected
+
+
+def test_inverted_variants_are_bounded(monkeypatch):
+    real = wire.wire_rc
+
+    # high and low C exchanged, as a variant that inverts at some spacing would be
+    def swapped(metal, width, spacing, r_variant=0, c_variant=0):
+        return real(metal, width, spacing, r_variant=-r_variant, c_variant=-c_variant)
+
+    monkeypatch.setattr(wire, "wire_rc", swapped)
+    model = wire.totals(table(1.0))
+    for values in (model.resistance, model.ground, model.side):
+        assert values[0] == values[1] == values[2]
+
+
+def test_negative_end_fails(tmp_path, capsys):
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text('[wire]\nmetal = "Metal3"\nwidth_um = 0.5\nspacing_um = 1.0\nlength_um = 2000\nend_um = -1\n')
+    assert wire.main([str(sizes), str(tmp_path / "wire_pi3.sp")]) == 1
+    assert "end_um must not be negative" in capsys.readouterr().err
+
+
+def test_missing_end_fails(tmp_path, capsys):
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text('[wire]\nmetal = "Metal3"\nwidth_um = 0.5\nspacing_um = 1.0\nlength_um = 2000\n')
+    assert wire.main([str(sizes), str(tmp_path / "wire_pi3.sp")]) == 1
+    assert "no 'end_um'" in capsys.readouterr().err

@@ -1,11 +1,26 @@
+{% if drawn %}
+* prbs_drawn    PRBS7 at {{ rate }} Gb/s through the drawn link
+{% else %}
 * prbs    PRBS7 at {{ rate }} Gb/s through the link
+{% endif %}
 {{ header }}
 {% import "batch.j2" as batch %}
 * ------------------------------------------------------------------------------
+{% if drawn %}
+* The extracted swing_link carries din through its driver, the drawn 2 mm
+* wire and its receiver. din comes from an input buffer of kit devices on
+* its own supply, and dout drives {{ load_ff }} fF. The waveforms go to prbs_waves.txt
+* for python3 -m misa_swing.post prbs.
+*
+* The drawn wire has its typical extraction at every corner, because signoff
+* extracts each cell once, at the typical metal variant. The corner's wire_r
+* and wire_c reach only the pi3 model of the prbs bench.
+{% else %}
 * The extracted swing_drv and swing_rx are joined by the pi3 wire of the
 * corner's variant, both neighbours on vss. din comes from an input buffer
 * of kit devices on its own supply, and dout drives {{ load_ff }} fF.
 * The waveforms go to {{ "prbs_N.raw" if tool else "prbs_waves.txt" }} for python3 -m misa_swing.post prbs.
+{% endif %}
 * ------------------------------------------------------------------------------
 
 {{ batch.setup(tool, setup) -}}
@@ -26,9 +41,16 @@ XB2N din   src_b 0    0    sg13_lv_nmos w={{ buffer.wn2 }}u l=0.13u ng=1
 XB2P din   src_b vbuf vbuf sg13_lv_pmos w={{ buffer.wp2 }}u l=0.13u ng=1
 
 * link
+{% if drawn %}
+* The wire is read at xlink.{{ far_node }}, the gate node of the receiver's
+* input pair (the devices with drain xrx_sense) in the extracted swing_link.
+* The piece of net wire that keeps the plain name is the driver's end.
+Xlink din     dout    vdd 0 swing_link
+{% else %}
 Xdrv  din     wire    vdd 0 swing_drv
 Xwire wire    wire_in 0   0 wire_pi3
 Xrx   wire_in dout    vdd 0 swing_rx
+{% endif %}
 Cload dout    0       {{ load_ff }}f
 
 {% call(index) batch.control(tool, candidates) %}
@@ -40,7 +62,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 2p {{ stop_ns }}n
+{% if drawn %}
+let wire_in = v(xlink.{{ far_node }})
+wrdata prbs_waves.txt v(din) v(dout) wire_in i(vdd) v(vdd)
+{% else %}
 wrdata prbs_waves.txt v(din) v(dout) v(wire_in) i(vdd) v(vdd)
+{% endif %}
 {% endif %}
 {% endcall %}
 

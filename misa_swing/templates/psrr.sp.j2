@@ -1,4 +1,8 @@
+{% if drawn %}
+* psrr_drawn    supply step and ripple during PRBS7, drawn link
+{% else %}
 * psrr    supply step and ripple during PRBS7
+{% endif %}
 {{ header }}
 {% import "batch.j2" as batch %}
 * ------------------------------------------------------------------------------
@@ -8,6 +12,19 @@
 * {{ ripple_pp_mv }} mV peak to peak (from {{ ripple_ns }} ns). The wire is read at each receiver
 * input at bit ends, against the reference link. The waveforms go to
 * {{ "psrr_N.raw" if tool else "psrr_waves.txt" }} for python3 -m misa_swing.post psrr.
+{% if drawn %}
+*
+* Each link is an extracted swing_link, which holds the driver, the drawn
+* 2 mm wire and the receiver.
+* The drawn wire has its typical extraction at every corner, because signoff
+* extracts each cell once, at the typical metal variant. The corner's wire_r
+* and wire_c reach only the pi3 model of the psrr bench.
+*
+* Each wire is read at xlink_NAME.{{ far_node }}, the gate node of the
+* receiver's input pair (the devices with drain xrx_sense) in the extracted
+* swing_link. The piece of net wire that keeps the plain name is the
+* driver's end.
+{% endif %}
 * ------------------------------------------------------------------------------
 
 {{ batch.setup(tool, setup) -}}
@@ -30,13 +47,22 @@ XB1N_{{ link }}  src_b_{{ link }}   src              0    0    sg13_lv_nmos w={{
 XB1P_{{ link }}  src_b_{{ link }}   src              vbuf vbuf sg13_lv_pmos w={{ buffer.wp1 }}u l=0.13u ng=1
 XB2N_{{ link }}  din_{{ link }}     src_b_{{ link }} 0    0    sg13_lv_nmos w={{ buffer.wn2 }}u l=0.13u ng=1
 XB2P_{{ link }}  din_{{ link }}     src_b_{{ link }} vbuf vbuf sg13_lv_pmos w={{ buffer.wp2 }}u l=0.13u ng=1
+{% if drawn %}
+Xlink_{{ link }}  din_{{ link }}     dout_{{ link }}    vdd_{{ link }} 0 swing_link
+Cload_{{ link }}  dout_{{ link }}    0                  {{ load_ff }}f
+{% else %}
 Xdrv_{{ link }}  din_{{ link }}     wire_{{ link }}    vdd_{{ link }} 0 swing_drv
 Xwire_{{ link }} wire_{{ link }}    wire_in_{{ link }} 0        0 wire_pi3
 Xrx_{{ link }}   wire_in_{{ link }} dout_{{ link }}    vdd_{{ link }} 0 swing_rx
 Cload_{{ link }} dout_{{ link }}    0                  {{ load_ff }}f
+{% endif %}
 {% endfor %}
 
+{% if drawn %}
+{% set vectors %}v(din_ref){% for link in links %} wire_{{ link }}{% endfor %}{% for link in links %} v(vdd_{{ link }}){% endfor %}{% endset %}
+{% else %}
 {% set vectors %}v(din_ref){% for link in links %} v(wire_in_{{ link }}){% endfor %}{% for link in links %} v(vdd_{{ link }}){% endfor %}{% endset %}
+{% endif %}
 {% call(index) batch.control(tool, candidates) %}
 {% if tool %}
 tran 2p {{ stop_ns }}n
@@ -46,6 +72,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 2p {{ stop_ns }}n
+{% if drawn %}
+{% for link in links %}
+let wire_{{ link }} = v(xlink_{{ link }}.{{ far_node }})
+{% endfor %}
+{% endif %}
 wrdata psrr_waves.txt {{ vectors }}
 {% endif %}
 {% endcall %}

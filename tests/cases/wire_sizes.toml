@@ -7,3 +7,4 @@ metal      = "Metal3"
 width_um   = 0.5
 spacing_um = 0.5
 length_um  = 2000
+end_um     = 0

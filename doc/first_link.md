@@ -30,19 +30,49 @@ Its ports are listed below.
 ### 2.1 Wire
 
 The wire is on Metal3, 0.5 um wide, with a VSS shield 1.0 um away on each side.
-The kit's Magic extraction rules give, for 2 mm at the typical variant, the
-values below.
+Its model is the pi3 of `benches/wire_pi3.sp`, written by `misa_swing.wire` from
+the kit's Magic extraction rules. The rules give 88 mohm/sq, an area
+capacitance A of 11.994 aF/um2, a fringe P of 31.352 aF/um per edge and a
+sidewall coupling of 37.679 aF/um over the spacing less 0.045 um.
 
-| Quantity | Hand value | Rule |
-|----------|-----------|------|
-| R | 88 mohm/sq x 4000 sq = 352 ohm | `resist` of metal3 |
-| C to ground | 2000 x (11.994 x 0.5 + 2 x 31.352) aF = 137.4 fF | area and fringe |
-| C to each shield | 2000 x 37.679 / (1.0 - 0.045) aF = 78.9 fF | sidewall with its offset |
-| C in all | 295 fF | |
-| Elmore delay of the wire alone | R C / 2 = 52 ps | |
+Magic does not add the whole fringe and the whole sidewall. Where a same-layer
+neighbour lies within the side halo of 8 um, the substrate keeps only the part
+0.6366 atan(0.02 A s) of each edge's fringe, s being the spacing in um, and a
+neighbour beyond the halo is not seen at all. The model follows the same rule,
+which was compared with Magic on straight wires of Metal3 to Metal5 at 0.3 to
+12 um (`tests/cases/magic_fringe/fringe.csv`, within 0.01 % for the ground
+share). Magic also moves the sidewall offset onto a 0.01 um grid, so the model
+takes the smaller of the kit's offset and the truncated one and its coupling is
+never below the extractor's (at most 4.4 % above it, at 0.3 um on Metal3).
 
-A spacing of 1.0 um instead of 0.5 um halves the coupling to each shield
-(78.9 fF against 165.6 fF) and takes total capacitance from 469 fF to 295 fF.
+The layout may draw up to 6 um of wire at each end between the shielded run
+and a cell's pad (`end_um` in `design/sizes.toml`), and the model counts that
+at the run's values per um. The hand calculation for 2012 um at the typical
+variant is given below.
+
+| Quantity | Hand value |
+|----------|-----------|
+| R | 88 mohm/sq x 4024 sq = 354.1 ohm |
+| fringe kept past a shield | 0.6366 atan(0.2399) = 0.1499 of 31.352 aF/um = 4.70 aF/um per edge |
+| C to ground | 2012 x (11.994 x 0.5 + 2 x 4.70) aF = 31.0 fF |
+| C to each shield | 2012 x 37.679 / (1.0 - 0.045) aF = 79.4 fF |
+| C in all | 189.7 fF |
+| wire alone (area and whole fringe) | 2012 x (5.997 + 62.70) aF = 138.2 fF |
+| 50 % delay of an ideal step, open end | 0.3787 R C = 25.4 ps |
+
+A grounded neighbour can only add capacitance, but the extractor's shielded
+total falls below the wire alone between about 1.6 and 8 um of spacing (111 fF
+against 137 fF for 2 mm at 4 um). Where that happens the model adds the
+shortfall to its ground share, so its total never falls below the wire alone at
+the same variant. At 1 um no shortfall arises. The low and high variants give
+293.8 and 414.5 ohm, and 165.3 and 211.1 fF. Where a variant would invert at
+some spacing, the larger of high and typical is taken as high and the smaller
+of low and typical as low, element by element.
+
+The first model added the whole fringe to ground and the whole sidewall to each
+shield, 295 fF for 2 mm, which counted the field under the shields twice. The
+drawn wire extracts to 188.3 fF, so the first model overstated the wire's
+capacitance by about half.
 
 ### 2.2 Driver
 
@@ -57,8 +87,9 @@ deck `tests/cases/follower_current.sp`).
 | 0.70 V | 1.3 uA |
 
 With 16 um of follower the wire is charged from 0.45 to 0.60 V with about
-350 uA on average, which takes 295 fF x 0.15 V / 350 uA = 126 ps, and from 0.60
-to 0.70 V with about 60 uA, which takes about 490 ps. The wire therefore ends a
+350 uA on average, which takes 295 fF x 0.15 V / 350 uA = 126 ps with the first
+wire model (81 ps with the present 190 fF), and from 0.60 to 0.70 V with about
+60 uA, which takes about 490 ps (310 ps). The wire therefore ends a
 1 ns bit near 0.7 to 0.75 V at tt, and a wider follower gains little because the
 last part of the rise is set by the subthreshold slope. The PMOS follower is
 given the same width. The pre-driver's second stage (3 um and 6 um) drives
@@ -84,20 +115,22 @@ step.
 
 Each cell is drawn by a KLayout script under `layout/` from SG13_dev PCells,
 with every size read from `design/sizes.toml`. The cells are clean in the
-kit's DRC and match their schematics in LVS in the run of section 4.
+kit's DRC and match their schematics in LVS in the run of section 7.
 
 | Cell | Area | Notes |
 |------|------|-------|
 | `swing_drv` | 103.6 um2 (12.7 x 8.2 um) | pre-driver under one vdd n-well, followers in a column, the PMOS follower on an n-well island tied to the wire, wire pad on Metal3 at the right edge |
 | `swing_rx` | 47.4 um2 (6.2 x 7.7 um) | one row of NMOS and one of PMOS, wire_in pad on Metal3 at the left edge |
-| `swing_link` | 18238 um2 (2026.5 x 9.0 um) | the driver, the 2 mm Metal3 wire between two 1.0 um VSS shields 1.0 um away, the receiver, and Metal2 vdd and vss straps outside the shields |
+| `swing_link` | 19233 um2 (2024.5 x 9.5 um) | the driver, the 2 mm Metal3 wire between two 1.0 um VSS shields 1.0 um away, the receiver, and 2 um vdd and vss straps on Metal3 0.5 um outside the shields, which drop to the cells' rails on Metal2 at the ends |
 
 ## 4. Results after extraction
 
 The table below gives the figures of `signoff run signoff/swing_link.toml` on
 commit 694e569 (SIGNOFF OPEN: drc, lvs, pex and lock pass, every missed row is
-on the pending list). The benches join the extracted driver and receiver
-through the pi3 wire of each corner's variant. Bold figures miss their limit.
+on the pending list). The cells were extracted for capacitance only, and the
+benches join the extracted driver and receiver through the first pi3 wire
+(295 fF) of each corner's variant. Section 7 gives the present figures. Bold
+figures miss their limit.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot |
 |-----|-------|----|---------|--------|---------|--------|---------|--------|
@@ -172,3 +205,104 @@ covers, the first bit after a hold is lost (2 to 6 errors) at every wire
 variant, and the PRBS run loses 24 bits with the high-RC wire. At ss and −40 °C
 every wire variant loses bits, the low-RC wire included. The figures of every
 point are in section 2 of the run's report.
+
+## 7. R and C extraction and the drawn link
+
+Every cell is now extracted with resistance and capacitance (`parasitics =
+"rc"`), the pi3 model shields the fringe as the extractor does (section 2.1),
+the supply straps of `swing_link` run on Metal3 beyond the shields (section 3),
+and two benches simulate the extracted `swing_link` with its drawn wire. Three
+sign-off runs separate the effects of these changes.
+
+| Run | What it holds |
+|-----|---------------|
+| A | `signoff run signoff/swing_link.toml` of `.ci/run` on a clean clone of commit 72f779f: C only, the first pi3 (295 fF), straps on Metal2 |
+| B | the same clone with `parasitics = "rc"` added to the three cells and nothing else changed |
+| C | `signoff run signoff/swing_link.toml` on the commit that adds this section: R and C, the shielded pi3 (190 fF), straps on Metal3 |
+
+### 7.1 Before and after
+
+The table below gives the figures of the pi3 benches at tt, ss_cold and
+ff_hot in each run. Bold figures miss their limit.
+
+| Row | Limit | A tt | B tt | C tt | A ss_cold | B ss_cold | C ss_cold | A ff_hot | B ff_hot | C ff_hot |
+|-----|-------|------|------|------|-----------|-----------|-----------|----------|----------|----------|
+| bit_errors | max 0 | 0 | 0 | 0 | **126** | **124** | 0 | 0 | 0 | 0 |
+| swing_min (V) | min 0.35 | **0.253** | **0.252** | **0.302** | **0.081** | **0.081** | **0.114** | 0.502 | 0.501 | 0.564 |
+| swing_max (V) | max 0.65 | 0.448 | 0.448 | 0.478 | 0.224 | 0.223 | 0.245 | **0.740** | **0.740** | **0.779** |
+| delay (ps) | max 350 | **635** | **640** | **526** | **8080** | **8084** | **1126** | **392** | **396** | 327 |
+| energy (pJ/bit) | max 0.3 | 0.067 | 0.067 | 0.057 | 0.044 | 0.044 | 0.041 | 0.091 | 0.091 | 0.073 |
+| psrr_step | max 0.3 | **0.926** | **0.926** | **0.927** | **0.920** | **0.920** | **0.924** | **0.927** | **0.927** | **0.928** |
+| psrr_ripple | max 0.3 | **0.893** | **0.893** | **0.903** | **0.809** | **0.809** | **0.841** | **0.904** | **0.904** | **0.907** |
+| hold_first_delay (ps) | max 350 | **746** | **752** | **600** | **8134** | **8134** | **1277** | **420** | **424** | 343 |
+
+Resistance alone slows the link by 4 to 6 ps (A to B), because the cells' own
+wiring is short. The shielded pi3 carries 36 % less capacitance, which gains
+about 110 ps at tt and keeps every bit at ss_cold, where the first link had
+lost them. In run C the pi3 benches lose no bit at any of the seven corners,
+and the first bit after a hold is kept everywhere. One ss_cold mismatch sample
+of six still loses its bits, the swing within a bit being 0.11 V there.
+
+### 7.2 The pi3 against the drawn wire
+
+`make pi3check` reads the extraction of `signoff extract signoff/swing_link.toml`
+and takes the drawn wire as the `wire` net of `swing_link` less the `wire` net
+of `swing_drv` and the `wire_in` net of `swing_rx`. Its resistance runs from
+the driver's output devices to the receiver's input gates, less each cell's
+own resistance from its port to its devices. The figures below are from CI on
+the commit that adds this section.
+
+| Figure | Value |
+|--------|-------|
+| drawn wire R | 353.1 ohm |
+| drawn wire C | 188.3 fF |
+| pi3 R at the typical variant | 354.1 ohm (1.0029 of the drawn wire) |
+| pi3 C at the typical variant | 189.7 fF (1.0074 of the drawn wire) |
+| pi3 step delay against a 50-section ladder of the same totals | 0.9971 |
+| drawn wire to vdd | 0.08 fF |
+| `wire` net of `swing_link` to vdd | 3.12 fF, of which 3.05 fF lie inside `swing_drv` |
+
+With the supply straps on Metal2, as in run A, the drawn wire extracted to
+195.6 fF with 2.2 fF to vdd, because Magic counts fringe from the wire's edges
+down to a lower metal within the side halo even past a shield. The straps were
+moved onto the wire's own metal, where the shields screen them, and the
+layout script now stops if any lower metal lies within 8 um of the run.
+
+### 7.3 Drawn link
+
+The benches `prbs_drawn` and `psrr_drawn` run the extracted `swing_link` and
+read the wire at the receiver's input gates (node `wire__label1xt13` of the
+extraction, which `make pi3check` checks). The drawn wire is at its typical
+extraction at every corner, because signoff extracts each cell once. The
+table below gives run C. Bold figures miss their limit.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot |
+|-----|-------|----|---------|--------|---------|--------|---------|--------|
+| drawn_bit_errors | max 0 | 0 | **128** | 0 | 0 | 0 | 0 | 0 |
+| drawn_swing_min (V) | min 0.35 | **0.278** | **0.113** | **0.273** | **0.315** | 0.506 | **0.217** | 0.380 |
+| drawn_swing_max (V) | max 0.65 | 0.475 | 0.249 | 0.509 | 0.488 | **0.762** | 0.378 | 0.628 |
+| drawn_delay (ps) | max 350 | **638** | **7876** | **731** | **554** | **419** | **1105** | **693** |
+| drawn_energy (pJ/bit) | max 0.3 | 0.056 | 0.040 | 0.056 | 0.060 | 0.078 | 0.051 | 0.067 |
+| drawn_psrr_step | max 0.3 | **0.925** | | | | | **0.929** | |
+| drawn_psrr_ripple | max 0.3 | **0.884** | | | | **0.893** | | |
+
+The drawn link is slower than the pi3 link at every corner (638 ps against
+526 ps at tt) and loses every bit at ss_cold. Magic writes the straight wire as
+one 386 ohm resistor from the driver's end to the receiver's input node and
+puts the wire's whole 197 fF on that node, so the extracted wire is one lumped
+section with its capacitance at the far end. The receiver is also fed through
+the straps, 104 ohm in vdd and 64 ohm in vss. The two effects were put into
+the pi3 bench one at a time (`tests/cases/lumped_wire`, run with `signoff sim
+tests/cases/lumped_wire/lumped_wire.toml`), with the results below.
+
+| Bench | tt delay | ss_cold bit errors | ss_cold delay |
+|-------|----------|--------------------|---------------|
+| pi3 (run C) | 526 ps | 0 | 1126 ps |
+| 353 ohm and 188 fF at the receiver in place of the pi3 | 599 ps | 128 | 7866 ps |
+| pi3, receiver fed through 104 and 64 ohm | 530 ps | 0 | 1129 ps |
+
+The lumping accounts for the lost bits at ss_cold and for most of the extra
+delay, and the strap resistance for little. The drawn-link rows are therefore
+pessimistic about the wire's distribution, while the pi3 rows carry the
+corner's wire variant. Both sets of rows are held to the same limits, and the
+misses of both are on the pending list.

@@ -63,4 +63,30 @@ Each cell ties its own wells and substrate. A ptap1 under the vss rail taps the 
 
 An ntap1 needs sides of at least 0.78 um, and `tap` refuses smaller ones. The Metal1 of a tap starts 0.08 um inside its active area, so a rail rectangle is drawn over it before strips are run into it. A strip that ends inside the tap metal leaves a 10 nm step that fails M1.a.
 
-The long wire is drawn on Metal3 between two shield tracks on the same metal. At each end a Metal2 bar under the wire joins both shields, so the wire leaves on Metal3 and the bars take the vss connection. The wire is labelled `wire` at both ends. Its resistance is extracted only when a device terminal lies at each end, so the wire is checked inside the top cell rather than alone.
+## 4. Link floor plan
+
+The top cell `swing_link` places swing_drv, the shielded wire and swing_rx in one row along x, with the wire at the height of both cells' wire pads. The wire runs 2 mm on Metal3 between two vss shields, and a vss strap and a vdd strap run the whole length on the same metal outside the shields. The tracks across the run, for the sizes in `design/sizes.toml`, are listed in the table below.
+
+| Track | Net | Metal | Width (um) | Centre from the wire (um) |
+| --- | --- | --- | --- | --- |
+| vdd strap | vdd | Metal3 | 2.0 | +3.75 |
+| upper shield | vss | Metal3 | 1.0 | +1.75 |
+| wire | wire | Metal3 | 0.5 | 0 |
+| lower shield | vss | Metal3 | 1.0 | -1.75 |
+| vss strap | vss | Metal3 | 2.0 | -3.75 |
+
+A strap lies 0.5 um beyond its shield, or the wide-line spacing of its metal where that is larger. At each end of the run a Metal2 tie bar under the wire joins both shields through Via2, and a Metal3 bridge over the tie bar joins the lower shield to the vss strap. The wire is labelled `wire` at both ends. Its resistance is extracted only when a device terminal lies at each end, so the wire is checked inside the top cell rather than alone.
+
+Magic's extraction with the kit's rules counts fringe capacitance from the wire's edges down to a lower metal within its 8 um side halo, even where a shield lies between them. Straps on Metal2 made the wire about 5 % heavier and put 2.2 fF on vdd, while a strap on the wire's own metal beyond a shield adds nothing. Metal2 must therefore stay clear for 8 um on either side of the wire along the run, apart from the tie bars, and the script stops with an error where it finds any.
+
+Each strap drops to the cells' Metal1 rails in the gaps between the run and the cells. Two Via2 cuts take the strap down to a Metal2 bar, which runs to the rail and meets it through Via1. The drops are on Metal2 to avoid the wire's Metal3 end stubs.
+
+The wire drawn at each end, from the end of the run to the far edge of the cell's pad, must not exceed `end_um` in `design/sizes.toml`, because the wire model counts it at the run's R and C per um. The script prints both end lengths and stops with an error where one is longer. The results are listed in the table below, with the wire capacitance from `signoff extract`.
+
+| Result | Value |
+| --- | --- |
+| wire end at swing_drv | 3.89 um |
+| wire end at swing_rx (2.25 um of it the receiver's own pad) | 5.08 um |
+| bounding box | 2024.5 x 9.5 um (19233 um2) |
+| wire to vss, shields and substrate | 192.3 fF |
+| wire to vdd (3.05 fF of it inside the cells) | 3.12 fF |
