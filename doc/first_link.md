@@ -218,7 +218,7 @@ sign-off runs separate the effects of these changes.
 |-----|---------------|
 | A | `signoff run signoff/swing_link.toml` of `.ci/run` on a clean clone of commit 72f779f: C only, the first pi3 (295 fF), straps on Metal2 |
 | B | the same clone with `parasitics = "rc"` added to the three cells and nothing else changed |
-| C | `signoff run signoff/swing_link.toml` on the commit that adds this section: R and C, the shielded pi3 (190 fF), straps on Metal3 |
+| C | `signoff run signoff/swing_link.toml` of `.ci/run` on a clean clone of commit 127c3d8: R and C, the shielded pi3 (190 fF), straps on Metal3 |
 
 ### 7.1 Before and after
 
@@ -249,8 +249,8 @@ of six still loses its bits, the swing within a bit being 0.11 V there.
 and takes the drawn wire as the `wire` net of `swing_link` less the `wire` net
 of `swing_drv` and the `wire_in` net of `swing_rx`. Its resistance runs from
 the driver's output devices to the receiver's input gates, less each cell's
-own resistance from its port to its devices. The figures below are from CI on
-the commit that adds this section.
+own resistance from its port to its devices. The figures below are from
+`make pi3check` in `.ci/run` on a clean clone of commit 127c3d8.
 
 | Figure | Value |
 |--------|-------|
@@ -293,7 +293,8 @@ puts the wire's whole 197 fF on that node, so the extracted wire is one lumped
 section with its capacitance at the far end. The receiver is also fed through
 the straps, 104 ohm in vdd and 64 ohm in vss. The two effects were put into
 the pi3 bench one at a time (`tests/cases/lumped_wire`, run with `signoff sim
-tests/cases/lumped_wire/lumped_wire.toml`), with the results below.
+tests/cases/lumped_wire/lumped_wire.toml BENCH --corner CORNER` on commit
+127c3d8), with the results below.
 
 | Bench | tt delay | ss_cold bit errors | ss_cold delay |
 |-------|----------|--------------------|---------------|
