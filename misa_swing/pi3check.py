@@ -125,37 +125,31 @@ def resistance(resistors, source, sink):
     def merged(node):
         return "<source>" if node in source else "<sink>" if node in sink else node
 
-    index = {"<source>": 0, "<sink>": 1}
-    for a, b, _ in resistors:
-        for node in (merged(a), merged(b)):
-            index.setdefault(node, len(index))
+    edges = [(merged(a), merged(b), ohms) for a, b, ohms in resistors]
+    edges = [edge for edge in edges if edge[0] != edge[1]]
 
-    # joined at all, before the solve
-    parent = list(range(len(index)))
-
-    def root(item):
-        while parent[item] != item:
-            parent[item] = parent[parent[item]]
-            item = parent[item]
-        return item
-
-    for a, b, _ in resistors:
-        parent[root(index[merged(a)])] = root(index[merged(b)])
-    if root(0) != root(1):
+    # only the part of the net joined to the source is solved
+    reached = {"<source>"}
+    grown = True
+    while grown:
+        grown = False
+        for a, b, _ in edges:
+            if (a in reached) != (b in reached):
+                reached |= {a, b}
+                grown = True
+    if "<sink>" not in reached:
         raise CheckError("the two ends are not joined through resistors")
-    resistors = [item for item in resistors if root(index[merged(item[0])]) == root(0)]
-    joined = {"<source>": 0, "<sink>": 1}
-    for a, b, _ in resistors:
-        for node in (merged(a), merged(b)):
-            joined.setdefault(node, len(joined))
-    index = joined
+
+    index = {"<source>": 0, "<sink>": 1}
+    edges = [edge for edge in edges if edge[0] in reached]
+    for a, b, _ in edges:
+        index.setdefault(a, len(index))
+        index.setdefault(b, len(index))
 
     size = len(index)
     conductance = np.zeros((size, size))
-    for a, b, ohms in resistors:
-        i, j = index[merged(a)], index[merged(b)]
-        if i == j:
-            continue
+    for a, b, ohms in edges:
+        i, j = index[a], index[b]
         if not ohms > 0:
             raise CheckError(f"resistor of {ohms} ohm between {a} and {b}")
         g = 1 / ohms
