@@ -15,6 +15,9 @@ sizes_path = common.variable("sizes", "design/sizes.toml")
 gds_path   = common.variable("out", "build/gds/swing_drv.gds")
 
 driver    = common.read_sizes(sizes_path)["driver"]
+if driver.get("topology") != "ddc":
+    raise RuntimeError(f"{sizes_path} holds a {driver.get('topology')} driver, "
+                     f"and only the ddc driver has a layout")
 length    = driver["l"]
 stages    = [driver["pre1"], driver["pre2"]]
 followers = driver["out"]

@@ -34,6 +34,7 @@ CORNER_COLUMNS = (
     ("prbs.swing_min_v", "swing min V", "{:.3f}"),
     ("prbs.swing_max_v", "swing max V", "{:.3f}"),
     ("prbs.delay_ps", "delay ps", "{:.0f}"),
+    ("prbs.wire_delay_ps", "wire delay ps", "{:.0f}"),
     ("prbs.energy_pj", "energy pJ", "{:.3f}"),
     ("psrr.step_coeff", "step", "{:.3f}"),
     ("psrr.ripple_coeff", "ripple", "{:.3f}"),

@@ -108,6 +108,24 @@ def edge_delays(waves, edges, half):
     return delays
 
 
+def wire_delays(time, wire, edges, ends):
+    # Each din edge is timed to wire_in crossing halfway between its levels at
+    # the edge and at the bit end, so the figure holds however small the swing.
+    # An edge that the wire does not follow within the bit reads infinite.
+    delays = []
+    for (when, sense), end in zip(edges, ends):
+        before, after = sample(time, wire, when), sample(time, wire, end)
+        if (after - before) * sense <= 0:
+            delays.append(math.inf)
+            continue
+        inside = (time > when) & (time < end)
+        grid = np.concatenate(([when], time[inside], [end]))
+        values = np.concatenate(([before], wire[inside], [after]))
+        found = [t for t, s in crossings(grid, values, (before + after) / 2) if s == sense]
+        delays.append(found[0] - when if found else math.inf)
+    return delays
+
+
 # ------------------------------------------------------------------------------
 # PRBS bench
 # ------------------------------------------------------------------------------
@@ -124,6 +142,8 @@ class PrbsFigures:
     latency_ps: float
     dout_edges: int
     edges_lost: int
+    wire_delay_ps: float
+    wire_edges_lost: int
 
     @property
     def switching(self):
@@ -155,7 +175,7 @@ def analyse_prbs(waves, bits=None, preamble=prbs.PREAMBLE, compared=prbs.COMPARE
     half = vdd / 2
     period = bit_ns * 1e-9
 
-    edges, _, offset = input_edges(waves, bits, start_ns, bit_ns, 0, half)
+    edges, starts, offset = input_edges(waves, bits, start_ns, bit_ns, 0, half)
     delays = edge_delays(waves, edges, half)
     first_compared = (start_ns + preamble * bit_ns) * 1e-9 + offset
     preamble_delays = [d for (when, _), (d, found) in zip(edges, delays) if found and when < first_compared]
@@ -179,6 +199,10 @@ def analyse_prbs(waves, bits=None, preamble=prbs.PREAMBLE, compared=prbs.COMPARE
     if not highs or not lows:
         raise PostError("compared bits hold only one level")
 
+    # wire delay over the whole pattern, to the same bit ends
+    ends = [start_ns * 1e-9 + index * period + offset + period for index in starts]
+    wire = wire_delays(time, waves["wire_in"], edges, ends)
+
     # energy over the compared bits
     stop = first_compared + compared * period
     if stop > time[-1]:
@@ -199,6 +223,8 @@ def analyse_prbs(waves, bits=None, preamble=prbs.PREAMBLE, compared=prbs.COMPARE
         latency_ps=latency * 1e12,
         dout_edges=len(crossings(time, waves["dout"], half)),
         edges_lost=sum(1 for _, found in delays if not found),
+        wire_delay_ps=max(wire) * 1e12,
+        wire_edges_lost=sum(1 for delay in wire if math.isinf(delay)),
     )
 
 

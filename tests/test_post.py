@@ -2,6 +2,8 @@
 # test_post.py    prbs and hold bench figures
 # ------------------------------------------------------------------------------
 
+import math
+
 import numpy as np
 import pytest
 
@@ -117,6 +119,116 @@ def test_swing_extremes_in_both_orders(order):
     figures = post.analyse_prbs(waves)
     assert figures.swing_min_v == pytest.approx(0.70 - 0.4, abs=2e-3)
     assert figures.swing_max_v == pytest.approx(0.90 - 0.35, abs=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# Wire delay
+# ------------------------------------------------------------------------------
+
+def pattern_edges():
+    bits = prbs.pattern()
+    return [k for k in range(1, len(bits)) if bits[k] != bits[k - 1]]
+
+
+def late_wire(time, late=None, default=100e-12, high=0.8, low=0.4):
+    # wire_in with 20 ps ramps, the edge of bit k late[k] after din
+    late = late or {}
+    times, levels, level = [0.0], [0.0], 0
+    for index, bit in enumerate(prbs.pattern()):
+        if bit != level:
+            edge = bit_time(index) + late.get(index, default)
+            times += [edge, edge + prbs.EDGE_NS * 1e-9]
+            levels += [level, bit]
+            level = bit
+    return low + (high - low) * np.interp(time, times, levels)
+
+
+def rc_wire(time, delay, tau, high=0.8, low=0.4):
+    # single pole, starting delay after din crosses vdd/2 in the middle of its ramp
+    wire = np.full_like(time, low)
+    level = 0
+    for index, bit in enumerate(prbs.pattern()):
+        if bit != level:
+            start = bit_time(index) + 10e-12 + delay
+            after = time > start
+            step = (high - low) if bit else (low - high)
+            wire[after] += step * (1 - np.exp(-(time[after] - start) / tau))
+            level = bit
+    return wire
+
+
+def test_planted_wire_delay_is_found():
+    waves = prbs_waves()
+    waves["wire_in"] = late_wire(waves["time"], default=137e-12)
+    figures = post.analyse_prbs(waves)
+    assert figures.wire_delay_ps == pytest.approx(137, abs=1)
+    assert figures.wire_edges_lost == 0
+    assert not any(line.startswith("wire_") for line in figures.lines())
+
+
+@pytest.mark.parametrize("first, second", [(150e-12, 320e-12), (320e-12, 150e-12)])
+def test_worst_wire_delay_taken_in_both_orders(first, second):
+    edges = pattern_edges()
+    waves = prbs_waves()
+    waves["wire_in"] = late_wire(waves["time"], {edges[20]: first, edges[40]: second})
+    figures = post.analyse_prbs(waves)
+    assert figures.wire_delay_ps == pytest.approx(320, abs=1)
+
+
+@pytest.mark.parametrize("rise, fall", [(180e-12, 260e-12), (260e-12, 180e-12)])
+def test_wire_delay_of_rising_and_falling_edges(rise, fall):
+    bits = prbs.pattern()
+    edges = pattern_edges()
+    rising = next(k for k in edges[10:] if bits[k])
+    falling = next(k for k in edges[10:] if not bits[k])
+    waves = prbs_waves()
+    waves["wire_in"] = late_wire(waves["time"], {rising: rise, falling: fall})
+    figures = post.analyse_prbs(waves)
+    assert figures.wire_delay_ps == pytest.approx(max(rise, fall) * 1e12, abs=1)
+    assert figures.wire_edges_lost == 0
+
+
+def test_collapsed_swing_keeps_a_finite_wire_delay():
+    figures = post.analyse_prbs(prbs_waves(high=0.415, low=0.385))
+    assert figures.swing_min_v == pytest.approx(0.030, abs=1e-3)
+    assert figures.wire_delay_ps == pytest.approx(100, abs=1)
+    assert figures.wire_edges_lost == 0
+
+
+def test_first_wire_crossing_counts():
+    # the wire dips back below the middle after a clean edge and recovers
+    bits = prbs.pattern()
+    index = next(k for k in pattern_edges()[10:] if bits[k] and bits[k + 1])
+    waves = prbs_waves()
+    edge = bit_time(index) + 10e-12
+    dip = (waves["time"] > edge + 250e-12) & (waves["time"] < edge + 400e-12)
+    waves["wire_in"][dip] = 0.45
+    figures = post.analyse_prbs(waves)
+    assert figures.wire_delay_ps == pytest.approx(100, abs=1)
+
+
+def test_stuck_wire_loses_the_edge():
+    # the wire holds its level through one bit that the next bit repeats,
+    # so only that edge goes unanswered
+    bits = prbs.pattern()
+    index = next(k for k in pattern_edges()[10:] if bits[k + 1] == bits[k])
+    waves = prbs_waves()
+    begin, end = bit_time(index) - 0.1e-9, bit_time(index + 1) + 0.1e-9
+    before = waves["wire_in"][np.argmin(np.abs(waves["time"] - begin))]
+    waves["wire_in"][(waves["time"] > begin) & (waves["time"] < end)] = before
+    figures = post.analyse_prbs(waves)
+    assert figures.wire_edges_lost == 1
+    assert figures.wire_delay_ps == math.inf
+    assert figures.edges_lost == 0
+
+
+def test_rc_wire_delay_against_hand_figure():
+    delay, tau = 40e-12, 90e-12
+    waves = prbs_waves()
+    waves["wire_in"] = rc_wire(waves["time"], delay, tau)
+    figures = post.analyse_prbs(waves)
+    # 1 ns bit against 90 ps, so the bit-end level is the final one
+    assert figures.wire_delay_ps == pytest.approx((delay + tau * math.log(2)) * 1e12, abs=1)
 
 
 # ------------------------------------------------------------------------------
