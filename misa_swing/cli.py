@@ -40,6 +40,8 @@ CORNER_COLUMNS = (
     ("psrr.ripple_coeff", "ripple", "{:.3f}"),
     ("idle.current_ua", "idle uA", "{:.4f}"),
     ("idle.hold_errors", "hold errors", "{:.0f}"),
+    ("idle.wire_high_v", "held high V", "{:.3f}"),
+    ("idle.wire_low_v", "held low V", "{:.3f}"),
     ("hold.first_bit_errors", "first errors", "{:.0f}"),
     ("hold.first_delay_ps", "first delay ps", "{:.0f}"),
 )
