@@ -62,7 +62,11 @@ the step of the plan's order of work that will.
      - medium
      - Fold-over to 24 runs, responses defined in every run, Lenth's
        pseudo standard error.
-     - Not yet covered (step 5).
+     - In part. The screen's delay response is the prbs bench's
+       ``wire_delay_ps`` (din to the far end's own mid-swing), which
+       ``tests/test_post.py`` holds to a first-order RC edge and keeps finite
+       for a 30 mV swing. The screen and its tests are not yet built
+       (step 5).
    * - 5
      - MJ has no feasible point under the full constraints, and a
        non-switching candidate would stop the search.
@@ -74,8 +78,12 @@ the step of the plan's order of work that will.
        error each stop the step, and a link whose dout never switches is an
        infeasible candidate with 254 bit errors and no edge as its delay.
        ``tests/test_aggregate.py``: a non-switching corner makes the
-       candidate infeasible. The empty feasible set of a search and the MJ
-       reproduction are not yet covered (steps 3 and 6).
+       candidate infeasible. The MJ hand sizing states its own objective
+       (MJ hand sizing document, section 2, and the ``[objective]`` table of
+       ``design/mj_hand.toml``), and ``tests/test_mj_hand.py`` runs the hand
+       point at tt and holds it to every limit of that objective. The empty
+       feasible set of a search and the MJ reproduction are not yet covered
+       (step 6).
    * - 6
      - The first own driver's held high level falls below its held low level
        at ff and 125 degC.

@@ -52,12 +52,12 @@ all served by PyPI under these names, so no substitute is used.
 |------|----------|
 | `misa_swing/` | kit metal data, wire model, corner sets, netlist and deck generators, batched runner, bench post-processing, worst-case aggregator, command line |
 | `misa_swing/templates/` | Jinja2 templates of the cells and benches |
-| `design/sizes.toml` | sizes and wire choice, read by templates and layout scripts |
+| `design/` | sizes and wire choice of the first link (`sizes.toml`), read by templates and layout scripts, and the MJ baseline's hand sizes (`mj_hand.toml`) |
 | `cells/` | generated cell netlists |
 | `layout/` | KLayout scripts of each cell |
 | `benches/` | sign-off decks and the generated pi3 wire model |
 | `signoff/` | sign-off configuration, the copied specification, pending list |
-| `doc/` | hand sizing, tool description, design review table |
+| `doc/` | hand sizing, baseline drivers, MJ hand sizing, tool description, design review table |
 | `runs/` | reports of quoted tool runs |
 | `tests/` | pytest; `tests/cases/` holds inputs written by the project, `tests/faults/` the patches of planted faults |
 

@@ -2,8 +2,9 @@
 
 ## 1. Design
 
-The first link is a DDC-family driver, a 2 mm Metal3 wire between two VSS
-shields, and a two-stage CMOS receiver. It is a hand sizing whose purpose is to
+The first link is a DDC driver (the `ddc` template, reconstructed as the
+baseline document describes in its section 3), a 2 mm Metal3 wire between two
+VSS shields, and a two-stage CMOS receiver. It is a hand sizing whose purpose is to
 carry a complete link through layout, extraction and sign-off. Most binding
 rows are not met yet, and each unmet row stands in `signoff/pending`.
 
@@ -199,12 +200,17 @@ the row.
 
 ## 6. Full corner set
 
-The verify run on the full set also shows where the first link fails outside
-the seven signed-off corners. At fs and −40 °C, which no signed-off corner
-covers, the first bit after a hold is lost (2 to 6 errors) at every wire
-variant, and the PRBS run loses 24 bits with the high-RC wire. At ss and −40 °C
-every wire variant loses bits, the low-RC wire included. The figures of every
-point are in section 2 of the run's report.
+The first verify run on the full set (`runs/verify_first_link`, commit
+619f1a7) was made with the π3 wire of 295 fF. It showed failures outside the
+seven signed-off corners: at fs and −40 °C the first bit after a hold was lost
+(2 to 6 errors) at every wire variant and the PRBS run lost 24 bits with the
+high-RC wire, and at ss and −40 °C every wire variant lost bits.
+
+The run was repeated with the present π3 (section 7) as the DDC baseline's
+measurement (`runs/verify_ddc`, commit 21d4405, same sizes). No bit is lost at
+any of the 45 points, in the PRBS run or after a hold. The swing, delay, supply
+attenuation and first-delay rows still fail, and the baseline document
+(section 7) lists each with its worst corner.
 
 ## 7. R and C extraction and the drawn link
 

@@ -19,6 +19,8 @@ The modules are listed below.
 | `misa_swing/post.py` | figures of the prbs, hold and psrr benches from their waveforms |
 | `misa_swing/aggregate.py` | worst case of each row over corners, with its corner and margin |
 | `misa_swing/cli.py` | the `misa-swing` command |
+| `misa_swing/dcsweep.py` | DC sweep of the lv device currents for hand sizing |
+| `misa_swing/waveplot.py` | far-end wire waveforms of verify runs, drawn as a PNG |
 
 ## 2. Corners
 
@@ -75,6 +77,17 @@ candidate and not an error. Its bit errors are set to the bits compared and its
 delay to no edge (infinity), and the caller goes on. An edge that never reaches
 dout also records the delay as no edge.
 
+Besides the figures that rows name, the prbs bench gives the wire delay
+`wire_delay_ps`, which the hand sizing of a driver and the screen use. For each
+din edge, the wire at the far end (`wire_in`) is read at the edge and at the
+end of the bit that the edge starts, and the delay runs from the edge to the
+first crossing of the middle of those two values in the edge's sense. The
+figure is the worst over every edge of the pattern. It is defined however small
+the swing is, and an edge where the wire does not move, or moves the wrong way,
+counts in `wire_edges_lost` and sets the figure to no edge. The definition was
+held to a first-order RC edge, whose middle is crossed t_d + τ·ln 2 after the
+edge (`tests/test_post.py`).
+
 ## 5. Worst case
 
 The rows are the `[[spec]]` tables of the locked limits file and of
@@ -122,6 +135,11 @@ count of simulations and their CPU time. Its options are listed below.
 | `--corners` | `full` | `full`, `signoff` or `search` |
 | `--benches` | `prbs,idle,hold,psrr` | a subset of the benches |
 | `--jobs` | the cores the process may use | decks at once |
+
+The driver of the sizes file is rendered from the template its `topology`
+names (`ddc` or `mj`, under `misa_swing/templates/drivers/`), so a baseline is
+verified like the first link. The per-corner table of the report gives the
+wire's held levels at the idle bench's operating point beside the prbs figures.
 
 The command exits with 0 when every measured binding row passes, 1 when one
 fails and 2 when the step stops with an error.

@@ -1,0 +1,192 @@
+# MJ baseline: hand sizing
+
+## 1. Design
+
+The MJ baseline drives the wire with two mechanisms in parallel. A boost PMOS
+to vdd and a boost NMOS to vss carry each transition from the rail, and a sense
+inverter on the wire ends the boost once the wire has crossed its threshold. A
+diode-connected pair, the same output stage as the DDC, holds the level
+afterwards and sets the level the wire drifts to during a long hold. The
+reconstruction of the circuit from its publication is described in the
+baseline document (doc/baselines.md, section 4).
+
+The devices of the driver are listed below with their hand sizes. All are lv
+devices at L = 0.13 um and one finger, except where the table says otherwise.
+The sizes are those of `design/mj_hand.toml`.
+
+| Instance | Type | W (um) | Role |
+|----------|------|--------|------|
+| XMN1, XMP1 | nmos, pmos | 1.0, 2.0 | first pre-driver inverter, `din` to `din_b` |
+| XMN2, XMP2 | nmos, pmos | 2.0, 4.0 (two fingers) | second pre-driver inverter, `din_b` to `gate` |
+| XMNU | nmos | 2.0 | diode-connected pull-up, drain on vdd, source on the wire |
+| XMPD | pmos | 2.0 | diode-connected pull-down, drain on vss, source and n-well on the wire |
+| XMNS, XMPS | nmos, pmos | 1.0, 2.0 | sense inverter, wire to `sense` |
+| XMNA1, XMNA2, XMPA1, XMPA2 | nmos, pmos | 1.0, 1.0 | NAND of `gate` and `sense`, drives `up_b` |
+| XMPO1, XMPO2, XMNO1, XMNO2 | pmos, nmos | 2.0, 0.5 | NOR of `gate` and `sense`, drives `down` |
+| XMPB | pmos | 2.2 | boost pull-up, on while `din` is high and the wire is below the sense threshold |
+| XMNB | nmos | 1.1 | boost pull-down, on while `din` is low and the wire is above the sense threshold |
+
+The receiver and the wire are those of the first link, so the baseline differs
+from the first link only in its driver.
+
+## 2. Objective
+
+MJ is not expected to meet the full specification, because its held levels
+come from the same diode pair as the DDC's. The hand sizing therefore has an
+objective of its own, which the hand-sized point meets and which a later search
+must use to reproduce it. It is stated below and recorded in the
+`[objective]` table of `design/mj_hand.toml`.
+
+| Item | Value |
+|------|-------|
+| Corner | tt, 27 °C, 1.2 V, typical wire |
+| Bench | prbs (PRBS7 at 1 Gb/s, 254 compared bits) and idle |
+| Objective | least energy per bit (`prbs.energy_pj`) |
+| Wire delay | at most 230 ps, from `din` to the far end of the wire crossing the middle of its own swing, worst edge |
+| Swing at the far end | at least 0.40 V (least over bits) and at most 0.60 V (greatest over bits) |
+| Bit errors | none |
+| Idle current | at most 1 uA |
+
+A search reproduces the hand sizing when each width of the boost and diode
+devices lies within 25 % of the hand value and the wire delay within 15 %.
+
+## 3. Hand calculation
+
+### 3.1 Device data
+
+The device currents come from the DC sweep of the kit's lv models in the
+sweep report (`runs/mj_dc_sweep/report.md`, written by
+`python -m misa_swing.dcsweep` from `tests/cases/mj_dc_sweep/sweep.sp`). The
+capacitances come from `tests/cases/mj_dc_sweep/charge.sp`, which ramps one
+terminal of a 1 um device over 1.2 V in 1 ns and averages the charging
+current. The values used at tt are listed below, per um of width.
+
+| Quantity | nmos | pmos |
+|----------|------|------|
+| on current, 1.2 V across the device | 400.5 uA | 211.5 uA |
+| on current, 0.9 V | 381.6 uA | 196.9 uA |
+| on current, 0.6 V | 351.9 uA | 173.1 uA |
+| follower current, wire at 0.3 / 0.5 / 0.7 V (nmos) and 0.9 / 0.7 / 0.5 V (pmos) | 129 / 29.5 / 1.33 uA | 83.8 / 29.0 / 3.78 uA |
+| gate capacitance over the full swing | 1.689 fF | 1.434 fF |
+| drain capacitance over the full swing, gate off | 0.911 fF | 0.749 fF |
+
+A logic stage's delay is taken as C·(VDD/2)/I with I the mean on current over
+the output's first half swing (1.2 to 0.6 V across the device), doubled
+because each input is a ramp as slow as the stage's own output. A series pair
+gives half the current of one device.
+
+### 3.2 Wire load
+
+The wire's π3 model at the typical variant holds 189.7 fF and 354.1 Ω. The
+receiver's input gates add 4.7 fF. The driver adds its boost drains (2.6 fF),
+the diode pair's sources (3.3 fF) and the sense inverter's gates (4.6 fF). The
+total load is C_t = 204.9 fF.
+
+### 3.3 Levels
+
+The boost stops when the wire crosses the sense inverter's threshold, so in a
+steady pattern the wire swings about that threshold. The sense inverter is
+balanced (1 um nmos against 2 um pmos, whose on currents differ by a factor of
+two), so its threshold is taken as VDD/2 = 0.60 V. The target swing is 0.42 V,
+between the objective's 0.40 V floor and the energy that a larger swing costs,
+which puts the levels at 0.39 V and 0.81 V.
+
+### 3.4 Delay
+
+The rising edge passes three logic stages before the boost conducts. Their
+loads and delays are listed below.
+
+| Stage | Load | Drive | Step delay | With input ramp |
+|-------|------|-------|------------|-----------------|
+| XMN1 pulls `din_b` down | 11.5 fF | 1 um nmos, 376 uA | 18.4 ps | 36.8 ps |
+| XMP2 pulls `gate` up | 17.9 fF | 4 um pmos, 769 uA | 14.0 ps | 27.9 ps |
+| NAND pulls `up_b` down | 5.6 fF | two 1 um nmos in series, 188 uA | 17.7 ps | 35.5 ps |
+
+The boost is on 100 ps after `din` crosses 0.6 V. It then lifts the wire from
+0.39 V to the middle of the swing, 0.60 V. Over that range the boost PMOS
+carries a mean of 181.5 uA/um (399 uA for 2.2 um) and the NMOS of the diode
+pair a mean of 36 uA/um (72 uA for 2 um), so I_up = 471 uA. Lifting C_t by
+0.21 V takes 91.2 ps. A current driven into a distributed RC line leaves the
+far end behind the mean voltage by R·C_t/6, which is 12.1 ps here.
+
+The rising edge thus reaches the middle of its swing at the far end after
+100.2 + 91.2 + 12.1 = 204 ps. The falling edge works the same way through the
+NOR and the boost NMOS (91.1 ps of logic, I_dn = 461 uA, 93.3 ps of ramp) and
+takes 197 ps, so the rising edge sets the wire delay.
+
+### 3.5 Boost width
+
+The logic and the far-end lag take 112 ps of the 230 ps budget, which leaves
+118 ps for the ramp and asks for 366 uA. Less the diode pair's 72 uA, the
+boost PMOS must be at least 1.61 um wide. It is made 2.2 um, which leaves the
+hand model a third of the current as margin, because the model leaves out the
+boost's own gate ramp and the receiver's load on the far end. The boost NMOS
+is sized to the same current, 2.2 um × 181.5 / 362 = 1.1 um.
+
+A wider boost does not shorten the wire delay much, because the sense loop
+lets the wider boost deliver more charge before it stops, so the swing grows
+with the boost and the time to mid-swing stays near the loop time. It costs
+energy through the larger swing and the larger gate, so the narrowest boost
+that meets the delay and the swing floor is the least-energy point.
+
+### 3.6 Diode pair, sense inverter and gates
+
+The diode pair only holds the level between edges and sets the level after a
+long hold, so it is made 2 um each, small against the boost. Its current adds
+about a sixth to I_up at the start of an edge. The sense inverter must follow
+the wire within a few tens of picoseconds, so it is made at the short length
+(1 um and 2 um). At the DC operating point the diode pair pulls the wire
+close to a rail, where one sense device is off, so its through current stays
+far below the idle row (section 4 gives the held levels). The NAND and NOR are of single 1 um devices, with the NOR's
+series PMOS at 2 um so that `down` rises about as fast as `up_b` falls.
+
+### 3.7 Energy
+
+A PRBS7 pattern has 32 rising edges in 127 bits, so 0.252 rising edges per bit.
+Each rising edge draws C_t·ΔV from vdd for the wire, and each full cycle of an
+internal node draws C·VDD². The energy per bit is estimated below.
+
+| Part | Capacitance | Energy per bit |
+|------|-------------|----------------|
+| wire, 0.42 V swing | 204.9 fF | 0.026 pJ |
+| driver nodes (`din_b`, `gate`, `up_b`, `down`, `sense`, gate-internal nodes) | 50.5 fF | 0.018 pJ |
+| receiver nodes and the 20 fF load on `dout` | 29.5 fF | 0.011 pJ |
+| total | | 0.055 pJ |
+
+The estimate leaves out the through current of the sense inverter and of the
+receiver's input stage while the wire ramps through their thresholds.
+
+## 4. Simulated point
+
+The hand-sized point was simulated at the objective's corner in the verify
+run `runs/verify_mj` (corner `tt_27_typ`). The hand figures and the simulated
+ones are compared below.
+
+| Figure | Hand | Simulated | Difference |
+|--------|------|-----------|------------|
+| wire delay | 204 ps | 222 ps | +9 % |
+| energy per bit | 0.055 pJ | 0.064 pJ | +16 % |
+| swing at the far end, least / greatest | 0.42 V (target) | 0.407 / 0.433 V | |
+| delay to `dout` | not estimated | 446 ps | |
+| idle current | not estimated | 0.0074 uA | |
+| held levels at the operating point, high / low | not estimated | 1.050 / 0.067 V | |
+
+The point meets every limit of its objective. The simulated wire delay is 9 %
+longer than the hand figure. The model's largest simplification is the ramp,
+where the boost's current is taken at its full value from the moment `up_b`
+crosses 0.6 V, while the boost in fact turns on over the fall of `up_b`. The
+simulated energy is 16 % above the estimate, which leaves out the through
+current named in section 3.7. `tests/test_mj_hand.py` runs the point at tt and
+holds the simulated wire delay within 15 % of the hand figure and the energy
+within 25 %.
+
+## 5. Limits of the hand sizing
+
+The swing is not predicted by the hand model beyond its target. It is set by
+how much charge the boost delivers before the sense loop stops it, and that
+depends on the loop's delay, which changes with the wire's slope at the sense
+input. The diode pair's gates are about a tenth of the driver's switched node
+capacitance in section 3.7, so the energy depends only weakly on its width, and
+a search that minimises energy may settle on another diode width within the
+objective's limits. The boost widths
+are held by the swing floor and the wire delay, which bind at the hand point.
