@@ -203,24 +203,39 @@ def parse_log(text, deck):
     return groups
 
 
-def read_raw(path, traces, deck):
+class RawError(Exception):
+    pass
+
+
+def raw_waves(path, traces):
+    """Time and the named traces of an ngspice raw file, every value finite."""
+    path = Path(path)
     if not path.is_file():
-        raise RunError(f"{deck.where()}: raw file {path.name} is missing")
+        raise RawError(f"raw file {path.name} is missing")
     try:
         raw = RawRead(str(path), dialect="ngspice", verbose=False)
     except Exception as error:
-        raise RunError(f"{deck.where()}: raw file {path.name} cannot be read: {error}") from None
+        raise RawError(f"raw file {path.name} cannot be read: {error}") from None
     names = {name.lower(): name for name in raw.get_trace_names()}
+    if "time" not in names:
+        raise RawError(f"raw file {path.name} has no time axis")
     waves = {"time": np.asarray(raw.get_trace(names["time"]).get_wave(0), dtype=float)}
     for column, trace in traces.items():
         if trace not in names:
-            raise RunError(f"{deck.where()}: raw file {path.name} has no trace {trace}")
+            raise RawError(f"raw file {path.name} has no trace {trace}")
         waves[column] = np.asarray(raw.get_trace(names[trace]).get_wave(0), dtype=float)
     if not all(np.all(np.isfinite(values)) for values in waves.values()):
-        raise RunError(f"{deck.where()}: raw file {path.name} holds a value that is not finite")
+        raise RawError(f"raw file {path.name} holds a value that is not finite")
     if np.any(np.diff(waves["time"]) <= 0):
-        raise RunError(f"{deck.where()}: time does not increase in {path.name}")
+        raise RawError(f"time does not increase in {path.name}")
     return waves
+
+
+def read_raw(path, traces, deck):
+    try:
+        return raw_waves(path, traces)
+    except RawError as error:
+        raise RunError(f"{deck.where()}: {error}") from None
 
 
 def figures(deck, index, printed):

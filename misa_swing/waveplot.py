@@ -12,10 +12,8 @@ import matplotlib
 matplotlib.use("Agg")
 
 import matplotlib.pyplot as plt
-import numpy as np
-from spicelib import RawRead
 
-from misa_swing import prbs
+from misa_swing import prbs, runner
 
 RAW     = "prbs_0.raw"
 TRACES  = {"din": "v(din)", "wire_in": "v(wire_in)"}
@@ -103,24 +101,9 @@ def raw_path(folder, corner):
 
 def read_raw(path):
     try:
-        raw = RawRead(str(path), dialect="ngspice", verbose=False)
-    except Exception as error:
-        raise PlotError(f"raw file {path} cannot be read: {error}") from None
-
-    names = {name.lower(): name for name in raw.get_trace_names()}
-    if "time" not in names:
-        raise PlotError(f"raw file {path} has no time axis")
-    waves = {"time": np.asarray(raw.get_trace(names["time"]).get_wave(0), dtype=float)}
-    for column, trace in TRACES.items():
-        if trace not in names:
-            raise PlotError(f"raw file {path} has no trace {trace}")
-        waves[column] = np.asarray(raw.get_trace(names[trace]).get_wave(0), dtype=float)
-
-    if not all(np.all(np.isfinite(values)) for values in waves.values()):
-        raise PlotError(f"raw file {path} holds a value that is not finite")
-    if np.any(np.diff(waves["time"]) <= 0):
-        raise PlotError(f"time does not increase in raw file {path}")
-    return waves
+        return runner.raw_waves(path, TRACES)
+    except runner.RawError as error:
+        raise PlotError(f"{path.parent}: {error}") from None
 
 
 def load(runs, corners, bits):

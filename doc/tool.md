@@ -137,8 +137,8 @@ count of simulations and their CPU time. Its options are listed below.
 | `--jobs` | the cores the process may use | decks at once |
 
 The driver of the sizes file is rendered from the template its `topology`
-names (`ddc` or `mj`, under `misa_swing/templates/drivers/`), so a baseline is
-verified like the first link. The per-corner table of the report gives the
+names (`ddc` or `mj`, under `misa_swing/templates/drivers/`), so a baseline
+runs through `misa-swing verify` as the first link does. The per-corner table of the report gives the
 wire's held levels at the idle bench's operating point beside the prbs figures.
 
 The command exits with 0 when every measured binding row passes, 1 when one
