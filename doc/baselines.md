@@ -47,7 +47,7 @@ wire.
 
 ## 3. DDC reconstruction
 
-The DDC is the output stage of the first link. Its reconstruction is listed
+The DDC is the driver of the first link. Its reconstruction is listed
 below, step by step.
 
 | Step | Reconstruction | Basis |
