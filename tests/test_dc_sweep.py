@@ -137,3 +137,31 @@ def test_committed_report_is_current(tt):
     for row in rows:
         assert row in lines
     assert str(corner.library) not in text
+
+
+# ------------------------------------------------------------------------------
+# Held levels against a loaded follower
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def loaded(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("held_level")
+    shutil.copy(runner.spiceinit(), folder / ".spiceinit")
+    shutil.copy(CASES / "held_level.sp", folder / "deck.sp")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                         env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"},
+                         timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = dict(re.findall(r"^(held_high_v|held_low_v) = (\S+)$", run.stdout, re.M))
+    assert len(found) == 2, run.stdout
+    return {name: float(value) for name, value in found.items()}
+
+
+@pytest.mark.parametrize("sweep, printed", [
+    ("nmos_follower", "held_high_v"),
+    ("pmos_follower", "held_low_v"),
+])
+def test_held_level_matches_a_loaded_follower(tt, loaded, sweep, printed):
+    _, sweeps = tt
+    level = dcsweep.crossing(sweeps[sweep].volts, sweeps[sweep].currents["id"], 100e-9)
+    assert level == pytest.approx(loaded[printed], abs=0.005)
