@@ -180,6 +180,13 @@ current named in section 3.7. `tests/test_mj_hand.py` runs the point at tt and
 holds the simulated wire delay within 15 % of the hand figure and the energy
 within 25 %.
 
+Note that the comparison is not a blind prediction. The hand model was written
+after trial simulations of MJ at tt that are not kept in the project: a first
+sizing with a 0.5 um long sense inverter, whose slow feedback let the boost run
+the wire close to both rails, and a small grid of boost and diode widths. The
+short sense inverter and the rule that doubles each stage's step delay were
+chosen with those trials known.
+
 ## 5. Limits of the hand sizing
 
 The swing is not predicted by the hand model beyond its target. It is set by
