@@ -116,7 +116,8 @@ the corner that set it and its margin (negative where the row fails).
 | hold_first_delay | max 350 ps | 1293 | ss_m40_hi | −943 | 681 | ss_125_hi | −331 | 8162 (sf_m40_hi) |
 
 The DDC and MJ columns are from `runs/verify_ddc` and `runs/verify_mj`, both
-made at commit 21d4405. The last column is the first link's earlier verify run
+made at commit 21d4405. The MJ report marks uncommitted changes, which were
+edits of documents and of `signoff/pending` only. The last column is the first link's earlier verify run
 (`runs/verify_first_link`, commit 619f1a7), with the same sizes as the DDC
 column but the π3 wire of 295 fF that the first link document (section 7.1)
 replaced. It is given only to show what the wire model changed.
