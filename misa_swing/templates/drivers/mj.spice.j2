@@ -3,8 +3,9 @@
 * The diode-connected pair of the DDC sets both held levels. A boost PMOS
 * to vdd and a boost NMOS to vss drive each transition from the rail until
 * the wire crosses the threshold of the sense inverter, which watches the
-* wire itself. The sense inverter is long, because its input sits at the
-* wire's held levels and its through current counts in the idle budget.
+* wire itself. The swing is the charge the boost delivers before the sense
+* loop turns it off, so the sense inverter must be fast. Its input sits at
+* the wire's levels, so its through current counts in the idle budget.
 
 .subckt swing_drv din wire vdd vss
 
