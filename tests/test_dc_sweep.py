@@ -24,18 +24,23 @@ def tt(tmp_path_factory):
     return corner, dcsweep.run_corner(corner, tmp_path_factory.mktemp("tt"))
 
 
-@pytest.fixture(scope="module")
-def op_point(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("op_point")
+def run_case(folder, case, names):
+    # a case deck run alone, with the named values it prints
     shutil.copy(runner.spiceinit(), folder / ".spiceinit")
-    shutil.copy(CASES / "op_point.sp", folder / "deck.sp")
+    shutil.copy(CASES / case, folder / "deck.sp")
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                          env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"},
                          timeout=60)
     assert run.returncode == 0, run.stdout + run.stderr
-    found = dict(re.findall(r"^(nmos_on_id|pmos_follower_id) = (\S+)$", run.stdout, re.M))
-    assert len(found) == 2, run.stdout
+    found = dict(re.findall(rf"^({'|'.join(names)}) = (\S+)$", run.stdout, re.M))
+    assert len(found) == len(names), run.stdout
     return {name: float(value) for name, value in found.items()}
+
+
+@pytest.fixture(scope="module")
+def op_point(tmp_path_factory):
+    return run_case(tmp_path_factory.mktemp("op_point"), "op_point.sp",
+                   ("nmos_on_id", "pmos_follower_id"))
 
 
 def sweep_file(path, lines=None):
@@ -145,23 +150,15 @@ def test_committed_report_is_current(tt):
 
 @pytest.fixture(scope="module")
 def loaded(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("held_level")
-    shutil.copy(runner.spiceinit(), folder / ".spiceinit")
-    shutil.copy(CASES / "held_level.sp", folder / "deck.sp")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                         env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"},
-                         timeout=60)
-    assert run.returncode == 0, run.stdout + run.stderr
-    found = dict(re.findall(r"^(held_high_v|held_low_v) = (\S+)$", run.stdout, re.M))
-    assert len(found) == 2, run.stdout
-    return {name: float(value) for name, value in found.items()}
+    return run_case(tmp_path_factory.mktemp("held_level"), "held_level.sp",
+                   ("held_high_v", "held_low_v"))
 
 
-@pytest.mark.parametrize("sweep, printed", [
+@pytest.mark.parametrize("sweep, name", [
     ("nmos_follower", "held_high_v"),
     ("pmos_follower", "held_low_v"),
 ])
-def test_held_level_matches_a_loaded_follower(tt, loaded, sweep, printed):
+def test_held_level_matches_a_loaded_follower(tt, loaded, sweep, name):
     _, sweeps = tt
     level = dcsweep.crossing(sweeps[sweep].volts, sweeps[sweep].currents["id"], 100e-9)
-    assert level == pytest.approx(loaded[printed], abs=0.005)
+    assert level == pytest.approx(loaded[name], abs=0.005)
