@@ -37,7 +37,7 @@ install: $(VENV)/.installed
 # Netlists and decks
 # ------------------------------------------------------------------------------
 
-$(NETLISTS) &: $(SIZES) $(wildcard misa_swing/templates/swing_*.j2 misa_swing/templates/drivers/*.j2) misa_swing/netlist.py | install
+$(NETLISTS) &: $(SIZES) $(wildcard misa_swing/templates/swing_*.j2 misa_swing/templates/drivers/*.j2 misa_swing/templates/receivers/*.j2) misa_swing/netlist.py | install
 	$(PYTHON) -m misa_swing.netlist $(SIZES) cells
 
 benches/wire_pi3.sp: $(SIZES) misa_swing/wire.py misa_swing/kit.py | install

@@ -13,6 +13,9 @@ sizes = common.read_sizes(common.variable("sizes", "design/sizes.toml"))
 out   = common.variable("out", "build/gds/swing_rx.gds")
 
 receiver   = sizes["receiver"]
+if receiver.get("topology") != "inverter":
+    raise RuntimeError(f"{common.variable('sizes', 'design/sizes.toml')} holds a {receiver.get('topology')} "
+                       f"receiver, and only the inverter receiver has a layout")
 length     = receiver["l"]
 stages     = [receiver["input"], receiver["output"]]
 wire_width = sizes["wire"]["width_um"]

@@ -12,7 +12,7 @@ import pytest
 from misa_swing import corners, netlist, runner
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZES = {"ddc": "design/sizes.toml", "mj": "design/mj_hand.toml"}
+SIZES = {"ddc": "design/sizes.toml", "mj": "design/mj_hand.toml", "grd": "design/grd.toml"}
 
 
 def sizes_of(topology):
@@ -58,7 +58,7 @@ def test_mj_has_no_subcircuit_multiplier():
     assert not any(re.search(r"\bm\s*=", line) for line in devices)
 
 
-@pytest.mark.parametrize("value", [None, "grd", "nokit"])
+@pytest.mark.parametrize("value", [None, "nokit", "GRD"])
 def test_unknown_or_missing_topology_fails(value):
     sizes = copy.deepcopy(sizes_of("ddc"))
     if value is None:
@@ -70,10 +70,10 @@ def test_unknown_or_missing_topology_fails(value):
 
 
 def test_unknown_topology_in_a_file_fails(tmp_path):
-    text = (ROOT / SIZES["mj"]).read_text().replace('topology = "mj"', 'topology = "grd"')
+    text = (ROOT / SIZES["mj"]).read_text().replace('topology = "mj"', 'topology = "nokit"')
     path = tmp_path / "sizes.toml"
     path.write_text(text)
-    with pytest.raises(netlist.SizesError, match="grd"):
+    with pytest.raises(netlist.SizesError, match="nokit"):
         netlist.load_sizes(path)
 
 
