@@ -89,21 +89,37 @@ the step of the plan's order of work that will.
        at ff and 125 degC.
      - high
      - A DC level study chooses the own driver's level scheme.
-     - Not yet covered (step 4).
+     - The level study (grd levels document, section 2) with its three
+       recorded attempts, ``python -m misa_swing.levels`` on
+       ``tests/cases/grd_levels/attempt1.sp`` to ``attempt3.sp`` and on
+       ``design/grd.toml`` (runs ``grd_levels_attempt1`` to ``3`` and
+       ``grd_levels``). ``tests/test_levels.py`` holds the third attempt's
+       held level at tt to a load line of the kit's device currents and
+       plants swings of 0.34 and 0.66 V, which are reported outside.
    * - 7
      - A held level drifts for microseconds, so an idle figure taken a few
        nanoseconds after an edge reads a wrong state.
      - high
      - The idle rows are taken at the DC operating point, and
        ``hold_errors`` requires dout to equal din there.
-     - ``benches/idle.sp`` at every corner in ``signoff run``.
+     - ``benches/idle.sp`` at every corner in ``signoff run``. For the own
+       driver, the level study solves the held levels at the operating point
+       and ``python -m misa_swing.rxcheck longhold`` holds each level for
+       20 us at ff_hot and ss_cold (run ``grd_long_hold``).
    * - 8
      - The wire's held low level turns on an NMOS gated by it, and no fixed
        receiver threshold fits every corner.
      - medium
      - A receiver threshold referenced to a replica of the driver's
        low-level device.
-     - Not yet covered (step 4). The first receiver has a fixed threshold.
+     - The tracking receiver of ``design/grd.toml``, whose common-gate reset
+       device is biased by a copy of the driver's clamp stack (same type and
+       body connection), and ``python -m misa_swing.rxcheck thresholds``
+       (run ``grd_rx_thresholds``), which sets both input thresholds against
+       the held levels at every corner. ``tests/test_rxcheck.py`` holds the
+       ramp thresholds at tt to a DC sweep within 10 mV. The level study
+       reads the receiver's current apart in both held states, ss_cold and
+       fs_hot included. The first link keeps its fixed-threshold receiver.
    * - 9
      - ``signoff run`` on the converter, which has only stretch rows, stops.
      - high
@@ -232,3 +248,113 @@ outcome.
        buffer's energy is not counted in the link's energy.
      - The decks under ``benches/``. The datasheet entry for the load and
        din's capacitance is not built yet and stands in ``signoff/pending``.
+
+4. Findings on the second change
+================================
+
+The plan was changed after the baselines and three probes of receivers and
+of the own driver. One reviewer worked cases through the change with short
+ngspice runs. The table below keeps each finding with what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - With din held low a boost gate charged only by a pulse floats and
+       parks where the boost fights the pull-down.
+     - high
+     - Every internal node of the driver is driven in both held states, the
+       boost gate held at vss by the pre-driver for a whole low bit.
+     - The ``grd`` template holds the boost gate with an NMOS gated by
+       din_b. The level study prints every internal node in both held
+       states at all seven corners (run ``grd_levels``, sections 8 and 9),
+       the boost gate within 0.06 mV of vss with din held low.
+   * - 18
+     - A receiver gate held by a replica bias mirrors it, and a coupled gate
+       caps the edge-to-static current ratio.
+     - high
+     - Every device whose DC gate lies within about 0.2 V of its threshold
+       counts in the idle budget, and the receiver study works out each
+       scheme's on-to-off ratio before it is built.
+     - In part. The level study supplies the receiver on its own source and
+       reads its current apart with din held high and low (run
+       ``grd_levels``). The tracking receiver has no coupled input. The
+       on-to-off ratio study belongs to the receiver study and is not built.
+   * - 19
+     - A coupled path carries no DC, so the first edge after a long hold, or
+       after one opposite bit between long holds, is lost.
+     - high
+     - The held state is set by a DC path from the wire at both levels, and
+       the first edge after a long hold must be as fast as one inside a run.
+     - In part. ``python -m misa_swing.rxcheck longhold`` runs each held
+       level for 20 us, then one edge, and the single opposite bit between
+       long holds, at ff_hot and ss_cold (run ``grd_long_hold``). The level
+       study started from ``.nodeset`` guesses of the wrong latch state and
+       of both latch nodes at vdd / 2 (``--start wrong`` and ``--start mid``,
+       runs ``grd_levels_wrong`` and ``grd_levels_mid``) loses no held bit.
+   * - 20
+     - The plan costed a candidate at a third of its measured CPU time.
+     - medium
+     - The budget is restated from measured CPU per bench.
+     - Not yet covered: the search is not built (step 6).
+   * - 21
+     - A resumed search miscounts trials and restarts its samplers.
+     - medium
+     - The trial count is a total and every resume point is recorded.
+     - Not yet covered: the search is not built (step 6).
+
+5. Findings on the overshoot link
+=================================
+
+The plan was changed again after two more probes, and one reviewer reran the
+probe's decks with one change each. The table below keeps each finding with
+what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - With 20 fF on dout the probed link misses the delay row at five
+       corners.
+     - high
+     - Every study run loads dout with 20 fF, and the output stage is
+       tapered.
+     - The tracking receiver's three-stage output taper, and every bench and
+       study deck of the tool, which load dout with 20 fF (run
+       ``verify_grd``). The delay row is not met (``signoff/pending``).
+   * - 23
+     - The probed latch receiver holds wrong DC states because its
+       common-gate reset conducts backwards into a low node.
+     - high
+     - The receiver's topology fixes the held state at DC.
+     - In part. In the tracking receiver each latch node is pulled down by
+       its own wire-side device and held up only by a weak PMOS, and the
+       restore devices are off in both held states. The level study finds
+       no held bit lost at any corner and supply (run ``grd_levels``), also
+       from a wrong and a mid-rail start (runs ``grd_levels_wrong`` and
+       ``grd_levels_mid``). The vdd ramp with din held high is not built.
+   * - 24
+     - The reset device's width, length and bias trade the fall at ss_hot
+       against the long-hold leakage.
+     - medium
+     - Both figures are reported side by side from one sweep.
+     - Not yet covered: the receiver study (step 4) has not run the sweep.
+   * - 25
+     - On the overshooting driver a halved timed clamp raises the one-level
+       by only 52 mV, and swing_max passes by 0.3 mV.
+     - medium
+     - The fault names the row the winner's swing moves out of, and no catch
+       with a margin of a few mV is relied on.
+     - Not yet covered: the diode fault comes with the winner (step 6).

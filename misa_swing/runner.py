@@ -53,6 +53,7 @@ class Deck:
     corner:     object             # corners.Corner
     folder:     Path
     candidates: list[dict]         # full sizes of each candidate
+    printed:    tuple = ()         # figures printed by a deck outside PRINTED
 
     @property
     def name(self):
@@ -240,11 +241,12 @@ def read_raw(path, traces, deck):
 
 def figures(deck, index, printed):
     bench = deck.bench
-    if bench in PRINTED:
-        missing = [name for name in PRINTED[bench] if name not in printed]
+    names = deck.printed or PRINTED.get(bench)
+    if names:
+        missing = [name for name in names if name not in printed]
         if missing:
             raise RunError(f"{deck.where()}: candidate {index} printed no {', '.join(missing)}")
-        return Outcome({f"{bench}.{name}": printed[name] for name in PRINTED[bench]})
+        return Outcome({f"{bench}.{name}": printed[name] for name in names})
 
     waves = read_raw(deck.folder / f"{bench}_{index}.raw", TRACES[bench], deck)
     try:

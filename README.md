@@ -30,6 +30,12 @@ design in `design/sizes.toml`, prints the worst case of each row, and writes
 `runs/NAME/report.md`. It takes about 6 minutes on 8 cores. doc/tool.md
 describes the corner sets, the batched runner and the failure rules.
 
+The own ground-referenced driver `grd` and the tracking receiver are sized in
+`design/grd.toml` and have no layout yet. Their DC level study runs with
+`python -m misa_swing.levels` and their receiver thresholds and long-hold
+transient with `python -m misa_swing.rxcheck thresholds` and `longhold`.
+doc/grd_levels.md gives the study and its results.
+
 ## 2. Tools
 
 The following tools must be on the machine. They are not installed by the
@@ -52,12 +58,12 @@ all served by PyPI under these names, so no substitute is used.
 |------|----------|
 | `misa_swing/` | kit metal data, wire model, corner sets, netlist and deck generators, batched runner, bench post-processing, worst-case aggregator, command line |
 | `misa_swing/templates/` | Jinja2 templates of the cells and benches |
-| `design/` | sizes and wire choice of the first link (`sizes.toml`), read by templates and layout scripts, and the MJ baseline's hand sizes (`mj_hand.toml`) |
+| `design/` | sizes and wire choice of the first link (`sizes.toml`), read by templates and layout scripts, the MJ baseline's hand sizes (`mj_hand.toml`) and the own driver with the tracking receiver (`grd.toml`) |
 | `cells/` | generated cell netlists |
 | `layout/` | KLayout scripts of each cell |
 | `benches/` | sign-off decks and the generated pi3 wire model |
 | `signoff/` | sign-off configuration, the copied specification, pending list |
-| `doc/` | hand sizing, baseline drivers, MJ hand sizing, tool description, design review table |
+| `doc/` | hand sizing, baseline drivers, MJ hand sizing, own driver level study, tool description, design review table |
 | `runs/` | reports of quoted tool runs |
 | `tests/` | pytest; `tests/cases/` holds inputs written by the project, `tests/faults/` the patches of planted faults |
 

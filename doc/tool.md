@@ -20,6 +20,8 @@ The modules are listed below.
 | `misa_swing/aggregate.py` | worst case of each row over corners, with its corner and margin |
 | `misa_swing/cli.py` | the `misa-swing` command |
 | `misa_swing/dcsweep.py` | DC sweep of the lv device currents for hand sizing |
+| `misa_swing/levels.py` | DC level study of a link or of a hold-path deck, at the sign-off corners and three supplies |
+| `misa_swing/rxcheck.py` | receiver input thresholds against the held levels, and the 20 us long-hold transient |
 | `misa_swing/waveplot.py` | far-end wire waveforms of verify runs, drawn as a PNG |
 
 ## 2. Corners
