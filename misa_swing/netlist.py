@@ -36,24 +36,22 @@ def load_sizes(path):
     return sizes
 
 
-def topology(sizes, where="sizes"):
-    name = sizes["driver"].get("topology")
+def named_topology(sizes, table, choices, where):
+    name = sizes[table].get("topology")
     if name is None:
-        raise SizesError(f"{where}: [driver] names no topology, expected one of {', '.join(TOPOLOGIES)}")
-    if name not in TOPOLOGIES:
-        raise SizesError(f"{where}: driver topology '{name}' has no template, "
-                         f"expected one of {', '.join(TOPOLOGIES)}")
+        raise SizesError(f"{where}: [{table}] names no topology, expected one of {', '.join(choices)}")
+    if name not in choices:
+        raise SizesError(f"{where}: {table} topology '{name}' has no template, "
+                         f"expected one of {', '.join(choices)}")
     return name
+
+
+def topology(sizes, where="sizes"):
+    return named_topology(sizes, "driver", TOPOLOGIES, where)
 
 
 def receiver_topology(sizes, where="sizes"):
-    name = sizes["receiver"].get("topology")
-    if name is None:
-        raise SizesError(f"{where}: [receiver] names no topology, expected one of {', '.join(RECEIVERS)}")
-    if name not in RECEIVERS:
-        raise SizesError(f"{where}: receiver topology '{name}' has no template, "
-                         f"expected one of {', '.join(RECEIVERS)}")
-    return name
+    return named_topology(sizes, "receiver", RECEIVERS, where)
 
 
 def um(value):

@@ -889,15 +889,19 @@ def thresholds(sizes_path, name, runs_folder, command):
         found.append(entry)
 
     text = threshold_report(found, sizes_path, command, revision, digest, runs)
+    return finish(folder, text, threshold_table(found), "thresholds", runs,
+                  any(entry.errors for entry in found), all(entry.passed() for entry in found))
+
+
+def finish(folder, text, table_lines, step, runs, broken, passed):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "report.md").write_text(text)
-    print("\n".join(threshold_table(found)))
-    print(f"rxcheck thresholds: {runs.count} simulations in {runs.wall_seconds:.0f} s; "
+    print("\n".join(table_lines))
+    print(f"rxcheck {step}: {runs.count} simulations in {runs.wall_seconds:.0f} s; "
           f"report in {folder / 'report.md'}")
-
-    if any(entry.errors for entry in found):
+    if broken:
         return 2
-    return 0 if all(entry.passed() for entry in found) else 1
+    return 0 if passed else 1
 
 
 def threshold_table(found):
@@ -1140,15 +1144,8 @@ def longhold(sizes_path, name, runs_folder, command):
             found.append(entry)
 
     text = hold_report(found, sizes_path, command, revision, digest, runs)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "report.md").write_text(text)
-    print("\n".join(hold_table(found)))
-    print(f"rxcheck longhold: {runs.count} simulations in {runs.wall_seconds:.0f} s; "
-          f"report in {folder / 'report.md'}")
-
-    if any(entry.error for entry in found):
-        return 2
-    return 0 if all(entry.passed() for entry in found) else 1
+    return finish(folder, text, hold_table(found), "longhold", runs,
+                  any(entry.error for entry in found), all(entry.passed() for entry in found))
 
 
 def held_state(figures):
