@@ -89,8 +89,8 @@ the step of the plan's order of work that will.
        at ff and 125 degC.
      - high
      - A DC level study chooses the own driver's level scheme.
-     - The level study (grd levels document, section 2) with its three
-       recorded attempts, ``python -m misa_swing.levels`` on
+     - The own driver's level study (its document, section 3) with its
+       three recorded attempts, ``python -m misa_swing.levels`` on
        ``tests/cases/grd_levels/attempt1.sp`` to ``attempt3.sp`` and on
        ``design/grd.toml`` (runs ``grd_levels_attempt1`` to ``3`` and
        ``grd_levels``). ``tests/test_levels.py`` holds the third attempt's

@@ -2,12 +2,12 @@
 *
 * The low level is the wire pulled to vss by an NMOS that stays on while din
 * is low. A rising edge is driven from vdd by an NMOS boost whose gate is
-* charged for a short window after din rises and is discharged by an NMOS
-* gated by the wire itself, so the boost ends near an NMOS threshold above
-* ground. While din is high a diode-connected PMOS from vdd holds the wire up
+* charged for three inverter delays after din rises and is discharged by an
+* NMOS gated by the wire itself, so the boost ends near an NMOS threshold
+* above ground. While din is high a diode-connected PMOS from vdd holds the wire up
 * into a stack of ten diode-connected minimum NMOS to vss. The PMOS passes
 * less current as the wire rises and more as the temperature rises, which
-* offsets the stack's spread over corners (level study, grd_levels).
+* offsets the stack's spread over corners.
 *
 * The boost gate is held at vss by the pre-driver for the whole of a low bit.
 * Left to the sense alone it would float with the wire at 0 V and park where
