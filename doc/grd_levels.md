@@ -23,8 +23,8 @@ sets dout high. A common-gate NMOS (8 um) from the wire pulls node rb low when
 the wire falls, which sets dout low. Its gate vb is a copy of the driver's
 hold path (a diode-connected PMOS into a stack of ten diode-connected NMOS of
 the same type and body connection) at a lower current density, so vb stays
-29 to 60 mV below the held high level at every corner and the common-gate
-device is off there. Each latch node has a weak PMOS pull-up gated by the
+29 to 60 mV below the held high level at every corner (run `grd_levels`) and
+the common-gate device is off there. Each latch node has a weak PMOS pull-up gated by the
 other node, which its pull-down beats at the held wire level. A PMOS pair
 restores each node for three inverter delays after the other node falls and
 is off in both held states. The output is a three-stage taper for the
