@@ -232,16 +232,13 @@ def receiver_deck(title, corner, command, source, control, options=()):
         "Xrx   wire_in dout vdd 0 swing_rx",
         f"Cload dout    0    {LOAD_FF}f",
         "",
-        ".control",
-        "set num_threads=1",
-        *control,
-        f'echo "{DONE}"',
-        ".endc",
-        "",
-        ".end",
-        "",
+        *control_block(control),
     ]
     return "\n".join(lines)
+
+
+def control_block(commands):
+    return [".control", "set num_threads=1", *commands, f'echo "{DONE}"', ".endc", "", ".end", ""]
 
 
 def pwl(points):
@@ -359,16 +356,11 @@ def hold_deck(corner, case, max_step_ns, command, options=()):
         "Xrx   wire_in dout    vdd 0 swing_rx",
         f"Cload dout    0       {LOAD_FF}f",
         "",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        f"tran {number(step_ps)}p {number(STOP_NS)}n 0 {number(max_step_ns)}n",
-        "write hold.raw v(din) v(dout) v(wire_in)",
-        f'echo "{DONE}"',
-        ".endc",
-        "",
-        ".end",
-        "",
+        *control_block([
+            "set filetype=binary",
+            f"tran {number(step_ps)}p {number(STOP_NS)}n 0 {number(max_step_ns)}n",
+            "write hold.raw v(din) v(dout) v(wire_in)",
+        ]),
     ]
     return "\n".join(lines)
 
