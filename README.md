@@ -34,6 +34,8 @@ The own ground-referenced driver `grd` and the tracking receiver are sized in
 `design/grd.toml` and have no layout yet. Their DC level study runs with
 `python -m misa_swing.levels` and their receiver thresholds and long-hold
 transient with `python -m misa_swing.rxcheck thresholds` and `longhold`.
+The fixed receiver bench and the edge timing of the whole link run with
+`python -m misa_swing.rxstudy bench` and `link`.
 The own driver's level study document gives the study and its results.
 
 ## 2. Tools

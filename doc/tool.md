@@ -22,6 +22,7 @@ The modules are listed below.
 | `misa_swing/dcsweep.py` | DC sweep of the lv device currents for hand sizing |
 | `misa_swing/levels.py` | DC level study of a link or of a hold-path deck, at the sign-off corners and three supplies |
 | `misa_swing/rxcheck.py` | receiver input thresholds against the held levels, and the 20 us long-hold transient |
+| `misa_swing/rxstudy.py` | fixed receiver bench and edge timing of the whole link, with a figures file per run |
 | `misa_swing/waveplot.py` | far-end wire waveforms of verify runs, drawn as a PNG |
 
 ## 2. Corners
@@ -145,3 +146,64 @@ wire's held levels at the idle bench's operating point beside the prbs figures.
 
 The command exits with 0 when every measured binding row passes, 1 when one
 fails and 2 when the step stops with an error.
+
+## 8. Receiver study
+
+`python -m misa_swing.rxstudy` has two steps. The `bench` step drives
+`swing_rx` of a sizes file from a fixed input, so that receiver schemes are
+compared on the same edges. The `link` step times the whole link of the sizes
+file with the same patterns. Both take the options listed below.
+
+| Option | Default | Use |
+|--------|---------|-----|
+| `--sizes` | `design/grd.toml` | the design |
+| `--name` | `rxstudy_bench` or `rxstudy_link` | the run folder under `runs/` |
+| `--corners` | the seven sign-off corners | a comma-separated subset |
+| `--runs` | `runs` | the folder that holds the run folders |
+
+The bench source is ideal, with 30 ps edges between 0 and the held high level
+V_H of the own driver at the corner (run `grd_levels`). It drives the pi3 wire
+of the corner's variant through 250 Ω, which stands in for the driver's
+output. The link step runs swing_drv, the pi3 wire and swing_rx behind the
+input buffer of the benches. In both steps the receiver has its own supply
+source and dout drives 20 fF.
+
+Each corner runs one deck held low and one held high, with 1 ns bits. Each
+deck starts from the DC operating point with the input at its first level,
+which is the state after a hold of any length. The timed edges are listed
+below.
+
+| Edge | Where |
+|------|-------|
+| rise after hold low | first edge of the deck held low |
+| fall after hold high | first edge of the deck held high |
+| rise after single 0 | the return to 1 after one 0 bit in a run of five 1s |
+| fall after single 1 | the return to 0 after one 1 bit in a run of five 0s |
+| PRBS worst rise and fall | the slowest edge of each sense over 40 bits of PRBS7, in the deck held low |
+
+A delay runs from wire_in at V_H / 2 (bench) or din at vdd / 2 (link) to the
+dout crossing of vdd / 2 in the same sense. dout is searched only up to the
+next input edge of that sense, and an edge without a dout edge reads "no
+edge". The link step also gives the delay from din to wire_in at its own
+mid-swing, defined as the prbs bench's wire delay, and the receiver's supply
+current at the operating point. The bench step gives the receiver's supply
+current and the current it draws from the wire at the operating point with
+the input held at 0 and at V_H. It also steps the source to each level, holds
+it for 20 us with a 10 ns maximum step, and reads the supply current at the
+end and whether dout keeps the bit of that level (kept or lost). Every deck
+integrates with gear, because the trapezoidal rule rings at the long steps of
+the hold.
+
+Each step writes `runs/NAME/figures.json` with every figure of every corner,
+then reads it back with `load_figures`, which fails on a missing or garbled
+figure, and renders `report.md` from it. A deck that fails or a figure that
+cannot be read stops the step and leaves no figures file. The command exits
+with 0 when every delay is within 350 ps and no bit is lost, 1 when a figure
+misses that, and 2 when a check could not run.
+
+`tests/test_rxstudy.py` holds the bench at tt to four checks. The delay after
+a hold low agrees with a deck that runs that edge alone within 10 %. The
+rising threshold of a DC sweep of the source agrees with a 2 ms ramp within
+20 mV. Levels held 10 mV above and below that threshold are kept and lost.
+The supply current at the operating point agrees with the end of the 20 us
+hold within 10 % in both states.
