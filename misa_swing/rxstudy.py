@@ -8,6 +8,7 @@ import math
 import resource
 import shlex
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -758,24 +759,23 @@ def pattern_rows():
     ]
 
 
-def misses_lines(step, figures):
+def result_lines(step, figures):
     found = misses(step, figures)
-    if not found:
-        return [f"Every delay is within {DELAY_LIMIT_PS:g} ps and no bit is lost.", ""]
-    lines = [f"The figures beyond the {DELAY_LIMIT_PS:g} ps delay limit or with a bit lost are listed below.", ""]
-    lines += [f"- {corner}: {name} = {show(FIGURES[step][name], figures[corner][name])}"
-              for corner, name in found]
-    return lines + [""]
+    rows = []
+    for corner in figures:
+        names = [name for where, name in found if where == corner]
+        rows.append([corner, "FAIL: " + ", ".join(names) if names else "pass"])
+    return [
+        *text(f"A corner passes when every delay is within {DELAY_LIMIT_PS:g} ps and no bit is lost. "
+              "The result of each corner is listed below with the figures that miss the limit."),
+        "",
+        *table(["Corner", "Result"], rows),
+        "",
+    ]
 
 
-def show(kind, value):
-    if kind == DELAY:
-        return picoseconds(value)
-    if kind == CURRENT:
-        return nanoamps(value)
-    if kind == LEVEL:
-        return f"{value:.4f}"
-    return str(value)
+def text(paragraph):
+    return textwrap.wrap(paragraph, width=80)
 
 
 def report(step, header, figures, runs):
@@ -791,25 +791,28 @@ def bench_report(header, figures, runs):
         "",
         "## 1. Bench",
         "",
-        f"The receiver `swing_rx` of `{header['sizes']}` is driven through the pi3 wire of the",
-        f"corner's variant from an ideal source in series with {SOURCE_OHM:g} ohm. The resistor",
-        "stands in for the driver's output, so that every receiver scheme sees the same",
-        f"input. The source swings between 0 and the corner's held high level V_H with",
-        f"{EDGE_NS * 1e3:g} ps edges. The receiver has its own supply source, and dout drives",
-        f"{LOAD_FF} fF. V_H is taken from run grd_levels of the own driver and is listed below.",
+        *text(f"The receiver swing_rx of `{header['sizes']}` is driven through the pi3 wire of "
+              f"the corner's variant from an ideal source in series with {SOURCE_OHM:g} ohm. The "
+              "resistor stands in for the driver's output, so that every receiver scheme sees "
+              f"the same input. The source swings between 0 and the corner's held high level "
+              f"V_H with {EDGE_NS * 1e3:g} ps edges. The receiver has its own supply source, and "
+              f"dout drives {LOAD_FF} fF. V_H is taken from run grd_levels of the own driver and "
+              "is listed below."),
         "",
         *table(["Corner", "V_H V"], [[corner, f"{values['v_h_v']:.4f}"]
                                      for corner, values in figures.items()]),
         "",
-        f"Each corner runs two edge decks, with bits of {BIT_NS:g} ns from {START_NS:g} ns. Each",
-        "starts from the DC operating point with the source held at its first level,",
-        "which is the state after a hold of any length. The patterns are listed below.",
+        *text(f"Each corner runs two edge decks with bits of {BIT_NS:g} ns from {START_NS:g} ns. "
+              "Each starts from the DC operating point with the source held at its first "
+              "level, which is the state after a hold of any length. The patterns are listed "
+              "below."),
         "",
         *table(["Deck", "Held", "Bits", "Edges timed"], pattern_rows()),
         "",
-        f"The edge decks run `tran {PRINT_PS}p STOP 0 {EDGE_STEP_PS}p`. Two more decks per corner",
-        f"step the source from 0 to V_H and from V_H to 0 at {HOLD_AT_NS:g} ns and hold it for",
-        f"{HOLD_US:g} us, with a maximum step of {HOLD_STEP_NS:g} ns.",
+        *text(f"The edge decks run `tran {PRINT_PS}p STOP 0 {EDGE_STEP_PS}p`. Two more decks per "
+              f"corner step the source from 0 to V_H and from V_H to 0 at {HOLD_AT_NS:g} ns and "
+              f"hold it for {HOLD_US:g} us with a maximum step of {HOLD_STEP_NS:g} ns. Every deck "
+              "integrates with gear."),
         "",
         "## 2. Figures",
         "",
@@ -820,12 +823,12 @@ def bench_report(header, figures, runs):
                       "searched up to the next input edge of that sense, \"no edge\" where dout has none"],
             ["PRBS worst", f"the longest delay of each sense over the {PRBS_BITS} PRBS7 bits"],
             ["PRBS lost", "edges of the PRBS stretch with no dout edge"],
-            ["Receiver current", "current drawn from the receiver's supply, at the operating point of "
-                                 f"the edge decks and at the end of the {HOLD_US:g} us hold"],
-            ["Wire current", "current the receiver draws from the wire (negative where it pushes "
-                             "current into it), the source current at the operating point"],
-            ["Held bit", f"kept when dout ends the {HOLD_US:g} us hold on the side of vdd / 2 of the "
-                         "level the source was stepped to, lost otherwise"],
+            ["Supply op, hold", "current drawn from the receiver's supply at the operating point of "
+                                f"the edge decks, and at the end of the {HOLD_US:g} us hold"],
+            ["Wire op", "current the receiver draws from the wire at the operating point, negative "
+                        "where it pushes current into the wire"],
+            ["Held", f"kept when dout ends the {HOLD_US:g} us hold on the side of vdd / 2 of the "
+                     "level the source was stepped to, lost otherwise"],
         ]),
         "",
         "## 3. Delays",
@@ -836,8 +839,8 @@ def bench_report(header, figures, runs):
         "",
         "## 4. Static currents and held bits",
         "",
-        "The receiver's supply current and its wire current (nA) with the input held",
-        "low and held high are listed below with the held bits.",
+        *text("The receiver's supply current and its wire current (nA) with the input held low "
+              "and held high are listed below with the held bits."),
         "",
         *table(["Corner", "Supply low op", "Supply low hold", "Supply high op", "Supply high hold",
                 "Wire low op", "Wire high op", "Held low", "Held high"],
@@ -846,9 +849,9 @@ def bench_report(header, figures, runs):
                  nanoamps(values["wire_op_low_na"]), nanoamps(values["wire_op_high_na"]),
                  values["held_low"], values["held_high"]] for corner, values in figures.items()]),
         "",
-        "## 5. Limits",
+        "## 5. Results",
         "",
-        *misses_lines("bench", figures),
+        *result_lines("bench", figures),
         "## 6. Generation",
         "",
         *generation(header, runs),
@@ -863,13 +866,14 @@ def link_report(header, figures, runs):
         "",
         "## 1. Bench",
         "",
-        f"The bench is the whole link of `{header['sizes']}`. An input buffer of kit devices as in",
-        "the benches drives din, and swing_drv drives swing_rx through the pi3 wire of the",
-        f"corner's variant. The receiver has its own supply source, and dout drives {LOAD_FF} fF.",
-        f"The edge patterns are those of the fixed receiver bench, with bits of {BIT_NS:g} ns",
-        f"from {START_NS:g} ns and {prbs.EDGE_NS * 1e3:g} ps edges at the buffer input. Each",
-        "deck starts from the DC operating point with din held at its first level. The",
-        "patterns are listed below.",
+        *text(f"The bench is the whole link of `{header['sizes']}`. An input buffer of kit "
+              "devices as in the benches drives din, and swing_drv drives swing_rx through the "
+              "pi3 wire of the corner's variant. The receiver has its own supply source, and "
+              f"dout drives {LOAD_FF} fF. The edge patterns are those of the fixed receiver "
+              f"bench, with bits of {BIT_NS:g} ns from {START_NS:g} ns and "
+              f"{prbs.EDGE_NS * 1e3:g} ps edges at the buffer input. Each deck starts from the "
+              "DC operating point with din held at its first level and integrates with gear. "
+              "The patterns are listed below."),
         "",
         *table(["Deck", "Held", "Bits", "Edges timed"], pattern_rows()),
         "",
@@ -884,8 +888,8 @@ def link_report(header, figures, runs):
                            "and at the end of that bit"],
             ["PRBS worst", f"the longest delay of each sense over the {PRBS_BITS} PRBS7 bits"],
             ["PRBS lost", "edges of the PRBS stretch with no dout edge"],
-            ["Receiver current", "current drawn from the receiver's own supply at the operating point"],
-            ["Held wire", "wire_in at the operating point"],
+            ["Receiver", "current drawn from the receiver's own supply at the operating point"],
+            ["wire_in", "the wire at the receiver input at the operating point"],
         ]),
         "",
         "## 3. Delays",
@@ -902,17 +906,17 @@ def link_report(header, figures, runs):
         "",
         "## 5. Operating point",
         "",
-        "The receiver's supply current and the wire level at the operating point with",
-        "din held low and held high are listed below.",
+        *text("The receiver's supply current and the wire level at the operating point with din "
+              "held low and held high are listed below."),
         "",
         *table(["Corner", "Receiver low nA", "Receiver high nA", "wire_in low V", "wire_in high V"],
                [[corner, nanoamps(values["rx_op_low_na"]), nanoamps(values["rx_op_high_na"]),
                  f"{values['wire_in_low_v']:.4f}", f"{values['wire_in_high_v']:.4f}"]
                 for corner, values in figures.items()]),
         "",
-        "## 6. Limits",
+        "## 6. Results",
         "",
-        *misses_lines("link", figures),
+        *result_lines("link", figures),
         "## 7. Generation",
         "",
         *generation(header, runs),
@@ -928,8 +932,8 @@ def broken_report(step, errors, header, runs):
         "",
         "## 1. Failures",
         "",
-        "The run did not complete, and no figure is reported. The corners whose decks",
-        "could not be run or read are listed below.",
+        *text("The run did not complete, and no figure is reported. The corners whose decks "
+              "could not be run or read are listed below."),
         "",
         *[f"- {corner}: {error}" for corner, error in errors],
         "",

@@ -202,3 +202,22 @@ def test_printed_figures_are_checked(tmp_path):
 def test_unknown_corner_does_not_run(tmp_path):
     arguments = ["bench", "--sizes", str(SIZES), "--corners", "tt_nowhere", "--runs", str(tmp_path)]
     assert rxstudy.main(arguments) == 2
+
+
+def test_failing_deck_stops_the_step(tmp_path, monkeypatch):
+    # an element with an unknown model makes ngspice stop at once
+    original = rxstudy.edge_deck
+
+    def broken(corner, pattern, command):
+        return [deck.replace("Cload dout", "Qbroken dout nowhere\nCload dout")
+                for deck in original(corner, pattern, command)]
+
+    monkeypatch.setattr(rxstudy, "edge_deck", broken)
+    (tmp_path / "broken").mkdir()
+    (tmp_path / "broken/figures.json").write_text("{}")
+    arguments = ["bench", "--sizes", str(SIZES), "--corners", "tt", "--name", "broken",
+                 "--runs", str(tmp_path)]
+    assert rxstudy.main(arguments) == 2
+    assert not (tmp_path / "broken/figures.json").exists()
+    text = (tmp_path / "broken/report.md").read_text()
+    assert "## 1. Failures" in text and "edges_low_tt" in text
