@@ -5,6 +5,7 @@
 import argparse
 import json
 import math
+import re
 import resource
 import shlex
 import sys
@@ -774,8 +775,13 @@ def result_lines(step, figures):
     ]
 
 
+UNIT = re.compile(r"(\d) (?=(ps|ns|us|ms|s|fF|mV|V|nA|uA|ohm)\b)")
+
+
 def text(paragraph):
-    return textwrap.wrap(paragraph, width=80)
+    # a number is never wrapped away from its unit
+    glued = UNIT.sub("\\1\u00a0", paragraph)
+    return [line.replace("\u00a0", " ") for line in textwrap.wrap(glued, width=80)]
 
 
 def report(step, header, figures, runs):
