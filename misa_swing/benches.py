@@ -13,6 +13,11 @@ BUFFER = {"wn1": 1.0, "wp1": 2.0, "wn2": 2.0, "wp2": 4.0}
 LOAD_FF = 20
 BENCHES = ("prbs", "hold", "idle", "psrr")
 
+# printed by the idle bench, currents in uA, levels in V
+IDLE_FIGURES = ("current_ua", "hold_errors", "current_high_ua", "current_low_ua",
+                "rx_current_high_ua", "rx_current_low_ua", "drv_current_high_ua",
+                "drv_current_low_ua", "wire_high_v", "wire_low_v")
+
 # Drawn benches run the extracted swing_link, which the tool cannot build,
 # so they are sign-off decks only.
 DRAWN_BENCHES = ("prbs_drawn", "psrr_drawn")
@@ -62,14 +67,19 @@ def render(bench, command, tool=None):
         )
 
     if bench == "hold":
-        high = post.hold_bits(1)
-        low = post.hold_bits(0)
-        return template.render(
-            **common, body=post.HOLD_BITS,
-            pwl_high=prbs.pwl_text(prbs.pwl(high, initial=1)),
-            pwl_low=prbs.pwl_text(prbs.pwl(low, initial=0)),
-            stop_ns=stop_ns(len(high)),
-        )
+        links = []
+        for case in post.HOLD_CASES:
+            bits = post.hold_bits(case.initial, case.pulse)
+            links.append({"suffix": case.node, "about": case.about,
+                          "pwl": prbs.pwl_text(prbs.pwl(bits, initial=case.initial)),
+                          "bits": len(bits)})
+        if len({link["bits"] for link in links}) != 1:
+            raise ValueError("the hold cases differ in length, and the deck has one stop time")
+        return template.render(**common, body=post.HOLD_BITS, links=links,
+                               stop_ns=stop_ns(links[0]["bits"]))
+
+    if bench == "idle":
+        return template.render(**common, figures=IDLE_FIGURES)
 
     if bench == "psrr":
         bits = post.psrr_bits()

@@ -44,6 +44,7 @@ CORNER_COLUMNS = (
     ("idle.wire_low_v", "held low V", "{:.3f}"),
     ("hold.first_bit_errors", "first errors", "{:.0f}"),
     ("hold.first_delay_ps", "first delay ps", "{:.0f}"),
+    ("hold.pulse_return_delay_ps", "pulse return ps", "{:.0f}"),
 )
 
 

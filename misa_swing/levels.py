@@ -51,11 +51,17 @@ SLACK = 1e-9   # V
 ATTEMPT_FIGURES = ("wire_high_v", "wire_low_v", "current_high_ua", "current_low_ua")
 STATES = {"h": "high", "l": "low"}
 
-# Starting guesses of the operating point. "wrong" puts each latch in the state
-# of the other held bit and "mid" puts both latch nodes at vdd / 2, so that a
-# held state that is not fixed at DC shows as a lost bit.
+# Starting guesses of the operating point. "wrong" puts the state nodes of each
+# receiver at the levels of the other held bit and "mid" puts them at vdd / 2,
+# so that a held state that is not fixed at DC shows as a lost bit. Each
+# receiver topology lists its state nodes with their level while dout is held
+# high (1 for vdd, 0 for vss), and every node listed must be in the rendered
+# receiver, because ngspice ignores a nodeset on a node that does not exist.
 STARTS = ("free", "wrong", "mid")
-LATCH_NODES = {"tracking": ("sb", "rb")}
+STATE_NODES = {
+    "tracking": {"sb": 0, "rb": 1},
+    "inverter": {"sense": 0},
+}
 INSTANCES = {"drv": ("swing_drv", "xdrv"), "rx": ("swing_rx", "xrx")}
 NODE_NAME = re.compile(r"^[a-z0-9_]+$")
 TWO_NODES = "rclvidb"
@@ -201,15 +207,22 @@ def link_figures(nodes):
 def start_lines(scheme, vdd):
     if scheme.start == "free":
         return []
-    if scheme.receiver not in LATCH_NODES:
-        raise LevelsError(f"the {scheme.receiver} receiver names no latch nodes to start from")
-    set_node, reset_node = LATCH_NODES[scheme.receiver]
+    if scheme.receiver not in STATE_NODES:
+        raise LevelsError(f"the {scheme.receiver} receiver names no state nodes to start from")
+    at_high = STATE_NODES[scheme.receiver]
+    absent = [node for node in at_high if node not in scheme.nodes.get("rx", [])]
+    if absent:
+        raise LevelsError(f"the {scheme.receiver} receiver has no node {', '.join(absent)}, "
+                          f"which its start lists")
     if scheme.start == "mid":
-        guesses = {f"xrx{state}.{node}": vdd / 2 for state in STATES for node in (set_node, reset_node)}
+        guesses = {f"xrx{state}.{node}": vdd / 2 for state in STATES for node in at_high}
     else:
-        # held high wants sb low and rb high, so the wrong start is the reverse
-        guesses = {f"xrxh.{set_node}": vdd, f"xrxh.{reset_node}": 0.0, "dout_h": 0.0,
-                   f"xrxl.{set_node}": 0.0, f"xrxl.{reset_node}": vdd, "dout_l": vdd}
+        # held high gets the levels of held low and the reverse
+        guesses = {}
+        for state, dout in (("h", 0.0), ("l", vdd)):
+            for node, level in at_high.items():
+                guesses[f"xrx{state}.{node}"] = vdd * (level if state == "l" else 1 - level)
+            guesses[f"dout_{state}"] = dout
     return [".nodeset " + " ".join(f"v({node})={value:g}" for node, value in guesses.items())]
 
 
@@ -538,12 +551,13 @@ def render(scheme, rows, corner_list, batch, command):
             "with din held high and one with din held low. Every driver and receiver has its",
             f"own supply source, and dout is loaded by {benches.LOAD_FF} fF.",
         ]
+        nodes = ", ".join(STATE_NODES.get(scheme.receiver, {}))
         if scheme.start == "wrong":
-            lines += ["The operating point starts from `.nodeset` guesses that put each receiver",
-                      "latch in the state of the other held bit."]
+            lines += ["The operating point starts from `.nodeset` guesses that put the state",
+                      f"nodes of each receiver ({nodes}) and dout at the levels of the other held bit."]
         elif scheme.start == "mid":
-            lines += ["The operating point starts from `.nodeset` guesses that put both receiver",
-                      "latch nodes at vdd / 2."]
+            lines += ["The operating point starts from `.nodeset` guesses that put the state",
+                      f"nodes of each receiver ({nodes}) at vdd / 2."]
     else:
         lines += [
             f"The deck `{scheme.source}` holds the hold path of one scheme ({scheme.title})",
@@ -747,7 +761,7 @@ def parser():
     source.add_argument("--deck", default=None, help="attempt deck of a hold path")
     arguments.add_argument("--name", default=NAME, help="run folder under runs/ and build/levels/")
     arguments.add_argument("--start", choices=STARTS, default="free",
-                           help="starting guess of the receiver latch (full link only)")
+                           help="starting guess of the receiver's state nodes (full link only)")
     return arguments
 
 

@@ -232,53 +232,96 @@ def analyse_prbs(waves, bits=None, preamble=prbs.PREAMBLE, compared=prbs.COMPARE
 # Hold bench
 # ------------------------------------------------------------------------------
 
-HOLD_COLUMNS = ("time", "din_high", "dout_high", "din_low", "dout_low", "vdd")
 HOLD_BITS = 32
 
 
-def hold_bits(initial):
-    # one bit against the held level, then PRBS7
-    body = prbs.prbs7(HOLD_BITS)
-    first = 1 - initial
-    return [first] + body
+@dataclass(frozen=True)
+class HoldCase:
+    name:    str          # column suffix, din_NAME and dout_NAME
+    node:    str          # node suffix in the deck, din_NODE and dout_NODE
+    initial: int          # din level held from the operating point
+    pulse:   bool         # one bit of the other level, then the held level again
+    about:   str
+
+
+HOLD_CASES = (
+    HoldCase("high",      "h",  1, False, "held high"),
+    HoldCase("low",       "l",  0, False, "held low"),
+    HoldCase("high_zero", "hz", 1, True,  "held high, one 0 bit, high again"),
+    HoldCase("low_one",   "lo", 0, True,  "held low, one 1 bit, low again"),
+)
+HOLD_COLUMNS = ("time", *(f"{kind}_{case.name}" for case in HOLD_CASES for kind in ("din", "dout")),
+                "vdd")
+
+
+def hold_bits(initial, pulse=False):
+    # one bit against the held level, then PRBS7 or the held level
+    body = [initial] * HOLD_BITS if pulse else prbs.prbs7(HOLD_BITS)
+    return [1 - initial] + body
 
 
 @dataclass
 class HoldFigures:
-    first_bit_errors: int
-    first_delay_ps: float
-    first_edges_lost: int
+    first_bit_errors:      int      # every case
+    first_delay_ps:        float    # first edge, worst of every case
+    first_edges_lost:      int
+    pulse_bit_errors:      int      # the two pulse cases
+    pulse_delay_ps:        float    # first edge, worse of the pulse cases
+    pulse_return_delay_ps: float    # edge back to the held level
+    pulse_edges_lost:      int
+    return_edges_lost:     int
 
     def lines(self):
         return [
             f"first_bit_errors = {self.first_bit_errors}",
             f"first_delay_ps = {self.first_delay_ps:.6g}",
+            f"pulse_bit_errors = {self.pulse_bit_errors}",
+            f"pulse_delay_ps = {self.pulse_delay_ps:.6g}",
+            f"pulse_return_delay_ps = {self.pulse_return_delay_ps:.6g}",
         ]
 
 
-def analyse_hold(waves, start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
+@dataclass
+class CaseResult:
+    case:   HoldCase
+    errors: int
+    delays: list          # (delay in s, found) per din edge
+
+
+def hold_case(waves, case, half, start_ns, bit_ns):
     time = waves["time"]
+    period = bit_ns * 1e-9
+    bits = hold_bits(case.initial, case.pulse)
+    copy = {"time": time, "din": waves[f"din_{case.name}"], "dout": waves[f"dout_{case.name}"]}
+    edges, _, offset = input_edges(copy, bits, start_ns, bit_ns, case.initial, half)
+    delays = edge_delays(copy, edges, half)
+    found = [delay for delay, ok in delays if ok]
+    latency = min(float(np.median(found)) if found else 0.0, LATENCY_BITS * period)
+    errors = 0
+    for index, bit in enumerate(bits):
+        when = start_ns * 1e-9 + index * period + offset + latency + period / 2
+        if when > time[-1]:
+            raise PostError(f"run ends before the last bit of the {case.name} case")
+        errors += int((sample(time, copy["dout"], when) > half) != bool(bit))
+    return CaseResult(case, errors, delays)
+
+
+def analyse_hold(waves, start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
     vdd = float(np.median(waves["vdd"]))
     if vdd <= 0:
         raise PostError("vdd is not positive")
-    half = vdd / 2
-    period = bit_ns * 1e-9
-    errors, first_delays, lost = 0, [], 0
-    for initial, din, dout in ((1, "din_high", "dout_high"), (0, "din_low", "dout_low")):
-        bits = hold_bits(initial)
-        copy = {"time": time, "din": waves[din], "dout": waves[dout]}
-        edges, _, offset = input_edges(copy, bits, start_ns, bit_ns, initial, half)
-        delays = edge_delays(copy, edges, half)
-        first_delays.append(delays[0][0])
-        lost += int(not delays[0][1])
-        found = [delay for delay, ok in delays if ok]
-        latency = min(float(np.median(found)) if found else 0.0, LATENCY_BITS * period)
-        for index, bit in enumerate(bits):
-            when = start_ns * 1e-9 + index * period + offset + latency + period / 2
-            if when > time[-1]:
-                raise PostError("run ends before the last held-bench bit")
-            errors += int((sample(time, waves[dout], when) > half) != bool(bit))
-    return HoldFigures(errors, max(first_delays) * 1e12, lost)
+    results = [hold_case(waves, case, vdd / 2, start_ns, bit_ns) for case in HOLD_CASES]
+    pulses = [result for result in results if result.case.pulse]
+    return HoldFigures(
+        first_bit_errors=sum(result.errors for result in results),
+        first_delay_ps=max(result.delays[0][0] for result in results) * 1e12,
+        first_edges_lost=sum(int(not result.delays[0][1]) for result in results),
+        pulse_bit_errors=sum(result.errors for result in pulses),
+        pulse_delay_ps=max(result.delays[0][0] for result in pulses) * 1e12,
+        pulse_return_delay_ps=max(result.delays[1][0] for result in pulses) * 1e12,
+        pulse_edges_lost=sum(int(not result.delays[0][1]) for result in pulses),
+        return_edges_lost=sum(int(not result.delays[1][1]) for result in pulses),
+    )
 
 
 # ------------------------------------------------------------------------------
@@ -388,7 +431,8 @@ def probe(*names):
 # vector names that the decks write, column by column
 HEADERS = {
     "prbs": (probe("time"), probe("din"), probe("dout"), probe("wire_in"), {"i(vdd)"}, probe("vdd")),
-    "hold": (probe("time"), probe("din_h"), probe("dout_h"), probe("din_l"), probe("dout_l"), probe("vdd")),
+    "hold": (probe("time"), *(probe(f"{kind}_{case.node}") for case in HOLD_CASES for kind in ("din", "dout")),
+             probe("vdd")),
     "psrr": (probe("time"), probe("din_ref"),
              *(probe(f"wire_in_{link}", f"wire_{link}") for link in PSRR_LINKS),
              *(probe(f"vdd_{link}") for link in PSRR_LINKS)),

@@ -33,14 +33,13 @@ FIGURE = re.compile(r"^misa: ([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 TRACES = {
     "prbs": {"din": "v(din)", "dout": "v(dout)", "wire_in": "v(wire_in)",
              "i_vdd": "i(vdd)", "vdd": "v(vdd)"},
-    "hold": {"din_high": "v(din_h)", "dout_high": "v(dout_h)", "din_low": "v(din_l)",
-             "dout_low": "v(dout_l)", "vdd": "v(vdd)"},
+    "hold": {**{f"{kind}_{case.name}": f"v({kind}_{case.node})"
+                for case in post.HOLD_CASES for kind in ("din", "dout")}, "vdd": "v(vdd)"},
     "psrr": {"din": "v(din_ref)",
              **{f"wire_{link}": f"v(wire_in_{link})" for link in post.PSRR_LINKS},
              **{f"vdd_{link}": f"v(vdd_{link})" for link in post.PSRR_LINKS}},
 }
-PRINTED = {"idle": ("current_ua", "hold_errors", "current_high_ua", "current_low_ua",
-                    "wire_high_v", "wire_low_v")}
+PRINTED = {"idle": benches.IDLE_FIGURES}
 
 
 class RunError(Exception):
@@ -267,8 +266,12 @@ def figures(deck, index, printed):
         if not result.switching:
             values["prbs.bit_errors"] = float(result.bits_checked)
             return Outcome(values, False, "no edge at dout")
-    if bench == "hold" and result.first_edges_lost:
-        values["hold.first_delay_ps"] = math.inf
+    if bench == "hold":
+        for lost, figure in ((result.first_edges_lost, "first_delay_ps"),
+                             (result.pulse_edges_lost, "pulse_delay_ps"),
+                             (result.return_edges_lost, "pulse_return_delay_ps")):
+            if lost:
+                values[f"hold.{figure}"] = math.inf
     return Outcome(values)
 
 

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from misa_swing import benches, cli, corners, netlist, post, prbs, runner, wire
+from misa_swing import benches, cli, corners, levels, netlist, post, prbs, runner, wire
 from misa_swing.corners import CornerError
 from misa_swing.kit import KIT
 
@@ -65,6 +65,22 @@ DELAY_LIMIT_PS  = 350.0
 STEP_AGREE_PS   = 2.0
 EDGE_WINDOW_NS  = 0.5
 HOLD_TRACES     = {"din": "v(din)", "dout": "v(dout)", "wire_in": "v(wire_in)"}
+
+# power-up
+RAMP_US         = 1.0
+POWER_HOLD_US   = 20.0
+POWER_STEP_NS   = 10.0
+SETTLE_V        = 5e-3
+CURRENT_MAX_UA  = 1.0
+BIAS_NODE       = "vb"
+POWER_LEVELS    = {"high": 1, "low": 0}
+POWER_TRACES    = {"vdd": "v(vdd)", "din": "v(din)", "dout": "v(dout)",
+                   "i_drv": "i(vdrv)", "i_rx": "i(vrx)"}
+
+# The trapezoidal rule rings at the long steps of the hold, and the supply
+# currents then alternate in sign from point to point, so every power-up
+# deck integrates with gear.
+POWER_NUMERICS  = NUMERICS[1:]
 
 
 class CheckError(Exception):
@@ -169,8 +185,9 @@ def attempt_run(job, folder, deck):
 class Runs:
     """Every ngspice run of one command, with its count and time."""
 
-    def __init__(self, work):
+    def __init__(self, work, parallel=PARALLEL):
         self.work = Path(work)
+        self.parallel = max(1, min(parallel, runner.cores()))
         self.count = 0
         self.cpu_seconds = 0.0
         self.started = time.monotonic()
@@ -178,7 +195,7 @@ class Runs:
 
     def run(self, jobs):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        with ThreadPoolExecutor(max_workers=self.parallel) as pool:
             results = list(pool.map(lambda job: simulate(job, self.work), jobs))
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.count += sum(result.attempt + 1 if result.job.decks else 1 for result in results)
@@ -730,14 +747,14 @@ def cells_digest(sizes):
     return hashlib.sha256(text.encode()).hexdigest()[:12]
 
 
-def generation(command, revision, sizes_path, digest, runs, module_note):
+def generation(command, revision, sizes_path, digest, runs, module_note, numerics=NUMERICS):
     lines = []
     if runs.repeated:
         lines += [
             "The decks listed below stopped with \"Timestep too small\" and were run",
             "again with the options given, which every figure of the deck then comes from.",
             "",
-            *table(["Deck", "Options"], [[name, " ".join(NUMERICS[attempt]).removeprefix(".option ")]
+            *table(["Deck", "Options"], [[name, " ".join(numerics[attempt]).removeprefix(".option ")]
                                          for name, attempt in runs.repeated]),
             "",
         ]
@@ -751,7 +768,7 @@ def generation(command, revision, sizes_path, digest, runs, module_note):
             ["Sizes", f"`{sizes_path}`"],
             ["Cells", f"sha256 {digest} of the rendered swing_drv, swing_rx and wire_pi3"],
             ["Module", "`misa_swing/rxcheck.py`"],
-            ["Simulations", f"{runs.count} ngspice runs, one thread each, at most {PARALLEL} at once"],
+            ["Simulations", f"{runs.count} ngspice runs, one thread each, at most {runs.parallel} at once"],
             ["Time", f"{runs.wall_seconds:.0f} s elapsed, {runs.cpu_seconds:.0f} s of ngspice CPU"],
             ["Simulator", module_note],
         ]),
@@ -834,7 +851,7 @@ class CornerThresholds:
         return not self.reasons() and self.margins()[0] is not None
 
 
-def thresholds(sizes_path, name, runs_folder, command):
+def thresholds(sizes_path, name, runs_folder, command, jobs=PARALLEL):
     revision = cli.commit()
     sizes = netlist.load_sizes(sizes_path)
     digest = cells_digest(sizes)
@@ -842,7 +859,7 @@ def thresholds(sizes_path, name, runs_folder, command):
     folder = Path(runs_folder) / name
     work = folder / "work"
     clear(work)
-    runs = Runs(work)
+    runs = Runs(work, jobs)
     files = receiver_files(sizes, command)
 
     # held levels, dc sweeps and two-way ramps
@@ -1105,7 +1122,7 @@ def hold_name(corner, case, max_step_ns):
     return f"hold_{corner.name}_{case.name}_{number(max_step_ns * 1e3)}ps"
 
 
-def longhold(sizes_path, name, runs_folder, command):
+def longhold(sizes_path, name, runs_folder, command, jobs=PARALLEL):
     revision = cli.commit()
     sizes = netlist.load_sizes(sizes_path)
     digest = cells_digest(sizes)
@@ -1113,7 +1130,7 @@ def longhold(sizes_path, name, runs_folder, command):
     folder = Path(runs_folder) / name
     work = folder / "work"
     clear(work)
-    runs = Runs(work)
+    runs = Runs(work, jobs)
     files = link_files(sizes, command)
     steps = (MAX_STEP_NS, MAX_STEP_NS / 2)
 
@@ -1246,18 +1263,348 @@ def hold_report(found, sizes_path, command, revision, digest, runs):
 
 
 # ------------------------------------------------------------------------------
+# powerup
+# ------------------------------------------------------------------------------
+
+def has_bias(sizes, command):
+    try:
+        nodes = levels.internal_nodes(netlist.render("swing_rx", sizes, command), "swing_rx")
+    except levels.LevelsError as error:
+        raise CheckError(str(error)) from None
+    return BIAS_NODE in nodes
+
+
+def dc_expressions(bias):
+    found = {"dout_dc": "v(dout)", "total_dc_ua": "(i(vdrv) + i(vrx)) * 1e6", "rx_dc_ua": "i(vrx) * 1e6"}
+    if bias:
+        found["vb_dc"] = f"v(xrx.{BIAS_NODE})"
+    return found
+
+
+def powerup_deck(corner, level, bias, command, options=()):
+    source = "vdd" if POWER_LEVELS[level] else "0"
+    stop_us = RAMP_US + POWER_HOLD_US
+    probes = " ".join(POWER_TRACES.values()) + (f" v(xrx.{BIAS_NODE})" if bias else "")
+    figures = dc_expressions(bias)
+    lines = [
+        f"* rxcheck powerup    link powered up with din held {level}",
+        f"* generated by: {command} -- do not edit",
+        "",
+        *corner.header(),
+        *options,
+        ".include cells.spice",
+        ".include wire_pi3.sp",
+        "",
+        "* supply ramp",
+        "* op takes the dc value and tran the ramp, so one deck gives both.",
+        f"Vdd  vdd 0       dc {{vdd}} PWL(0 0 {number(RAMP_US)}u {{vdd}})",
+        "Vdrv vdd vdd_drv 0",
+        "Vrx  vdd vdd_rx  0",
+        "",
+        f"* input buffer, its input tied to {source}",
+        f"X1N src_b {source:<5} 0   0   sg13_lv_nmos w={BUFFER['wn1']}u l=0.13u ng=1",
+        f"X1P src_b {source:<5} vdd vdd sg13_lv_pmos w={BUFFER['wp1']}u l=0.13u ng=1",
+        f"X2N din   src_b 0   0   sg13_lv_nmos w={BUFFER['wn2']}u l=0.13u ng=1",
+        f"X2P din   src_b vdd vdd sg13_lv_pmos w={BUFFER['wp2']}u l=0.13u ng=1",
+        "",
+        "* link",
+        "Xdrv  din     wire    vdd_drv 0 swing_drv",
+        "Xwire wire    wire_in 0       0 wire_pi3",
+        "Xrx   wire_in dout    vdd_rx  0 swing_rx",
+        f"Cload dout    0       {LOAD_FF}f",
+        "",
+        *control_block([
+            "set filetype=binary",
+            'echo "misa: candidate = 0"',
+            "op",
+            *(f"let {name} = {expression}" for name, expression in figures.items()),
+            *(f'echo "misa: {name} = $&{name}"' for name in figures),
+            f"tran {number(POWER_STEP_NS)}n {number(stop_us)}u 0 {number(POWER_STEP_NS)}n",
+            f"write powerup.raw {probes}",
+        ]),
+    ]
+    return "\n".join(lines)
+
+
+def settling_time(time_axis, value, final, start, tolerance=SETTLE_V):
+    """Time after start until value stays within tolerance of final."""
+    after = time_axis >= start
+    if not np.any(after):
+        raise CheckError(f"the run ends before {start * 1e6:g} us")
+    times, values = time_axis[after], value[after]
+    outside = np.abs(values - final) > tolerance
+    if outside[-1]:
+        raise CheckError(f"never settles within {tolerance * 1e3:g} mV of {final:.4f} V, "
+                         f"{values[-1]:.4f} V at the end of the run")
+    if not np.any(outside):
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    before, inside = abs(values[last] - final), abs(values[last + 1] - final)
+    fraction = (before - tolerance) / (before - inside)
+    return float(times[last] + fraction * (times[last + 1] - times[last]) - start)
+
+
+def held_after(time_axis, dout, half, held, start):
+    """Time after start from which dout stays at the held level, None if it ends wrong."""
+    after = time_axis >= start
+    if not np.any(after):
+        raise CheckError(f"the run ends before {start * 1e6:g} us")
+    times, values = time_axis[after], dout[after]
+    wrong = (values > half) != held
+    if wrong[-1]:
+        return None
+    if not np.any(wrong):
+        return 0.0
+    last = int(np.nonzero(wrong)[0][-1])
+    when = post.crossings(times[last:last + 2], values[last:last + 2], half)[0][0]
+    return float(when - start)
+
+
+@dataclass
+class EndState:
+    dout:     float
+    total_ua: float
+    rx_ua:    float
+    vb:       float | None
+
+
+def end_state(waves, vdd, level):
+    """Levels and currents at the last point of a power-up run."""
+    half = vdd / 2
+    if abs(waves["vdd"][-1] - vdd) > 1e-3:
+        raise CheckError(f"vdd ends at {waves['vdd'][-1]:.4f} V, not {vdd:g} V")
+    if (waves["din"][-1] > half) != bool(POWER_LEVELS[level]):
+        raise CheckError(f"din ends {'high' if waves['din'][-1] > half else 'low'} "
+                         f"where it is held {level}")
+    return EndState(dout=float(waves["dout"][-1]),
+                    total_ua=float(waves["i_drv"][-1] + waves["i_rx"][-1]) * 1e6,
+                    rx_ua=float(waves["i_rx"][-1]) * 1e6,
+                    vb=float(waves["vb"][-1]) if "vb" in waves else None)
+
+
+def read_powerup(path, vdd, level, bias):
+    traces = {**POWER_TRACES, **({"vb": f"v(xrx.{BIAS_NODE})"} if bias else {})}
+    waves = read_raw(path, traces)
+    return waves, end_state(waves, vdd, level)
+
+
+@dataclass
+class PowerRun:
+    corner:    object
+    level:     str
+    bias:      bool
+    dc:        dict = field(default_factory=dict)
+    end:       EndState | None = None
+    held:      float | None = None   # s after vdd reaches its level
+    settle:    float | None = None   # s after vdd reaches its level
+    unsettled: str = ""
+    error:     str = ""
+
+    def kept(self):
+        return (self.end.dout > self.corner.vdd / 2) == bool(POWER_LEVELS[self.level])
+
+    def reasons(self):
+        if self.error or self.end is None:
+            return ["not run"]
+        found = []
+        if not self.kept():
+            found.append("held bit lost")
+        if (self.dc["dout_dc"] > self.corner.vdd / 2) != bool(POWER_LEVELS[self.level]):
+            found.append("DC state wrong")
+        if self.end.total_ua > CURRENT_MAX_UA:
+            found.append("total current")
+        if self.end.rx_ua > CURRENT_MAX_UA:
+            found.append("receiver current")
+        if self.unsettled:
+            found.append("vb not settled")
+        return found
+
+    def passed(self):
+        return not self.reasons()
+
+
+def dc_figures(result, corner, bias):
+    deck = runner.Deck("powerup", corner, result.folder, [None])
+    try:
+        printed = runner.parse_log(result.log, deck)[0]
+    except runner.RunError as error:
+        raise CheckError(str(error)) from None
+    names = list(dc_expressions(bias))
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise CheckError(f"{result.job.name}: printed no {', '.join(missing)}")
+    return {name: printed[name] for name in names}
+
+
+def powerup_name(corner, level):
+    return f"powerup_{corner.name}_{level}"
+
+
+def powerup(sizes_path, name, runs_folder, command, jobs=PARALLEL):
+    revision = cli.commit()
+    sizes = netlist.load_sizes(sizes_path)
+    digest = cells_digest(sizes)
+    bias = has_bias(sizes, command)
+    points = signoff_corners()
+    folder = Path(runs_folder) / name
+    work = folder / "work"
+    clear(work)
+    runs = Runs(work, jobs)
+    files = link_files(sizes, command)
+
+    results = runs.run([Job(powerup_name(corner, level),
+                            [powerup_deck(corner, level, bias, command, options)
+                             for options in POWER_NUMERICS],
+                            files)
+                        for corner in points for level in POWER_LEVELS])
+
+    found = []
+    for corner in points:
+        for level in POWER_LEVELS:
+            entry = PowerRun(corner, level, bias)
+            try:
+                result = results[powerup_name(corner, level)].check()
+                entry.dc = dc_figures(result, corner, bias)
+                waves, entry.end = read_powerup(result.path("powerup.raw"), corner.vdd, level, bias)
+                entry.held = held_after(waves["time"], waves["dout"], corner.vdd / 2,
+                                        bool(POWER_LEVELS[level]), RAMP_US * 1e-6)
+            except CheckError as error:
+                entry.error = str(error)
+                found.append(entry)
+                continue
+            if bias:
+                try:
+                    entry.settle = settling_time(waves["time"], waves["vb"], entry.dc["vb_dc"],
+                                                 RAMP_US * 1e-6)
+                except CheckError as error:
+                    entry.unsettled = str(error)
+            found.append(entry)
+
+    text = powerup_report(found, sizes_path, command, revision, digest, runs)
+    return finish(folder, text, powerup_table(found), "powerup", runs,
+                  any(entry.error for entry in found), all(entry.passed() for entry in found))
+
+
+def settle_text(entry):
+    if not entry.bias:
+        return "no bias node"
+    if entry.unsettled:
+        return "not settled"
+    if entry.settle is None:
+        return "-"
+    return f"{entry.settle * 1e6:.3f}"
+
+
+def microamps(value):
+    return "-" if value is None else f"{value:.4f}"
+
+
+def powerup_table(found):
+    heads = ["Corner", "din", "dout at end", "dout held after us", "Total uA", "Receiver uA", "DC total uA",
+             "vb DC V", "vb at end V", "vb settles us", "Result"]
+    rows = []
+    for entry in found:
+        if entry.end is None:
+            rows.append([entry.corner.name, entry.level, *["-"] * (len(heads) - 3), "FAIL: not run"])
+            continue
+        rows.append([entry.corner.name, entry.level,
+                     "high" if entry.end.dout > entry.corner.vdd / 2 else "low",
+                     "-" if entry.held is None else f"{entry.held * 1e6:.3f}",
+                     microamps(entry.end.total_ua), microamps(entry.end.rx_ua),
+                     microamps(entry.dc["total_dc_ua"]),
+                     volts(entry.dc.get("vb_dc")) if entry.bias else "-",
+                     volts(entry.end.vb) if entry.bias else "-",
+                     settle_text(entry),
+                     "pass" if entry.passed() else "FAIL: " + ", ".join(entry.reasons())])
+    return table(heads, rows)
+
+
+def powerup_report(found, sizes_path, command, revision, digest, runs):
+    stop_us = RAMP_US + POWER_HOLD_US
+    lines = banner(command, "power-up of the link")
+    lines += [
+        "# Power-up of the link",
+        "",
+        "## 1. Bench",
+        "",
+        "The bench is the whole link. It contains swing_drv, the pi3 wire of the",
+        f"corner's variant, swing_rx and {LOAD_FF} fF on dout. The input buffer of the",
+        "hold bench drives din, and its input is tied to vdd for din held high and",
+        "to 0 for din held low. The buffer runs from vdd, so din follows the supply.",
+        f"vdd ramps from 0 to 1.2 V in {RAMP_US:g} us and is then held for {POWER_HOLD_US:g} us. The driver and",
+        "the receiver each take their supply through a 0 V source, so that each",
+        "current reads apart. The buffer's current is not counted.",
+        "",
+        "Each deck first solves the DC operating point at the full supply, which",
+        "is the state after a hold of any length, and then runs the transient from",
+        f"0 V, `tran {POWER_STEP_NS:g}n {stop_us:g}u 0 {POWER_STEP_NS:g}n`. The transient integrates with gear,",
+        "because the trapezoidal rule rings at the long steps of the hold. The seven",
+        "sign-off corners are run.",
+        "",
+        "## 2. Figures",
+        "",
+        "The figures of each run are defined below.",
+        "",
+        *table(["Figure", "Definition"], [
+            ["dout at end", f"dout at {stop_us:g} us against vdd / 2"],
+            ["dout held after us", f"time after vdd reaches 1.2 V ({RAMP_US:g} us) from which dout stays at the held level, 0 where it never leaves it"],
+            ["Total uA", f"current into the driver and the receiver at {stop_us:g} us"],
+            ["Receiver uA", f"current into the receiver at {stop_us:g} us"],
+            ["DC total uA", "current into the driver and the receiver at the DC operating point"],
+            ["vb DC V", f"the receiver's bias node xrx.{BIAS_NODE} at the DC operating point"],
+            ["vb at end V", f"xrx.{BIAS_NODE} at {stop_us:g} us"],
+            ["vb settles us", f"time after vdd reaches 1.2 V ({RAMP_US:g} us) until xrx.{BIAS_NODE} stays within {SETTLE_V * 1e3:g} mV of its DC value, \"no bias node\" for a receiver without {BIAS_NODE}"],
+            ["Result", f"pass when dout ends at the held level, the DC operating point keeps it too, both currents at the end are at most {CURRENT_MAX_UA:g} uA and {BIAS_NODE} settles within the run"],
+        ]),
+        "",
+        "The settling time and the time from which dout is held are interpolated",
+        "linearly between the last point outside the band (or on the wrong side) and",
+        f"the next one, which are at most {POWER_STEP_NS:g} ns apart.",
+        "",
+        "## 3. Results",
+        "",
+        "The figures of every corner and held level are listed below.",
+        "",
+        *powerup_table(found),
+        "",
+    ]
+    failures = [(entry.corner.name, entry.level, entry.error or entry.unsettled)
+                for entry in found if entry.error or entry.unsettled]
+    section = 4
+    if failures:
+        lines += [f"## {section}. Failures", "",
+                  "The runs that could not be read or whose vb did not settle are listed below.", ""]
+        lines += [f"- {corner} held {level}: {error}" for corner, level, error in failures]
+        lines.append("")
+        section += 1
+    lines += [f"## {section}. Generation", ""]
+    lines += generation(command, revision, sizes_path, digest, runs,
+                        "ngspice with the kit's `.spiceinit` beside each deck, `op`, then `tran` from 0 V "
+                        "with `method=gear`", POWER_NUMERICS)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
+STEPS = {
+    "thresholds": (thresholds, "grd_rx_thresholds", "receiver input thresholds"),
+    "longhold":   (longhold,   "grd_long_hold",     "link after a long hold"),
+    "powerup":    (powerup,    "grd_powerup",       "link after a supply ramp"),
+}
+
+
 def parser():
-    top = argparse.ArgumentParser(prog=COMMAND, description="receiver thresholds and long holds")
+    top = argparse.ArgumentParser(prog=COMMAND, description="receiver thresholds, long holds and power-up")
     steps = top.add_subparsers(dest="step", required=True)
-    for step, default, about in (("thresholds", "grd_rx_thresholds", "receiver input thresholds"),
-                                 ("longhold", "grd_long_hold", "link after a long hold")):
+    for step, (_, default, about) in STEPS.items():
         command = steps.add_parser(step, help=about)
         command.add_argument("--sizes", default="design/grd.toml", help="sizes file of the design")
         command.add_argument("--name", default=default, help="run folder under the runs folder")
         command.add_argument("--runs", default="runs", help="folder that holds the run folders")
+        command.add_argument("--jobs", type=int, default=PARALLEL,
+                             help=f"ngspice runs at once, at most the cores (default {PARALLEL})")
     return top
 
 
@@ -1265,9 +1612,11 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     arguments = parser().parse_args(argv)
     command = shlex.join([*COMMAND.split(), *argv])
-    step = thresholds if arguments.step == "thresholds" else longhold
+    step = STEPS[arguments.step][0]
     try:
-        return step(arguments.sizes, arguments.name, arguments.runs, command)
+        if arguments.jobs < 1:
+            raise CheckError(f"--jobs {arguments.jobs} is not a positive count")
+        return step(arguments.sizes, arguments.name, arguments.runs, command, arguments.jobs)
     except (CheckError, CornerError, runner.RunError, netlist.SizesError, wire.SizesError) as error:
         print(f"rxcheck {arguments.step}: {error}", file=sys.stderr)
         return 2

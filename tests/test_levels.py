@@ -305,9 +305,26 @@ def test_mid_start_and_free_start():
     assert levels.start_lines(levels.link_scheme(ROOT / "design/grd.toml", "test"), 1.2) == []
 
 
-def test_start_needs_latch_nodes():
+def test_inverter_start_follows_its_template():
     scheme = levels.link_scheme(ROOT / "design/sizes.toml", "test", "wrong")
-    with pytest.raises(levels.LevelsError, match="latch"):
+    line, = levels.start_lines(scheme, 1.2)
+    guesses = dict(item.split("=") for item in line.removeprefix(".nodeset ").split())
+    assert guesses == {"v(xrxh.sense)": "1.2", "v(dout_h)": "0",
+                       "v(xrxl.sense)": "0", "v(dout_l)": "1.2"}
+
+
+def test_start_needs_state_nodes(monkeypatch):
+    scheme = levels.link_scheme(ROOT / "design/grd.toml", "test", "wrong")
+    monkeypatch.delitem(levels.STATE_NODES, "tracking")
+    with pytest.raises(levels.LevelsError, match="names no state nodes"):
         levels.start_lines(scheme, 1.2)
     with pytest.raises(levels.LevelsError, match="start"):
         levels.link_scheme(ROOT / "design/grd.toml", "test", "nokit")
+
+
+def test_state_node_missing_from_the_template_fails(monkeypatch):
+    # a listed node that the rendered receiver lacks would be a silent nodeset
+    scheme = levels.link_scheme(ROOT / "design/grd.toml", "test", "mid")
+    monkeypatch.setitem(levels.STATE_NODES, "tracking", {"sb": 0, "latch": 1})
+    with pytest.raises(levels.LevelsError, match="has no node latch"):
+        levels.start_lines(scheme, 1.2)

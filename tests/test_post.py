@@ -3,11 +3,14 @@
 # ------------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from misa_swing import post, prbs
+from misa_swing import aggregate, post, prbs
+
+ROOT = Path(__file__).resolve().parents[1]
 
 STEP = 5e-12
 VDD = 1.2
@@ -310,24 +313,83 @@ def test_run_too_short_fails():
 # Hold bench
 # ------------------------------------------------------------------------------
 
-def hold_waves(delay_high=150e-12, delay_low=250e-12):
-    high = post.hold_bits(1)
-    low = post.hold_bits(0)
-    time, din_high = square(high, 30e-12, initial=1)
-    _, dout_high = square(high, 30e-12 + delay_high, initial=1)
-    _, din_low = square(low, 30e-12, initial=0)
-    _, dout_low = square(low, 30e-12 + delay_low, initial=0)
-    return {
-        "time": time, "din_high": din_high, "dout_high": dout_high,
-        "din_low": din_low, "dout_low": dout_low, "vdd": np.full_like(time, VDD),
-    }
+HOLD_HEADER = " ".join(["time", *(f"v({kind}_{case.node})" for case in post.HOLD_CASES
+                                    for kind in ("din", "dout")), "v(vdd)"])
+HOLD_DELAYS = {"high": 150e-12, "low": 250e-12, "high_zero": 150e-12, "low_one": 150e-12}
+
+
+def hold_waves(delays=None):
+    # every dout edge of a case follows din by the case's delay
+    delays = {**HOLD_DELAYS, **(delays or {})}
+    waves = {}
+    for case in post.HOLD_CASES:
+        bits = post.hold_bits(case.initial, case.pulse)
+        time, waves[f"din_{case.name}"] = square(bits, 30e-12, initial=case.initial)
+        _, waves[f"dout_{case.name}"] = square(bits, 30e-12 + delays[case.name], initial=case.initial)
+    waves["time"] = time
+    waves["vdd"] = np.full_like(time, VDD)
+    return waves
+
+
+def late_return(waves, name, delay, extra):
+    # the edge back to the held level comes extra seconds later
+    edge = bit_time(1) + delay
+    window = (waves["time"] > edge - 0.1e-9) & (waves["time"] < edge + 10e-12 + extra)
+    waves[f"dout_{name}"][window] = waves[f"dout_{name}"][np.argmax(window) - 1]
+
+
+def hold_delay_row():
+    rows = aggregate.load_rows(ROOT / "signoff/swing_link.toml")
+    return next(row for row in rows if row.figure == "hold.first_delay_ps")
+
+
+def test_pulse_cases_return_to_the_held_level():
+    assert post.hold_bits(1, pulse=True) == [0] + [1] * post.HOLD_BITS
+    assert post.hold_bits(0, pulse=True) == [1] + [0] * post.HOLD_BITS
 
 
 @pytest.mark.parametrize("high, low", [(150e-12, 250e-12), (250e-12, 150e-12)])
 def test_hold_first_delay_is_worse_copy(high, low):
-    lines = post.analyse_hold(hold_waves(high, low)).lines()
+    lines = post.analyse_hold(hold_waves({"high": high, "low": low})).lines()
     assert lines[0] == "first_bit_errors = 0"
     assert float(lines[1].split("=")[1]) == pytest.approx(250, abs=2)
+
+
+@pytest.mark.parametrize("held, pulse", [(200e-12, 300e-12), (300e-12, 200e-12)])
+def test_first_delay_covers_the_pulse_cases(held, pulse):
+    waves = hold_waves({"high": held, "low": held, "high_zero": pulse, "low_one": 100e-12})
+    figures = post.analyse_hold(waves)
+    assert figures.first_delay_ps == pytest.approx(300, abs=0.5)
+    assert figures.pulse_delay_ps == pytest.approx(pulse * 1e12, abs=0.5)
+
+
+@pytest.mark.parametrize("high_zero, low_one", [(120e-12, 280e-12), (280e-12, 120e-12)])
+def test_pulse_delay_is_worse_pulse_case(high_zero, low_one):
+    figures = post.analyse_hold(hold_waves({"high_zero": high_zero, "low_one": low_one}))
+    assert figures.pulse_delay_ps == pytest.approx(280, abs=0.5)
+    assert figures.first_delay_ps == pytest.approx(280, abs=0.5)
+    assert figures.pulse_bit_errors == 0
+
+
+@pytest.mark.parametrize("high_zero, low_one", [(90e-12, 40e-12), (40e-12, 90e-12)])
+def test_return_delay_is_read_apart(high_zero, low_one):
+    waves = hold_waves()
+    late_return(waves, "high_zero", 150e-12, high_zero)
+    late_return(waves, "low_one", 150e-12, low_one)
+    figures = post.analyse_hold(waves)
+    assert figures.pulse_return_delay_ps == pytest.approx(150 + 90, abs=3)
+    assert figures.pulse_delay_ps == pytest.approx(150, abs=0.5)
+    assert figures.first_delay_ps == pytest.approx(250, abs=0.5)
+
+
+@pytest.mark.parametrize("delay_ps, passed", [(349.0, True), (351.0, False)])
+def test_pulse_case_is_held_to_the_delay_limit(delay_ps, passed):
+    figures = post.analyse_hold(hold_waves({"low_one": delay_ps * 1e-12}))
+    assert figures.first_delay_ps == pytest.approx(delay_ps, abs=0.5)
+    result = aggregate.CornerFigures("tt", {"hold.first_delay_ps": figures.first_delay_ps})
+    row = hold_delay_row()
+    assert row.limit == 350
+    assert aggregate.worst_case(row, [result]).passed is passed
 
 
 def test_hold_lost_first_bit_is_counted():
@@ -337,6 +399,58 @@ def test_hold_lost_first_bit_is_counted():
     waves["dout_high"][(waves["time"] > first) & (waves["time"] < bit_time(1) + 0.3e-9)] = VDD
     figures = post.analyse_hold(waves)
     assert figures.first_bit_errors >= 1
+
+
+def test_lost_pulse_is_counted_apart():
+    waves = hold_waves()
+    waves["dout_high_zero"] = np.full_like(waves["time"], VDD)
+    figures = post.analyse_hold(waves)
+    assert figures.pulse_bit_errors == 1
+    assert figures.first_bit_errors == 1
+    assert figures.pulse_edges_lost == 1 and figures.first_edges_lost == 1
+    assert figures.return_edges_lost == 1
+    assert figures.pulse_delay_ps > 1000
+
+
+def test_hold_file_round_trip(tmp_path, capsys):
+    path = tmp_path / "hold_waves.txt"
+    write_waves(path, hold_waves(), post.HOLD_COLUMNS, HOLD_HEADER)
+    assert post.main(["hold", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"first_bit_errors", "first_delay_ps", "pulse_bit_errors",
+                            "pulse_delay_ps", "pulse_return_delay_ps"}
+    assert float(printed["first_delay_ps"]) == pytest.approx(250, abs=0.5)
+
+
+def test_hold_file_without_pulse_cases_fails(tmp_path, capsys):
+    # a file of the two-case deck, before the pulse cases
+    path = tmp_path / "hold_waves.txt"
+    columns = ("time", "din_high", "dout_high", "din_low", "dout_low", "vdd")
+    write_waves(path, hold_waves(), columns, "time v(din_h) v(dout_h) v(din_l) v(dout_l) v(vdd)")
+    assert post.main(["hold", str(path)]) == 1
+    assert "are not those of the deck" in capsys.readouterr().err
+
+
+def test_garbled_hold_file_fails(tmp_path, capsys):
+    path = tmp_path / "hold_waves.txt"
+    write_waves(path, hold_waves(), post.HOLD_COLUMNS, HOLD_HEADER)
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e", "#", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert post.main(["hold", str(path)]) == 1
+    assert "line 301" in capsys.readouterr().err
+
+
+def test_missing_hold_file_fails(tmp_path, capsys):
+    assert post.main(["hold", str(tmp_path / "hold_waves.txt")]) == 1
+    assert "not found" in capsys.readouterr().err
+
+
+def test_pulse_case_off_its_pattern_fails():
+    waves = hold_waves()
+    waves["din_low_one"] = waves["din_low"].copy()
+    with pytest.raises(post.PostError, match="din"):
+        post.analyse_hold(waves)
 
 
 def test_sampling_latency_is_held_to_three_bits():

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from misa_swing import corners, netlist, prbs, runner, wire
+from misa_swing import corners, netlist, post, prbs, runner, wire
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -138,6 +138,30 @@ def test_non_switching_link_is_infeasible(monkeypatch):
     assert outcome.values["prbs.delay_ps"] == math.inf
 
 
+def hold_waves_without_pulse():
+    # every case follows din 200 ps later, but dout of high_zero stays high
+    step = 5e-12
+    time = np.arange(0.0, (prbs.START_NS + post.HOLD_BITS + 6) * 1e-9, step)
+    waves = {"time": time, "vdd": np.full_like(time, 1.2)}
+    for case in post.HOLD_CASES:
+        points = prbs.pwl(post.hold_bits(case.initial, case.pulse), initial=case.initial)
+        for kind, delay in (("din", 30e-12), ("dout", 230e-12)):
+            waves[f"{kind}_{case.name}"] = 1.2 * np.interp(
+                time, [t * 1e-9 + delay for t, _ in points], [v for _, v in points])
+    waves["dout_high_zero"] = np.full_like(time, 1.2)
+    return waves
+
+
+def test_lost_pulse_edges_read_no_edge(monkeypatch):
+    monkeypatch.setattr(runner, "read_raw", lambda path, traces, deck: hold_waves_without_pulse())
+    deck = runner.Deck("hold", signed_off("tt"), Path("nowhere"), [design()])
+    values = runner.figures(deck, 0, {}).values
+    assert values["hold.first_delay_ps"] == math.inf
+    assert values["hold.pulse_delay_ps"] == math.inf
+    assert values["hold.pulse_return_delay_ps"] == math.inf
+    assert values["hold.pulse_bit_errors"] == 1
+
+
 # ------------------------------------------------------------------------------
 # A batch against single runs
 # ------------------------------------------------------------------------------
@@ -198,7 +222,16 @@ def test_tool_form_matches_signoff_form(tmp_path):
     printed = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
     assert set(runner.PRINTED["idle"]) <= printed.keys()
 
+    # every node is printed after the figures, and no node line reads as a figure
+    assert re.search(r"^xrxh\.sense = \S+$", result.stdout, re.M)
+    assert re.search(r"^xdrvl\.gate = \S+$", result.stdout, re.M)
+
     deck = runner.prepare("idle", ff_hot, [design()], tmp_path / "tool_form", "test")
     values = runner.run([deck]).outcomes[0][0].values
-    for name in ("current_ua", "wire_high_v", "wire_low_v"):
+    for name in ("current_ua", "wire_high_v", "wire_low_v", "rx_current_high_ua",
+                 "drv_current_low_ua"):
         assert values[f"idle.{name}"] == pytest.approx(float(printed[name]), rel=1e-4)
+    for state in ("high", "low"):
+        parts = values[f"idle.rx_current_{state}_ua"] + values[f"idle.drv_current_{state}_ua"]
+        assert values[f"idle.current_{state}_ua"] == pytest.approx(parts, rel=1e-4)
+    assert "xrxh.sense = " in (deck.folder / "run.log").read_text()

@@ -213,3 +213,149 @@ def test_garbled_waveform_file_fails(tmp_path):
     path.write_bytes(b"Title: hold\nNo. Variables: 4\n\x00\x13garbled")
     with pytest.raises(rxcheck.CheckError, match="hold.raw"):
         rxcheck.read_hold(path, CASES["low_rise"], VDD)
+
+
+# ------------------------------------------------------------------------------
+# Power-up
+# ------------------------------------------------------------------------------
+
+START = rxcheck.RAMP_US * 1e-6
+FINAL = 0.45
+
+
+def bias_wave(tail_mv):
+    # 20 mV above FINAL at the end of the ramp, falling linearly to tail_mv at 4 us after it
+    time = np.linspace(0, 21e-6, 2101)
+    deviation = np.interp(time, [0, START, START + 4e-6, 21e-6], [0.0, 20e-3, tail_mv * 1e-3, tail_mv * 1e-3])
+    return time, FINAL + deviation
+
+
+def test_settling_time_of_a_linear_decay():
+    time, vb = bias_wave(0.0)
+    # 20 mV to 0 over 4 us crosses 5 mV 3 us after the ramp
+    assert rxcheck.settling_time(time, vb, FINAL, START) == pytest.approx(3e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("tail_mv, settles", [(4.9, True), (5.1, False)])
+def test_settling_band_edge(tail_mv, settles):
+    time, vb = bias_wave(tail_mv)
+    if settles:
+        found = rxcheck.settling_time(time, vb, FINAL, START)
+        assert found == pytest.approx(4e-6 * (20 - 5) / (20 - tail_mv), rel=1e-6)
+    else:
+        with pytest.raises(rxcheck.CheckError, match="never settles within 5 mV"):
+            rxcheck.settling_time(time, vb, FINAL, START)
+
+
+def test_late_excursion_sets_the_settling_time():
+    time, vb = bias_wave(0.0)
+    vb[(time > 10e-6) & (time < 12e-6)] = FINAL - 8e-3
+    found = rxcheck.settling_time(time, vb, FINAL, START)
+    assert 11e-6 - START < found < 12.01e-6 - START
+
+
+def test_settled_from_the_start_reads_zero():
+    time = np.linspace(0, 21e-6, 2101)
+    vb = np.full_like(time, FINAL + 1e-3)
+    assert rxcheck.settling_time(time, vb, FINAL, START) == 0.0
+    with pytest.raises(rxcheck.CheckError, match="ends before"):
+        rxcheck.settling_time(time, vb, FINAL, 30e-6)
+
+
+def power_waves(level, dout_wrong_until=None, current_ua=0.1):
+    time = np.linspace(0, 21e-6, 2101)
+    vdd = np.interp(time, [0, START], [0, VDD])
+    held = rxcheck.POWER_LEVELS[level]
+    dout = vdd * held
+    if dout_wrong_until is not None:
+        dout = np.where(time < dout_wrong_until, vdd * (1 - held), dout)
+    return {"time": time, "vdd": vdd, "din": vdd * held, "dout": dout,
+            "i_drv": np.full_like(time, current_ua * 0.6e-6),
+            "i_rx": np.full_like(time, current_ua * 0.4e-6)}
+
+
+def test_end_state_reads_the_last_point():
+    end = rxcheck.end_state(power_waves("high", current_ua=1.2), VDD, "high")
+    assert end.dout == pytest.approx(VDD)
+    assert end.total_ua == pytest.approx(1.2) and end.rx_ua == pytest.approx(0.48)
+    assert end.vb is None
+
+
+def test_end_state_of_another_bench_fails():
+    with pytest.raises(rxcheck.CheckError, match="din ends high where it is held low"):
+        rxcheck.end_state(power_waves("high"), VDD, "low")
+    waves = power_waves("low")
+    waves["vdd"] = waves["vdd"] * 0.9
+    with pytest.raises(rxcheck.CheckError, match="vdd ends at 1.0800 V"):
+        rxcheck.end_state(waves, VDD, "low")
+
+
+def test_dout_held_after_a_wrong_start():
+    waves = power_waves("low", dout_wrong_until=2.5e-6)
+    found = rxcheck.held_after(waves["time"], waves["dout"], VDD / 2, False, START)
+    assert found == pytest.approx(1.5e-6, abs=10e-9)
+    assert rxcheck.held_after(waves["time"], waves["dout"], VDD / 2, True, START) is None
+
+
+def power_run(level="high", total_ua=0.5, rx_ua=0.2, dout=VDD, unsettled=""):
+    corner = rxcheck.signoff_corners(["tt"])[0]
+    return rxcheck.PowerRun(corner, level, True, dc={"dout_dc": dout, "vb_dc": FINAL},
+                            end=rxcheck.EndState(dout, total_ua, rx_ua, FINAL),
+                            held=0.0, settle=2e-6, unsettled=unsettled)
+
+
+@pytest.mark.parametrize("total_ua, passed", [(0.99, True), (1.01, False)])
+def test_total_current_limit(total_ua, passed):
+    entry = power_run(total_ua=total_ua)
+    assert entry.passed() is passed
+    assert ("total current" in entry.reasons()) is not passed
+
+
+def test_powerup_reasons():
+    assert power_run(rx_ua=1.01, total_ua=1.01).reasons() == ["total current", "receiver current"]
+    assert power_run(dout=0.0).reasons() == ["held bit lost", "DC state wrong"]
+    assert power_run(unsettled="never settles").reasons() == ["vb not settled"]
+    broken = power_run()
+    broken.end = None
+    assert broken.reasons() == ["not run"]
+
+
+def test_missing_powerup_file_fails(tmp_path):
+    with pytest.raises(rxcheck.CheckError, match="missing"):
+        rxcheck.read_powerup(tmp_path / "powerup.raw", VDD, "high", True)
+
+
+def test_garbled_powerup_file_fails(tmp_path):
+    path = tmp_path / "powerup.raw"
+    path.write_bytes(b"Title: powerup\nNo. Variables: 6\n\x00\x13garbled")
+    with pytest.raises(rxcheck.CheckError, match="powerup.raw"):
+        rxcheck.read_powerup(path, VDD, "low", False)
+
+
+def test_bias_node_follows_the_receiver():
+    assert rxcheck.has_bias(netlist.load_sizes(SIZES), "pytest")
+    inverter = netlist.load_sizes(ROOT / "design/sizes.toml")
+    assert not rxcheck.has_bias(inverter, "pytest")
+    corner = rxcheck.signoff_corners(["tt"])[0]
+    assert "xrx.vb" not in rxcheck.powerup_deck(corner, "high", False, "pytest")
+    entry = power_run()
+    entry.bias = False
+    assert rxcheck.settle_text(entry) == "no bias node"
+
+
+def test_powerup_runs_at_tt(tmp_path):
+    sizes = netlist.load_sizes(SIZES)
+    corner = rxcheck.signoff_corners(["tt"])[0]
+    files = rxcheck.link_files(sizes, "pytest")
+    jobs = [rxcheck.Job(level, [rxcheck.powerup_deck(corner, level, True, "pytest", options)
+                                for options in rxcheck.POWER_NUMERICS], files)
+            for level in rxcheck.POWER_LEVELS]
+    results = rxcheck.Runs(tmp_path, 2).run(jobs)
+    for level in rxcheck.POWER_LEVELS:
+        result = results[level].check()
+        dc = rxcheck.dc_figures(result, corner, True)
+        waves, end = rxcheck.read_powerup(result.path("powerup.raw"), corner.vdd, level, True)
+        assert (end.dout > VDD / 2) == (level == "high")
+        assert end.total_ua == pytest.approx(dc["total_dc_ua"], rel=0.01)
+        assert end.vb == pytest.approx(dc["vb_dc"], abs=1e-3)
+        assert rxcheck.settling_time(waves["time"], waves["vb"], dc["vb_dc"], START) < 20e-6

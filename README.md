@@ -32,8 +32,9 @@ describes the corner sets, the batched runner and the failure rules.
 
 The own ground-referenced driver `grd` and the tracking receiver are sized in
 `design/grd.toml` and have no layout yet. Their DC level study runs with
-`python -m misa_swing.levels` and their receiver thresholds and long-hold
-transient with `python -m misa_swing.rxcheck thresholds` and `longhold`.
+`python -m misa_swing.levels` and their receiver thresholds, long-hold
+transient and power-up with `python -m misa_swing.rxcheck thresholds`,
+`longhold` and `powerup`.
 The fixed receiver bench and the edge timing of the whole link run with
 `python -m misa_swing.rxstudy bench` and `link`.
 The own driver's level study document gives the study and its results.

@@ -21,7 +21,7 @@ The modules are listed below.
 | `misa_swing/cli.py` | the `misa-swing` command |
 | `misa_swing/dcsweep.py` | DC sweep of the lv device currents for hand sizing |
 | `misa_swing/levels.py` | DC level study of a link or of a hold-path deck, at the sign-off corners and three supplies |
-| `misa_swing/rxcheck.py` | receiver input thresholds against the held levels, and the 20 us long-hold transient |
+| `misa_swing/rxcheck.py` | receiver input thresholds against the held levels, the 20 us long-hold transient and the power-up check |
 | `misa_swing/rxstudy.py` | fixed receiver bench and edge timing of the whole link, with a figures file per run |
 | `misa_swing/waveplot.py` | far-end wire waveforms of verify runs, drawn as a PNG |
 
@@ -207,3 +207,100 @@ rising threshold of a DC sweep of the source agrees with a 2 ms ramp within
 20 mV. Levels held 10 mV above and below that threshold are kept and lost.
 The supply current at the operating point agrees with the end of the 20 us
 hold within 10 % in both states.
+
+## 9. Idle bench
+
+The idle bench solves two links at the DC operating point, one with din held
+high and one with din held low. The driver and the receiver of each link are
+fed from their own supply sources, so that their currents read apart. The
+figures are listed below.
+
+| Figure | Definition |
+|--------|------------|
+| `current_ua` | the greater of `current_high_ua` and `current_low_ua` (row idle_current) |
+| `current_high_ua`, `current_low_ua` | supply current of the driver and the receiver together, din held high or low |
+| `drv_current_high_ua`, `drv_current_low_ua` | the driver's part of that current |
+| `rx_current_high_ua`, `rx_current_low_ua` | the receiver's part of that current |
+| `hold_errors` | held bits with dout on the wrong side of vdd / 2 (row hold_errors) |
+| `wire_high_v`, `wire_low_v` | wire_in of each link |
+
+After the figures the bench runs `print allv`, which lists the DC voltage of
+every node of the deck as `xrxh.vb = 4.496258e-01`. The nodes of the driver
+and the receiver are those under `xdrvh` and `xrxh` (din held high) and
+`xdrvl` and `xrxl` (din held low). Lines ending in `#gp`, `#si` or `#noi` are
+internal nodes of the kit's transistor model. The print does not name any
+node, so it holds on the extracted netlists of the sign-off run as well as on
+the tool's schematic netlists, and the same lines appear in the `run.log` of
+each. The tool's runner reads only `misa:` lines. The sign-off run reads a
+line as a figure only where its name has no instance path, so the top-level
+nodes (`dout_h`, `wirein_l` and the like) are recorded as figures that no row
+names, and the nodes inside the cells are not.
+
+## 10. Hold bench
+
+Four links start from the DC operating point, which is the state after a hold
+of any length, and then get the bits listed below, each 1 ns long.
+
+| Case | Held din | Bits after the hold |
+|------|----------|---------------------|
+| high | 1 | one 0 bit, then 32 bits of PRBS7 |
+| low | 0 | one 1 bit, then 32 bits of PRBS7 |
+| high_zero | 1 | one 0 bit, then 1 to the end of the run |
+| low_one | 0 | one 1 bit, then 0 to the end of the run |
+
+Every bit is sampled at dout half a bit after its start plus the case's
+latency, which is the median delay of its edges and at most three bits. A
+delay runs from din at vdd / 2 to the next dout crossing of vdd / 2 in the
+same sense. The figures are listed below.
+
+| Figure | Definition |
+|--------|------------|
+| `first_bit_errors` | bits sampled wrong over all four cases (row hold_first_errors) |
+| `first_delay_ps` | delay of the first edge after the hold, the worst of the four cases (row hold_first_delay) |
+| `pulse_bit_errors` | bits sampled wrong in high_zero and low_one |
+| `pulse_delay_ps` | delay of the first edge, the worse of high_zero and low_one |
+| `pulse_return_delay_ps` | delay of the edge back to the held level, the worse of high_zero and low_one |
+
+An edge that never reaches dout reads as no edge in the tool. The sign-off
+form prints its delay to the end of the run instead, which is far above the
+350 ps limit. Note that the first edge of high_zero is the same edge as that
+of high after the same hold, and low starts with the same single 1 bit as
+low_one because PRBS7 begins with six zeros. The return edge of high_zero,
+a rise after one 0 bit that ends a long high hold, is in no other case.
+
+## 11. Power-up check
+
+`python -m misa_swing.rxcheck powerup` powers up the whole link of a sizes
+file at the seven sign-off corners. Its options, which the `thresholds` and
+`longhold` steps share, are listed below.
+
+| Option | Default | Use |
+|--------|---------|-----|
+| `--sizes` | `design/grd.toml` | the design |
+| `--name` | `grd_powerup` | the run folder under `runs/` |
+| `--runs` | `runs` | the folder that holds the run folders |
+| `--jobs` | 4 | ngspice runs at once, at most the cores the process may use |
+
+The bench contains the input buffer of the hold bench, swing_drv, the pi3
+wire of the corner's variant, swing_rx and 20 fF on dout. vdd ramps from 0 to
+1.2 V in 1 us and is then held for 20 us. The buffer runs from vdd and its
+input is tied to vdd (din held high) or to 0 (din held low), so din follows
+the supply. The driver and the receiver take their supply through 0 V
+sources, which read their currents apart. Each deck solves the DC operating
+point at the full supply first, then runs the transient from 0 V with a
+10 ns maximum step and gear integration, because the trapezoidal rule rings at
+the long steps of the hold. The figures of each corner and held level are
+listed below.
+
+| Figure | Definition |
+|--------|------------|
+| dout at end | dout at 21 us against vdd / 2 |
+| dout held after | time after vdd reaches 1.2 V from which dout stays at the held level |
+| Total and receiver current | current into the driver and the receiver together, and into the receiver alone, at 21 us |
+| vb settles | time after vdd reaches 1.2 V until the receiver's bias node `xrx.vb` stays within 5 mV of its value at the DC operating point, "no bias node" for a receiver without `vb` |
+
+A run passes when dout ends at the held level, the DC operating point holds
+it too, both currents at the end are at most 1 uA and vb settles within the
+run. A vb that is still outside the band at the end of the run fails the
+corner. The step writes `runs/NAME/report.md` and exits with 0 when every run
+passes, 1 when one fails and 2 when a run could not be simulated or read.
