@@ -11,8 +11,8 @@ import jinja2
 CELLS = ("swing_drv", "swing_rx", "swing_link")
 SIZED = ("driver", "receiver")
 TEMPLATES = Path(__file__).parent / "templates"
-TOPOLOGIES = ("ddc", "mj", "grd")
-RECEIVERS = ("inverter", "tracking")
+TOPOLOGIES = ("ddc", "mj", "grd", "grd_kick")
+RECEIVERS = ("inverter", "tracking", "armed")
 
 
 class SizesError(Exception):

@@ -12,7 +12,7 @@ import pytest
 from misa_swing import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZES = {"inverter": "design/sizes.toml", "tracking": "design/grd.toml"}
+SIZES = {"inverter": "design/sizes.toml", "tracking": "design/grd.toml", "armed": "design/grd_kick.toml"}
 
 
 def sizes_of(topology):
@@ -76,3 +76,23 @@ def test_layout_refuses_a_receiver_without_layout(tmp_path):
     assert result.returncode != 0
     assert "only the inverter receiver has a layout" in result.stdout + result.stderr
     assert not (tmp_path / "rx.gds").exists()
+
+
+def test_armed_bias_copies_the_hold_type_and_body():
+    sizes = sizes_of("armed")
+    drv = netlist.render("swing_drv", sizes, "test")
+    rx = netlist.render("swing_rx", sizes, "test")
+    hold = [line.split() for line in drv.splitlines() if line.startswith("XMNH")]
+    replica = [line.split() for line in rx.splitlines() if line.startswith("XMNR")]
+    assert len(hold) == 10 and len(replica) == 200
+    for device in hold + replica:
+        assert device[5] == "sg13_lv_nmos" and device[4] == "vss"
+    assert {device[6] for device in hold} == {device[6] for device in replica}
+    assert {device[7] for device in hold} == {device[7] for device in replica}
+
+
+def test_armed_receiver_has_unique_devices_and_no_multiplier():
+    text = netlist.render("swing_rx", sizes_of("armed"), "test")
+    devices = [line.split()[0] for line in text.splitlines() if line.startswith("XM")]
+    assert len(devices) == len(set(devices))
+    assert not re.search(r"\bm\s*=", text)
