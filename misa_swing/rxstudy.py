@@ -6,11 +6,10 @@ import argparse
 import json
 import math
 import re
-import resource
 import shlex
 import sys
 import textwrap
-from concurrent.futures import ThreadPoolExecutor
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -64,10 +63,18 @@ DC_STEP_V  = rxcheck.DC_STEP_V
 # steps of the hold, where the supply current then flips sign every step.
 NUMERICS = rxcheck.NUMERICS[1:]
 
+# reset sweep
+SWEEP_CORNERS = ("ss_hot", "ff_hot", "fs_hot")
+FALL_CORNER   = "ss_hot"
+LEAK_CORNERS  = ("ff_hot", "fs_hot")
+LEAK_CORNER   = "ff_hot"
+LEAK_MAX_NA   = 500.0
+FINGER_UM     = 2.0
+
 DELAY_LIMIT_PS = rxcheck.DELAY_LIMIT_PS
 NO_EDGE = "no edge"
 KEPT, LOST = "kept", "lost"
-STEPS = ("bench", "link")
+STEPS = ("bench", "link", "sweep")
 
 
 class FiguresError(Exception):
@@ -79,17 +86,10 @@ class FiguresError(Exception):
 # ------------------------------------------------------------------------------
 
 class Runs(rxcheck.Runs):
-    """rxcheck's runs, at most PARALLEL at once."""
+    """rxcheck's runs, PARALLEL at once unless told otherwise."""
 
-    def run(self, jobs):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            results = list(pool.map(lambda job: rxcheck.simulate(job, self.work), jobs))
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.count += sum(result.attempt + 1 if result.job.decks else 1 for result in results)
-        self.repeated += [(result.job.name, result.attempt) for result in results if result.attempt]
-        self.cpu_seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        return {result.job.name: result for result in results}
+    def __init__(self, work, parallel=PARALLEL):
+        super().__init__(work, parallel)
 
 
 def printed(result, names):
@@ -387,6 +387,11 @@ def worst_edges(edges, key="delay"):
     return found["rise"], found["fall"]
 
 
+def lost_edges(low):
+    """Edges of the PRBS stretch with no dout edge."""
+    return sum(1 for edge in low if edge.bit >= PRBS_FIRST and math.isinf(edge.delay))
+
+
 def edge_at(edges, bit, what):
     for edge in edges:
         if edge.bit == bit:
@@ -462,7 +467,7 @@ def state(kept):
 
 EDGE_CASES = ("rise_hold", "fall_hold", "rise_single", "fall_single", "prbs_rise", "prbs_fall")
 
-DELAY, CURRENT, LEVEL, STATE, COUNT = "delay", "current", "level", "state", "count"
+DELAY, CURRENT, LEVEL, STATE, COUNT, SIZE = "delay", "current", "level", "state", "count", "size"
 
 FIGURES = {
     "bench": {
@@ -481,12 +486,24 @@ FIGURES = {
         "rx_op_low_na": CURRENT, "rx_op_high_na": CURRENT,
         "wire_in_low_v": LEVEL, "wire_in_high_v": LEVEL,
     },
+    "sweep": {
+        "reset_wn_um": SIZE, "reset_ng": COUNT, "source_l_um": SIZE,
+        **{f"vb_over_high_{corner}_v": LEVEL for corner in SWEEP_CORNERS},
+        "fall_hold_ps": DELAY, "prbs_fall_ps": DELAY, "prbs_lost": COUNT,
+        **{f"rx_hold_high_{corner}_na": CURRENT for corner in LEAK_CORNERS},
+        **{f"held_high_{corner}": STATE for corner in LEAK_CORNERS},
+    },
 }
+
+# The bench and link files hold one entry per corner, the sweep one per point.
+GROUPS = {"bench": "corner", "link": "corner", "sweep": "point"}
 
 # figures held to the delay limit and to no bit lost
 LIMITED = {
     "bench": [f"{case}_ps" for case in EDGE_CASES] + ["prbs_lost", "held_low", "held_high"],
     "link":  [f"{case}_ps" for case in EDGE_CASES] + ["prbs_lost"],
+    "sweep": ["fall_hold_ps", "prbs_fall_ps", "prbs_lost",
+              *(f"held_high_{corner}" for corner in LEAK_CORNERS)],
 }
 
 
@@ -512,19 +529,21 @@ def decode(kind, value, where):
         raise garbled
     if kind == COUNT and (not isinstance(value, int) or value < 0):
         raise garbled
+    if kind == SIZE and value <= 0:
+        raise garbled
     return value
 
 
 def write_figures(path, step, header, figures):
     schema = FIGURES[step]
-    data = {"step": step, **header, "corners": {
-        corner: {name: encode(kind, values[name]) for name, kind in schema.items()}
-        for corner, values in figures.items()}}
+    data = {"step": step, **header, f"{GROUPS[step]}s": {
+        entry: {name: encode(kind, values[name]) for name, kind in schema.items()}
+        for entry, values in figures.items()}}
     Path(path).write_text(json.dumps(data, indent=2) + "\n")
 
 
 def load_figures(path):
-    """Header and per-corner figures of a figures.json, every figure checked."""
+    """Header and the figures of each corner or point of a figures.json, every figure checked."""
     path = Path(path)
     if not path.is_file():
         raise FiguresError(f"figures file {path} is missing")
@@ -534,24 +553,26 @@ def load_figures(path):
         raise FiguresError(f"figures file {path} cannot be read: {error}") from None
     if not isinstance(data, dict) or data.get("step") not in STEPS:
         raise FiguresError(f"figures file {path} names no step of {', '.join(STEPS)}")
-    corners = data.get("corners")
-    if not isinstance(corners, dict) or not corners:
-        raise FiguresError(f"figures file {path} holds no corner")
+    group = GROUPS[data["step"]]
+    entries = data.get(f"{group}s")
+    if not isinstance(entries, dict) or not entries:
+        raise FiguresError(f"figures file {path} holds no {group}")
 
     schema = FIGURES[data["step"]]
     found = {}
-    for corner, values in corners.items():
+    for entry, values in entries.items():
+        where = f"{path}: {group} {entry}"
         if not isinstance(values, dict):
-            raise FiguresError(f"{path}: corner {corner} is garbled")
+            raise FiguresError(f"{where} is garbled")
         unknown = sorted(set(values) - set(schema))
         if unknown:
-            raise FiguresError(f"{path}: corner {corner}: unknown figure {', '.join(unknown)}")
-        found[corner] = {}
+            raise FiguresError(f"{where}: unknown figure {', '.join(unknown)}")
+        found[entry] = {}
         for name, kind in schema.items():
             if name not in values:
-                raise FiguresError(f"{path}: corner {corner}: figure {name} is missing")
-            found[corner][name] = decode(kind, values[name], f"{path}: corner {corner}: figure {name}")
-    header = {key: value for key, value in data.items() if key != "corners"}
+                raise FiguresError(f"{where}: figure {name} is missing")
+            found[entry][name] = decode(kind, values[name], f"{where}: figure {name}")
+    header = {key: value for key, value in data.items() if key != f"{group}s"}
     return header, found
 
 
@@ -590,11 +611,10 @@ def bench_figures(results, corner):
     high_edges = read_edges(results[f"edges_high_{name}"], "wire_in", high / 2, edge_pattern(1), half)
     kept_high = read_held(results[f"hold_high_{name}"], 1, corner.vdd)
     kept_low = read_held(results[f"hold_low_{name}"], 0, corner.vdd)
-    stretch = [edge for edge in low if edge.bit >= PRBS_FIRST]
     return {
         "v_h_v": high,
         **edge_figures(low, high_edges),
-        "prbs_lost": sum(1 for edge in stretch if math.isinf(edge.delay)),
+        "prbs_lost": lost_edges(low),
         "rx_op_low_na": low_point["rx_na"], "rx_op_high_na": high_point["rx_na"],
         "rx_hold_low_na": kept_low.rx_na, "rx_hold_high_na": kept_high.rx_na,
         "wire_op_low_na": low_point["wire_na"], "wire_op_high_na": high_point["wire_na"],
@@ -602,8 +622,8 @@ def bench_figures(results, corner):
     }
 
 
-def bench(sizes_path, name, runs_folder, command, corner_names=None):
-    return study("bench", sizes_path, name, runs_folder, command, corner_names)
+def bench(sizes_path, name, runs_folder, command, corner_names=None, jobs=PARALLEL):
+    return study("bench", sizes_path, name, runs_folder, command, corner_names, jobs)
 
 
 # ------------------------------------------------------------------------------
@@ -621,25 +641,243 @@ def link_figures(results, corner):
     high_point = printed(results[f"link_high_{name}"], LINK_POINT)
     low = read_edges(results[f"link_low_{name}"], "din", half, edge_pattern(0), half)
     high = read_edges(results[f"link_high_{name}"], "din", half, edge_pattern(1), half)
-    stretch = [edge for edge in low if edge.bit >= PRBS_FIRST]
     return {
         **edge_figures(low, high),
         **edge_figures(low, high, key="wire", prefix="wire_"),
-        "prbs_lost": sum(1 for edge in stretch if math.isinf(edge.delay)),
+        "prbs_lost": lost_edges(low),
         "rx_op_low_na": low_point["rx_na"], "rx_op_high_na": high_point["rx_na"],
         "wire_in_low_v": low_point["wire_in_v"], "wire_in_high_v": high_point["wire_in_v"],
     }
 
 
-def link(sizes_path, name, runs_folder, command, corner_names=None):
-    return study("link", sizes_path, name, runs_folder, command, corner_names)
+def link(sizes_path, name, runs_folder, command, corner_names=None, jobs=PARALLEL):
+    return study("link", sizes_path, name, runs_folder, command, corner_names, jobs)
+
+
+# ------------------------------------------------------------------------------
+# sweep
+# ------------------------------------------------------------------------------
+
+TABLE_LINE = re.compile(r"^\s*\[(?P<name>[A-Za-z0-9_.]+)\]\s*(#.*)?$")
+KEY_LINE   = re.compile(r"^(?P<lead>\s*(?P<key>[A-Za-z0-9_]+)\s*=\s*)(?P<value>[^#]*?)"
+                        r"(?P<tail>\s*(#.*)?)$")
+
+SWEEP_POINT = {"vb_v": "v(xrx.vb)", "wire_in_v": "v(wire_in)"}
+
+
+@dataclass(frozen=True)
+class Point:
+    width:  float          # um, reset device
+    length: float          # um, each segment of the bias source
+
+    @property
+    def fingers(self):
+        return round(self.width / FINGER_UM)
+
+    @property
+    def label(self):
+        return f"w{self.width:g}_l{self.length:g}"
+
+    def changes(self):
+        return {("receiver", "reset", "wn"):   float(self.width),
+                ("receiver", "reset", "ng_n"): self.fingers,
+                ("receiver", "source", "l"):   float(self.length)}
+
+
+def size_list(text, option):
+    """Sizes in um of a comma-separated option, in their order."""
+    values = []
+    for word in text.split(","):
+        try:
+            value = float(word)
+        except ValueError:
+            raise CheckError(f"{option} {text!r} is garbled: {word.strip()!r} is not a size in um") from None
+        if not math.isfinite(value) or value <= 0:
+            raise CheckError(f"{option} {text!r} is garbled: {word.strip()} is not a positive size in um")
+        if value in values:
+            raise CheckError(f"{option} {text!r} names {value:g} um twice")
+        values.append(value)
+    return values
+
+
+def reset_widths(text):
+    widths = size_list(text, "--widths")
+    for width in widths:
+        fingers = width / FINGER_UM
+        if abs(fingers - round(fingers)) > 1e-9:
+            raise CheckError(f"reset width {width:g} um is not a whole number of "
+                             f"{FINGER_UM:g} um fingers")
+    return widths
+
+
+def flat(table, prefix=()):
+    found = {}
+    for key, value in table.items():
+        if isinstance(value, dict):
+            found.update(flat(value, (*prefix, key)))
+        else:
+            found[(*prefix, key)] = value
+    return found
+
+
+def toml_value(value):
+    return str(value) if isinstance(value, int) else repr(float(value))
+
+
+def variant_text(sizes_text, point):
+    """Sizes file text with the reset width, its fingers and the source length of the point."""
+    changes = point.changes()
+    lines, table, done = [], (), set()
+    for line in sizes_text.splitlines(keepends=True):
+        body = line.rstrip("\n")
+        end = line[len(body):]
+        header = TABLE_LINE.match(body)
+        match = None if header else KEY_LINE.match(body)
+        if header:
+            table = tuple(header.group("name").split("."))
+        elif match and (*table, match.group("key")) in changes:
+            key = (*table, match.group("key"))
+            line = f"{match.group('lead')}{toml_value(changes[key])}{match.group('tail')}{end}"
+            done.add(key)
+        lines.append(line)
+    missing = [".".join(key) for key in changes if key not in done]
+    if missing:
+        raise CheckError(f"the sizes file has no {', '.join(missing)} to sweep")
+    written = "".join(lines)
+
+    # Every other size must come through unchanged, so both texts are read
+    # back and compared rather than trusting the line edit.
+    try:
+        before, after = flat(tomllib.loads(sizes_text)), flat(tomllib.loads(written))
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"the sizes file cannot be read: {error}") from None
+    changed = {key for key in before.keys() | after.keys() if before.get(key) != after.get(key)}
+    stray = sorted(".".join(key) for key in changed - set(changes))
+    wrong = sorted(".".join(key) for key, value in changes.items() if after.get(key) != value)
+    if stray or wrong:
+        raise CheckError(f"the variant {point.label} changes {', '.join(stray + wrong)} "
+                         f"beyond the swept sizes")
+    return written
+
+
+def point_deck(corner, command):
+    high = held_high(corner)
+    title = f"rxstudy point    receiver bench held at {high:.4f} V"
+    return [bench_deck(title, corner, command, number(high), operating_point(SWEEP_POINT))]
+
+
+def sweep_jobs(point, corner_by_name, files, command):
+    prefix = f"{point.label}/"
+    fall = corner_by_name[FALL_CORNER]
+    jobs = [
+        Job(f"{prefix}edges_low_{fall.name}", edge_deck(fall, edge_pattern(0), command), files),
+        Job(f"{prefix}edges_high_{fall.name}", edge_deck(fall, edge_pattern(1), command), files),
+    ]
+    for name in LEAK_CORNERS:
+        corner = corner_by_name[name]
+        jobs.append(Job(f"{prefix}hold_high_{name}",
+                        hold_deck(corner, 0.0, held_high(corner), command), files))
+    for name in SWEEP_CORNERS:
+        jobs.append(Job(f"{prefix}point_{name}", point_deck(corner_by_name[name], command), files))
+    return jobs
+
+
+def sweep_figures(results, point, corner_by_name):
+    prefix = f"{point.label}/"
+    fall = corner_by_name[FALL_CORNER]
+    high, half = held_high(fall), fall.vdd / 2
+    low = read_edges(results[f"{prefix}edges_low_{fall.name}"], "wire_in", high / 2,
+                     edge_pattern(0), half)
+    high_edges = read_edges(results[f"{prefix}edges_high_{fall.name}"], "wire_in", high / 2,
+                            edge_pattern(1), half)
+    edges = edge_figures(low, high_edges)
+    figures = {
+        "reset_wn_um": point.width, "reset_ng": point.fingers, "source_l_um": point.length,
+        "fall_hold_ps": edges["fall_hold_ps"], "prbs_fall_ps": edges["prbs_fall_ps"],
+        "prbs_lost": lost_edges(low),
+    }
+    for name in SWEEP_CORNERS:
+        values = printed(results[f"{prefix}point_{name}"], SWEEP_POINT)
+        figures[f"vb_over_high_{name}_v"] = values["vb_v"] - values["wire_in_v"]
+    for name in LEAK_CORNERS:
+        held = read_held(results[f"{prefix}hold_high_{name}"], 1, corner_by_name[name].vdd)
+        figures[f"rx_hold_high_{name}_na"] = held.rx_na
+        figures[f"held_high_{name}"] = state(held.kept)
+    return figures
+
+
+def sweep_fall(values):
+    """The slower of the fall after a hold high and the PRBS worst fall."""
+    return max(values["fall_hold_ps"], values["prbs_fall_ps"])
+
+
+def best_point(figures):
+    """Point of the least fall among those within the leakage limit, the first on a tie.
+
+    A point that loses its held high bit at a leakage corner, or whose fall
+    has no dout edge, is never chosen.
+    """
+    chosen, least = None, math.inf
+    for label, values in figures.items():
+        if values[f"rx_hold_high_{LEAK_CORNER}_na"] > LEAK_MAX_NA:
+            continue
+        if any(values[f"held_high_{name}"] == LOST for name in LEAK_CORNERS):
+            continue
+        fall = sweep_fall(values)
+        if fall < least:
+            chosen, least = label, fall
+    return chosen
+
+
+def sweep(sizes_path, name, runs_folder, command, widths, sources, jobs=PARALLEL):
+    revision = cli.commit()
+    sizes = netlist.load_sizes(sizes_path)
+    if not rxcheck.has_bias(sizes, command):
+        raise CheckError(f"the receiver of {sizes_path} has no bias node {rxcheck.BIAS_NODE}")
+    design_text = Path(sizes_path).read_text()
+    corner_by_name = {corner.name: corner for corner in rxcheck.signoff_corners(SWEEP_CORNERS)}
+    grid = [Point(width, length) for width in widths for length in sources]
+
+    folder = Path(runs_folder) / name
+    variants = folder / "sizes"
+    rxcheck.clear(variants)
+    rxcheck.clear(folder / "work")
+    runs = Runs(folder / "work", jobs)
+
+    work = []
+    for point in grid:
+        path = variants / f"{point.label}.toml"
+        path.write_text(f"# generated by: {command} -- do not edit\n" + variant_text(design_text, point))
+        files = bench_files(netlist.load_sizes(path), command)
+        work += sweep_jobs(point, corner_by_name, files, command)
+    results = runs.run(work)
+
+    figures, errors = {}, []
+    for point in grid:
+        try:
+            figures[point.label] = sweep_figures(results, point, corner_by_name)
+        except CheckError as error:
+            errors.append((point.label, str(error)))
+
+    header = {"command": command, "commit": revision, "sizes": str(sizes_path),
+              "cells": rxcheck.cells_digest(sizes), "simulations": runs.count}
+    loaded = settle("sweep", folder, figures, errors, header, runs)
+    if loaded is None:
+        return 2
+
+    print("\n".join(sweep_table(loaded)))
+    best = best_point(loaded)
+    passed = best is not None and not [where for where, _ in misses("sweep", loaded) if where == best]
+    print(f"rxstudy sweep: {runs.count} simulations in {runs.wall_seconds:.0f} s, best point "
+          f"{best or 'none'}; report in {folder / 'report.md'}")
+    return 0 if passed else 1
 
 
 # ------------------------------------------------------------------------------
 # Study
 # ------------------------------------------------------------------------------
 
-def study(step, sizes_path, name, runs_folder, command, corner_names=None):
+def study(step, sizes_path, name, runs_folder, command, corner_names=None, jobs=PARALLEL):
     revision = cli.commit()
     sizes = netlist.load_sizes(sizes_path)
     digest = rxcheck.cells_digest(sizes)
@@ -647,7 +885,7 @@ def study(step, sizes_path, name, runs_folder, command, corner_names=None):
     folder = Path(runs_folder) / name
     work = folder / "work"
     rxcheck.clear(work)
-    runs = Runs(work)
+    runs = Runs(work, jobs)
 
     if step == "bench":
         files = bench_files(sizes, command)
@@ -668,25 +906,33 @@ def study(step, sizes_path, name, runs_folder, command, corner_names=None):
 
     header = {"command": command, "commit": revision, "sizes": str(sizes_path),
               "cells": digest, "simulations": runs.count}
-    figures_path = folder / "figures.json"
-    if errors:
-        figures_path.unlink(missing_ok=True)
-        text = broken_report(step, errors, header, runs)
-        (folder / "report.md").write_text(text)
-        for corner, error in errors:
-            print(f"rxstudy {step}: {corner}: {error}", file=sys.stderr)
-        print(f"rxstudy {step}: not run at {len(errors)} corner(s); report in {folder / 'report.md'}")
+    loaded = settle(step, folder, figures, errors, header, runs)
+    if loaded is None:
         return 2
 
-    write_figures(figures_path, step, header, figures)
-    header, loaded = load_figures(figures_path)
-    text = report(step, header, loaded, runs)
-    (folder / "report.md").write_text(text)
     print("\n".join(delay_table(step, loaded)))
     found = misses(step, loaded)
     print(f"rxstudy {step}: {runs.count} simulations in {runs.wall_seconds:.0f} s, "
           f"{len(found)} figure(s) beyond the limits; report in {folder / 'report.md'}")
     return 1 if found else 0
+
+
+def settle(step, folder, figures, errors, header, runs):
+    """Figures as read back from the written figures file, None when a run broke."""
+    figures_path = folder / "figures.json"
+    if errors:
+        figures_path.unlink(missing_ok=True)
+        (folder / "report.md").write_text(broken_report(step, errors, header, runs))
+        for entry, error in errors:
+            print(f"rxstudy {step}: {entry}: {error}", file=sys.stderr)
+        print(f"rxstudy {step}: not run at {len(errors)} {GROUPS[step]}(s); "
+              f"report in {folder / 'report.md'}")
+        return None
+
+    write_figures(figures_path, step, header, figures)
+    header, loaded = load_figures(figures_path)
+    (folder / "report.md").write_text(report(step, header, loaded, runs))
+    return loaded
 
 
 # ------------------------------------------------------------------------------
@@ -720,7 +966,7 @@ def delay_table(step, figures, prefix=""):
     return table(heads, rows)
 
 
-def generation(header, runs):
+def generation(header, runs, cells=None):
     lines = []
     if runs.repeated:
         lines += [
@@ -739,10 +985,11 @@ def generation(header, runs):
             ["Command", f"`{header['command']}`"],
             ["Commit", header["commit"]],
             ["Sizes", f"`{header['sizes']}`"],
-            ["Cells", f"sha256 {header['cells']} of the rendered swing_drv, swing_rx and wire_pi3"],
+            ["Cells", cells or f"sha256 {header['cells']} of the rendered swing_drv, swing_rx "
+                               "and wire_pi3"],
             ["Module", "`misa_swing/rxstudy.py`"],
             ["Simulations", f"{header['simulations']} ngspice runs, one thread each, "
-                            f"at most {PARALLEL} at once"],
+                            f"at most {runs.parallel} at once"],
             ["Time", f"{runs.wall_seconds:.0f} s elapsed, {runs.cpu_seconds:.0f} s of ngspice CPU"],
             ["Simulator", "ngspice with the kit's `.spiceinit` beside each deck, from `op`, no `uic`"],
         ]),
@@ -784,9 +1031,15 @@ def text(paragraph):
     return [line.replace("\u00a0", " ") for line in textwrap.wrap(glued, width=80)]
 
 
+TITLES = {"bench": "fixed receiver bench", "link": "edges of the whole link",
+          "sweep": "reset trade of the receiver"}
+
+
 def report(step, header, figures, runs):
     if step == "bench":
         return bench_report(header, figures, runs)
+    if step == "sweep":
+        return sweep_report(header, figures, runs)
     return link_report(header, figures, runs)
 
 
@@ -930,18 +1183,169 @@ def link_report(header, figures, runs):
     return "\n".join(lines).rstrip() + "\n"
 
 
+def millivolts(value):
+    return f"{value * 1e3:.1f}"
+
+
+def microamps(value):
+    return f"{value * 1e-3:.3f}"
+
+
+def point_result(label, found):
+    names = [name for where, name in found if where == label]
+    return "FAIL: " + ", ".join(names) if names else "pass"
+
+
+def sweep_table(figures):
+    found = misses("sweep", figures)
+    heads = ["Point", "Reset wn um", "ng", "Source l um",
+             *(f"vb - V_H {corner} mV" for corner in SWEEP_CORNERS),
+             f"Fall after hold high {FALL_CORNER} ps", f"PRBS worst fall {FALL_CORNER} ps",
+             "PRBS lost", *(f"Supply held high {corner} uA" for corner in LEAK_CORNERS),
+             "Held high", "Result"]
+    rows = []
+    for label, values in figures.items():
+        held = ", ".join(values[f"held_high_{corner}"] for corner in LEAK_CORNERS)
+        rows.append([
+            label, f"{values['reset_wn_um']:g}", str(values["reset_ng"]),
+            f"{values['source_l_um']:g}",
+            *(millivolts(values[f"vb_over_high_{corner}_v"]) for corner in SWEEP_CORNERS),
+            picoseconds(values["fall_hold_ps"]), picoseconds(values["prbs_fall_ps"]),
+            str(values["prbs_lost"]),
+            *(microamps(values[f"rx_hold_high_{corner}_na"]) for corner in LEAK_CORNERS),
+            held, point_result(label, found),
+        ])
+    return table(heads, rows)
+
+
+def trade_table(figures):
+    widths = sorted({values["reset_wn_um"] for values in figures.values()})
+    lengths = sorted({values["source_l_um"] for values in figures.values()})
+    cells = {(values["reset_wn_um"], values["source_l_um"]): values for values in figures.values()}
+
+    def cell(width, length):
+        values = cells.get((width, length))
+        if values is None:
+            return "-"
+        return (f"{picoseconds(sweep_fall(values))} ps, "
+                f"{microamps(values[f'rx_hold_high_{LEAK_CORNER}_na'])} uA")
+
+    return table(["Reset wn um", *(f"Source l {length:g} um" for length in lengths)],
+                 [[f"{width:g}", *(cell(width, length) for length in lengths)] for width in widths])
+
+
+def best_lines(figures):
+    rule = (f"The best point is the one with the least {FALL_CORNER} fall, the slower of the "
+            f"fall after a hold high and the PRBS worst fall, among the points that draw at most "
+            f"{LEAK_MAX_NA * 1e-3:g} uA from the receiver's supply held high at {LEAK_CORNER} and "
+            f"keep the held high bit at {spoken(LEAK_CORNERS)}. The first point in the "
+            "table wins a tie.")
+    best = best_point(figures)
+    if best is None:
+        return [*text(rule), "", *text("No point meets the current rule, so no point is chosen.")]
+    values = figures[best]
+    result = point_result(best, misses("sweep", figures))
+    verdict = ("Its delays are within the limit and it keeps every held bit." if result == "pass"
+               else "It misses the delay limit or loses a bit, so the sweep fails.")
+    return [
+        *text(rule),
+        "",
+        *text(f"The best point is {best}, a reset device of {values['reset_wn_um']:g} um in "
+              f"{values['reset_ng']} fingers with source segments of {values['source_l_um']:g} um "
+              f"long. Its {FALL_CORNER} fall is {picoseconds(sweep_fall(values))} ps, and it draws "
+              f"{microamps(values[f'rx_hold_high_{LEAK_CORNER}_na'])} uA at {LEAK_CORNER}. "
+              f"{verdict}"),
+    ]
+
+
+def spoken(names):
+    return ", ".join(names[:-1]) + f" and {names[-1]}" if len(names) > 1 else names[0]
+
+
+def sweep_report(header, figures, runs):
+    fixed = ", ".join(f"{corner} {HELD_HIGH_V[corner]:.4f} V" for corner in SWEEP_CORNERS)
+    lines = rxcheck.banner(header["command"], TITLES["sweep"])
+    lines += [
+        "# Reset trade of the receiver",
+        "",
+        "## 1. Bench",
+        "",
+        *text(f"The receiver swing_rx of `{header['sizes']}` is run on the fixed receiver bench "
+              f"at {spoken(SWEEP_CORNERS)}, with the width of the common-gate reset device "
+              "(receiver.reset.wn) and the length of each bias source segment (receiver.source.l) "
+              f"varied. Every width is drawn in fingers of {FINGER_UM:g} um each. A longer source segment passes less current and lowers vb. "
+              "The sizes file of each point is written to `sizes/POINT.toml` beside this "
+              "report, and every other size is that of the design."),
+        "",
+        *text(f"The bench source swings between 0 and V_H of run grd_levels ({fixed}) through "
+              f"{SOURCE_OHM:g} ohm and the pi3 wire of the corner's variant, and dout drives "
+              f"{LOAD_FF} fF. The decks of each point are listed below."),
+        "",
+        *table(["Deck", "Corner", "Figures"], [
+            ["edges held low", FALL_CORNER, "PRBS worst fall, PRBS lost"],
+            ["edges held high", FALL_CORNER, "fall after hold high"],
+            ["operating point held at V_H", ", ".join(SWEEP_CORNERS), "vb - V_H"],
+            [f"source stepped to V_H, held {HOLD_US:g} us", ", ".join(LEAK_CORNERS),
+             "supply held high, held high"],
+        ]),
+        "",
+        *text("The edge and hold decks are those of the fixed receiver bench and integrate with "
+              "gear."),
+        "",
+        "## 2. Figures",
+        "",
+        "The figures are defined below.",
+        "",
+        *table(["Figure", "Definition"], [
+            ["vb - V_H", "the bias node xrx.vb less wire_in at the DC operating point with the "
+                         "source held at V_H"],
+            ["Fall after hold high", "the first falling edge of the deck held high, wire_in at "
+                                     "V_H / 2 to dout at vdd / 2, \"no edge\" where dout has none"],
+            ["PRBS worst fall", f"the longest falling delay over the {PRBS_BITS} PRBS7 bits"],
+            ["PRBS lost", "edges of the PRBS stretch with no dout edge"],
+            ["Supply held high", f"current drawn from the receiver's supply at the end of the "
+                                 f"{HOLD_US:g} us hold at V_H, the long-hold leakage"],
+            ["Held high", "kept when dout ends the hold above vdd / 2, lost otherwise"],
+            ["Result", f"pass when both falls are within {DELAY_LIMIT_PS:g} ps and no bit is lost"],
+        ]),
+        "",
+        "## 3. Points",
+        "",
+        "The figures of every point are listed below.",
+        "",
+        *sweep_table(figures),
+        "",
+        "## 4. Trade",
+        "",
+        *text(f"The {FALL_CORNER} fall and the {LEAK_CORNER} supply current held high of each "
+              "point are listed below by reset width and source length."),
+        "",
+        *trade_table(figures),
+        "",
+        "## 5. Best point",
+        "",
+        *best_lines(figures),
+        "",
+        "## 6. Generation",
+        "",
+        *generation(header, runs, cells=f"sha256 {header['cells']} of the design's rendered "
+                                        "swing_drv, swing_rx and wire_pi3, before the variants"),
+    ]
+    return "\n".join(lines).rstrip() + "\n"
+
+
 def broken_report(step, errors, header, runs):
-    title = "fixed receiver bench" if step == "bench" else "edges of the whole link"
+    title = TITLES[step]
     lines = rxcheck.banner(header["command"], title)
     lines += [
         f"# {title[0].upper()}{title[1:]}",
         "",
         "## 1. Failures",
         "",
-        *text("The run did not complete, and no figure is reported. The corners whose decks "
-              "could not be run or read are listed below."),
+        *text(f"The run did not complete, and no figure is reported. The {GROUPS[step]}s whose "
+              "decks could not be run or read are listed below."),
         "",
-        *[f"- {corner}: {error}" for corner, error in errors],
+        *[f"- {entry}: {error}" for entry, error in errors],
         "",
         "## 2. Generation",
         "",
@@ -955,16 +1359,26 @@ def broken_report(step, errors, header, runs):
 # ------------------------------------------------------------------------------
 
 def parser():
-    top = argparse.ArgumentParser(prog=COMMAND, description="fixed receiver bench and link edges")
+    top = argparse.ArgumentParser(prog=COMMAND,
+                                  description="fixed receiver bench, link edges and reset sweep")
     steps = top.add_subparsers(dest="step", required=True)
     for step, default, about in (("bench", "rxstudy_bench", "receiver on the fixed bench"),
-                                 ("link", "rxstudy_link", "edges of the whole link")):
+                                 ("link", "rxstudy_link", "edges of the whole link"),
+                                 ("sweep", "reset_sweep", "reset width and bias source sweep")):
         command = steps.add_parser(step, help=about)
         command.add_argument("--sizes", default="design/grd.toml", help="sizes file of the design")
         command.add_argument("--name", default=default, help="run folder under the runs folder")
         command.add_argument("--runs", default="runs", help="folder that holds the run folders")
-        command.add_argument("--corners", default=None,
-                             help="comma-separated sign-off corners (default all seven)")
+        command.add_argument("--jobs", type=int, default=PARALLEL,
+                             help=f"ngspice runs at once, at most the cores (default {PARALLEL})")
+        if step == "sweep":
+            command.add_argument("--widths", required=True,
+                                 help="comma-separated reset widths receiver.reset.wn in um")
+            command.add_argument("--sources", required=True,
+                                 help="comma-separated bias source lengths receiver.source.l in um")
+        else:
+            command.add_argument("--corners", default=None,
+                                 help="comma-separated sign-off corners (default all seven)")
     return top
 
 
@@ -972,10 +1386,16 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     arguments = parser().parse_args(argv)
     command = shlex.join([*COMMAND.split(), *argv])
-    names = None if arguments.corners is None else [name.strip() for name in arguments.corners.split(",")]
-    step = bench if arguments.step == "bench" else link
     try:
-        return step(arguments.sizes, arguments.name, arguments.runs, command, names)
+        if arguments.jobs < 1:
+            raise CheckError(f"--jobs {arguments.jobs} is not a positive count")
+        if arguments.step == "sweep":
+            return sweep(arguments.sizes, arguments.name, arguments.runs, command,
+                         reset_widths(arguments.widths), size_list(arguments.sources, "--sources"),
+                         arguments.jobs)
+        names = None if arguments.corners is None else [name.strip() for name in arguments.corners.split(",")]
+        step = bench if arguments.step == "bench" else link
+        return step(arguments.sizes, arguments.name, arguments.runs, command, names, arguments.jobs)
     except (CheckError, FiguresError, CornerError, runner.RunError, netlist.SizesError,
             wire.SizesError) as error:
         print(f"rxstudy {arguments.step}: {error}", file=sys.stderr)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_levels.py    tests of the grd held-level study
+# test_levels.py    tests of the held-level study
 # ------------------------------------------------------------------------------
 
 import math
@@ -215,6 +215,30 @@ def test_link_prints_every_internal_node(link):
     assert values["dout_v_h"] > 0.6 > values["dout_v_l"]
 
 
+@pytest.fixture(scope="module")
+def kick_link(tmp_path_factory, tt):
+    scheme = levels.link_scheme(ROOT / "design/grd_kick.toml", "test")
+    return scheme, nominal_run(scheme, tt, tmp_path_factory.mktemp("kick_link"))
+
+
+def test_kick_link_prints_its_gates_and_dq(kick_link):
+    scheme, values = kick_link
+    assert {"kg", "cg"} <= set(scheme.nodes["drv"])
+    assert "bg" not in scheme.nodes["drv"]
+    assert {"sb", "rb", "dq", "vb"} <= set(scheme.nodes["rx"])
+    for node in ("kg", "cg"):
+        for state in levels.STATES:
+            assert math.isfinite(values[f"drv_{node}_v_{state}"])
+
+    # kick off and clamp switch open in both held states
+    assert values["drv_kg_v_h"] > 1.1 and values["drv_kg_v_l"] > 1.1
+    assert values["drv_cg_v_h"] < 0.1 and values["drv_cg_v_l"] < 0.1
+
+    # dq follows dout
+    assert values["dout_v_h"] > 0.6 > values["dout_v_l"]
+    assert values["rx_dq_v_h"] > 0.6 > values["rx_dq_v_l"]
+
+
 # ------------------------------------------------------------------------------
 # A study that cannot run fails
 # ------------------------------------------------------------------------------
@@ -296,6 +320,26 @@ def test_wrong_start_reverses_both_latches():
     guesses = dict(item.split("=") for item in line.removeprefix(".nodeset ").split())
     assert guesses == {"v(xrxh.sb)": "1.2", "v(xrxh.rb)": "0", "v(dout_h)": "0",
                        "v(xrxl.sb)": "0", "v(xrxl.rb)": "1.2", "v(dout_l)": "1.2"}
+
+
+def test_armed_start_reverses_the_latch_and_dq():
+    scheme = levels.link_scheme(ROOT / "design/grd_kick.toml", "test", "wrong")
+    line, = levels.start_lines(scheme, 1.2)
+    guesses = dict(item.split("=") for item in line.removeprefix(".nodeset ").split())
+    assert guesses == {"v(xrxh.sb)": "1.2", "v(xrxh.rb)": "0", "v(xrxh.dq)": "0", "v(dout_h)": "0",
+                       "v(xrxl.sb)": "0", "v(xrxl.rb)": "1.2", "v(xrxl.dq)": "1.2",
+                       "v(dout_l)": "1.2"}
+
+    scheme = levels.link_scheme(ROOT / "design/grd_kick.toml", "test", "mid")
+    line, = levels.start_lines(scheme, 1.2)
+    assert line.count("=0.6") == 6
+
+
+def test_armed_state_node_missing_from_the_template_fails(monkeypatch):
+    scheme = levels.link_scheme(ROOT / "design/grd_kick.toml", "test", "wrong")
+    monkeypatch.setitem(levels.STATE_NODES, "armed", {"sb": 0, "rb": 1, "dqb": 1})
+    with pytest.raises(levels.LevelsError, match="has no node dqb"):
+        levels.start_lines(scheme, 1.2)
 
 
 def test_mid_start_and_free_start():

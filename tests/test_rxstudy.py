@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
-# test_rxstudy.py    tests of the fixed receiver bench
+# test_rxstudy.py    tests of the receiver bench and reset sweep
 # ------------------------------------------------------------------------------
 
 import json
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -221,3 +222,116 @@ def test_failing_deck_stops_the_step(tmp_path, monkeypatch):
     assert not (tmp_path / "broken/figures.json").exists()
     text = (tmp_path / "broken/report.md").read_text()
     assert "## 1. Failures" in text and "edges_low_tt" in text
+
+
+# ------------------------------------------------------------------------------
+# Reset sweep
+# ------------------------------------------------------------------------------
+
+KICK = ROOT / "design/grd_kick.toml"
+SWEPT = {("receiver", "reset", "wn"), ("receiver", "reset", "ng_n"), ("receiver", "source", "l")}
+
+
+@pytest.mark.parametrize("width, length", [(6.0, 7.5), (18.0, 30.0)])
+def test_variant_changes_the_swept_sizes_alone(width, length):
+    original = KICK.read_text()
+    written = rxstudy.variant_text(original, rxstudy.Point(width, length))
+    before = rxstudy.flat(tomllib.loads(original))
+    after = rxstudy.flat(tomllib.loads(written))
+    assert before.keys() == after.keys()
+    assert {key for key in before if before[key] != after[key]} == SWEPT
+    assert after[("receiver", "reset", "wn")] == width
+    assert after[("receiver", "reset", "ng_n")] == int(width / 2)
+    assert after[("receiver", "source", "l")] == length
+
+    changed = [pair for pair in zip(original.splitlines(), written.splitlines()) if pair[0] != pair[1]]
+    assert len(original.splitlines()) == len(written.splitlines())
+    assert len(changed) == 3
+
+
+def test_variant_without_fingers_fails():
+    original = KICK.read_text().replace("[receiver.reset]\nwn   = 12.0\nng_n = 6\n",
+                                        "[receiver.reset]\nwn   = 12.0\n")
+    assert "ng_n = 6" not in original
+    with pytest.raises(rxcheck.CheckError, match="no receiver.reset.ng_n"):
+        rxstudy.variant_text(original, rxstudy.Point(6.0, 15.0))
+
+
+def test_widths_read_in_order():
+    assert rxstudy.reset_widths("6,12,18") == [6.0, 12.0, 18.0]
+    assert [rxstudy.Point(width, 15.0).fingers for width in (6.0, 12.0, 18.0)] == [3, 6, 9]
+
+
+@pytest.mark.parametrize("widths, message", [
+    ("6,x,18", "garbled"), ("6,,18", "garbled"), ("", "garbled"), ("6,-12", "garbled"),
+    ("0", "garbled"), ("nan", "garbled"), ("6,6", "twice"), ("7", "whole number"),
+])
+def test_garbled_widths_fail(widths, message):
+    with pytest.raises(rxcheck.CheckError, match=message):
+        rxstudy.reset_widths(widths)
+
+
+def test_garbled_list_stops_the_sweep(tmp_path):
+    for widths, sources in (("6,twelve", "15"), ("6,12", "7.5;15")):
+        arguments = ["sweep", "--sizes", str(KICK), "--widths", widths, "--sources", sources,
+                     "--name", "garbled", "--runs", str(tmp_path)]
+        assert rxstudy.main(arguments) == 2
+    assert not (tmp_path / "garbled").exists()
+
+
+def sweep_point(fall_hold, prbs_fall, ff_hot_na, held="kept"):
+    return {"reset_wn_um": 12.0, "reset_ng": 6, "source_l_um": 15.0,
+            "vb_over_high_ss_hot_v": 0.15, "vb_over_high_ff_hot_v": 0.09,
+            "vb_over_high_fs_hot_v": 0.11, "fall_hold_ps": fall_hold, "prbs_fall_ps": prbs_fall,
+            "prbs_lost": 0, "rx_hold_high_ff_hot_na": ff_hot_na, "rx_hold_high_fs_hot_na": 100.0,
+            "held_high_ff_hot": held, "held_high_fs_hot": "kept"}
+
+
+def both_orders(first, second):
+    forward = {"a": first, "b": second}
+    backward = {"b": second, "a": first}
+    return rxstudy.best_point(forward), rxstudy.best_point(backward)
+
+
+@pytest.mark.parametrize("first, second, best", [
+    # the faster point draws too much at ff_hot
+    (sweep_point(300.0, 290.0, 400.0), sweep_point(250.0, 240.0, 600.0), "a"),
+    # both within the limit, the faster wins
+    (sweep_point(300.0, 290.0, 400.0), sweep_point(250.0, 240.0, 450.0), "b"),
+    # the fall is the slower of the hold and PRBS falls
+    (sweep_point(200.0, 320.0, 400.0), sweep_point(310.0, 305.0, 400.0), "b"),
+    # a case just past the limit and one on it
+    (sweep_point(300.0, 290.0, 500.0), sweep_point(250.0, 240.0, 500.1), "a"),
+    # a fall with no dout edge is never the best
+    (sweep_point(math.inf, 290.0, 100.0), sweep_point(330.0, 320.0, 200.0), "b"),
+    # a lost held bit at ff_hot is never the best
+    (sweep_point(300.0, 290.0, 400.0), sweep_point(250.0, 240.0, 300.0, "lost"), "a"),
+])
+def test_best_point_in_both_orders(first, second, best):
+    assert both_orders(first, second) == (best, best)
+
+
+def test_no_point_within_the_current_limit():
+    assert both_orders(sweep_point(300.0, 290.0, 600.0), sweep_point(250.0, 240.0, 700.0)) == (None, None)
+
+
+def test_sweep_figures_round_trip_and_garbled(tmp_path):
+    path = tmp_path / "figures.json"
+    figures = {"w6_l7.5": sweep_point(300.0, math.inf, 400.0)}
+    rxstudy.write_figures(path, "sweep", {"command": "pytest"}, figures)
+    header, loaded = rxstudy.load_figures(path)
+    assert header["step"] == "sweep"
+    assert math.isinf(loaded["w6_l7.5"]["prbs_fall_ps"])
+    assert ("w6_l7.5", "prbs_fall_ps") in rxstudy.misses("sweep", loaded)
+
+    data = json.loads(path.read_text())
+    data["points"]["w6_l7.5"]["source_l_um"] = -15.0
+    path.write_text(json.dumps(data))
+    with pytest.raises(FiguresError, match="point w6_l7.5: figure source_l_um is garbled"):
+        rxstudy.load_figures(path)
+
+    data["points"]["w6_l7.5"]["source_l_um"] = 15.0
+    del data["points"]["w6_l7.5"]["rx_hold_high_ff_hot_na"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(FiguresError, match="figure rx_hold_high_ff_hot_na is missing"):
+        rxstudy.load_figures(path)
