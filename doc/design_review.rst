@@ -282,10 +282,12 @@ ngspice runs. The table below keeps each finding with what covers it now.
      - Every device whose DC gate lies within about 0.2 V of its threshold
        counts in the idle budget, and the receiver study works out each
        scheme's on-to-off ratio before it is built.
-     - In part. The level study supplies the receiver on its own source and
-       reads its current apart with din held high and low (run
-       ``grd_levels``). The tracking receiver has no coupled input. The
-       on-to-off ratio study belongs to the receiver study and is not built.
+     - The idle bench supplies driver and receiver from their own sources
+       and prints every internal node with din held high and low. The
+       receiver study works out the on and off currents of each wire-side
+       device at ff_hot and fs_hot (``tests/cases/receiver_study``, receiver
+       study section 3) before the armed receiver, and the level study reads
+       the receiver's current apart (run ``grd_kick_levels``).
    * - 19
      - A coupled path carries no DC, so the first edge after a long hold, or
        after one opposite bit between long holds, is lost.
@@ -298,6 +300,12 @@ ngspice runs. The table below keeps each finding with what covers it now.
        study started from ``.nodeset`` guesses of the wrong latch state and
        of both latch nodes at vdd / 2 (``--start wrong`` and ``--start mid``,
        runs ``grd_levels_wrong`` and ``grd_levels_mid``) loses no held bit.
+       The hold bench holds the pulse cases (held high, one 0, then 1, and
+       held low, one 1, then 0) to the delay limit
+       (``tests/test_post.py``), and the armed receiver's first edges are
+       within it at the sign-off corners (run ``rxstudy_link_armed``). The
+       armed receiver's wrong and mid-rail starts lose no held bit (runs
+       ``grd_kick_levels_wrong`` and ``grd_kick_levels_mid``).
    * - 20
      - The plan costed a candidate at a third of its measured CPU time.
      - medium
@@ -331,9 +339,10 @@ what covers it now.
      - high
      - Every study run loads dout with 20 fF, and the output stage is
        tapered.
-     - The tracking receiver's three-stage output taper, and every bench and
-       study deck of the tool, which load dout with 20 fF (run
-       ``verify_grd``). The delay row is not met (``signoff/pending``).
+     - Every bench and study deck of the tool loads dout with 20 fF. The
+       armed receiver drives dout from the latch through armed drivers and
+       meets the delay row at the seven sign-off corners (run
+       ``rxstudy_link_armed``), not yet verified (``signoff/pending``).
    * - 23
      - The probed latch receiver holds wrong DC states because its
        common-gate reset conducts backwards into a low node.
@@ -344,13 +353,18 @@ what covers it now.
        restore devices are off in both held states. The level study finds
        no held bit lost at any corner and supply (run ``grd_levels``), also
        from a wrong and a mid-rail start (runs ``grd_levels_wrong`` and
-       ``grd_levels_mid``). The vdd ramp with din held high is not built.
+       ``grd_levels_mid``). The vdd ramp with din held high and low
+       (``python -m misa_swing.rxcheck powerup``, runs ``grd_powerup`` and
+       ``grd_kick_powerup``) ends with no held bit lost and within 1 uA at
+       the seven corners.
    * - 24
      - The reset device's width, length and bias trade the fall at ss_hot
        against the long-hold leakage.
      - medium
      - Both figures are reported side by side from one sweep.
-     - Not yet covered: the receiver study (step 4) has not run the sweep.
+     - In part. ``python -m misa_swing.rxstudy sweep`` and its tests
+       (``tests/test_rxstudy.py``) exist; its run on the armed receiver did
+       not finish in this release.
    * - 25
      - On the overshooting driver a halved timed clamp raises the one-level
        by only 52 mV, and swing_max passes by 0.3 mV.

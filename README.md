@@ -31,13 +31,15 @@ design in `design/sizes.toml`, prints the worst case of each row, and writes
 describes the corner sets, the batched runner and the failure rules.
 
 The own ground-referenced driver `grd` and the tracking receiver are sized in
-`design/grd.toml` and have no layout yet. Their DC level study runs with
+`design/grd.toml`, and the kick-and-clamp driver `grd_kick` with the armed
+latch receiver, the receiver study's choice, in `design/grd_kick.toml`. None
+of them has a layout yet. Their DC level study runs with
 `python -m misa_swing.levels` and their receiver thresholds, long-hold
 transient and power-up with `python -m misa_swing.rxcheck thresholds`,
-`longhold` and `powerup`.
-The fixed receiver bench and the edge timing of the whole link run with
-`python -m misa_swing.rxstudy bench` and `link`.
-The own driver's level study document gives the study and its results.
+`longhold` and `powerup`. The fixed receiver bench, the edge timing of the
+whole link and the reset trade sweep run with `python -m misa_swing.rxstudy
+bench`, `link` and `sweep`. The own driver's level study document and the
+receiver study document give the studies and their results.
 
 ## 2. Tools
 

@@ -1,0 +1,331 @@
+# Receiver study: a fast level-converting receiver on the own driver
+
+## 1. Design
+
+The chosen link is the kick-and-clamp driver `grd_kick` with the armed latch
+receiver `armed`, sized in `design/grd_kick.toml`. The receiver meets the delay
+row at the seven sign-off corners of the study's link run with 20 fF on dout,
+and its held states are fixed by DC paths from the wire.
+
+The driver holds the wire at 0 V while din is low, with a 20 um NMOS
+pull-down. On a rising edge a 16 um PMOS kick from vdd is on for three fast
+inverter delays (about 50 to 80 ps), which lifts the far end of the wire past
+1 V. A clamp of three stacked diode-connected NMOS (20 um each) is then
+switched to vss for three slow inverter delays and pulls the wire back to a
+ground-referenced knee. While din is high the hold of `grd` (a switched
+diode-connected PMOS 0.15/15 um into ten diode-connected 0.15/0.13 um NMOS)
+keeps the wire at its held level. The kick gives the receiver's wire-gated
+NMOS a gate far above the held level early in the bit, and the bit-end level,
+where the swing rows sample, is the clamp's knee.
+
+The receiver is a latch of two nodes. A 16 um wire-gated NMOS pulls sb low
+when the wire rises. A 12 um common-gate NMOS from the wire pulls rb low when
+the wire falls. Its gate vb is the driver's hold stack copied in type, size
+and body connection, 200 devices long and fed by a PMOS current source of ten
+0.15/15 um segments with the gate on vss, so vb sits above the held high
+level. Each node has a weak PMOS pull-up (0.15/2 um) gated by the other node,
+and a PMOS pair (2 um) restores it for three inverter delays after the other
+node falls. The output is driven straight from the latch. sb gates an 8 um
+pull-up and rbn (rb through a high-threshold 0.3/3 um inverter) a 4 um
+pull-down, and each is in series with a device gated by dq, a copy of dout two
+slow inverters later. Only the driver for the next edge is armed, so the
+leading latch node sets dout without waiting for the other node to be
+restored. A weak pair (0.3 um) from sb and rbn holds dout in both held states.
+
+The cells and sizes are listed below.
+
+| File | Contents |
+|------|----------|
+| `misa_swing/templates/drivers/grd_kick.spice.j2` | kick-and-clamp driver |
+| `misa_swing/templates/receivers/armed.spice.j2` | armed latch receiver |
+| `misa_swing/templates/receivers/tracking.spice.j2` | tracking receiver of the first and second schemes |
+| `design/grd_kick.toml` | third scheme, the chosen link |
+| `design/grd_kick_tracking.toml` | second scheme |
+| `design/grd.toml` | first scheme |
+| `tests/cases/receiver_study/devices_ff_hot.sp`, `devices_fs_hot.sp` | device currents of section 3 |
+
+The receiver is selected by `[receiver] topology` in the sizes file, and a
+name without a template is refused. The signed-off link keeps its present
+cells (`design/sizes.toml`), and neither `grd_kick` nor `armed` has a layout.
+
+## 2. Schemes
+
+Three schemes were built and measured. Each is a template of `swing_rx` with
+the same ports, and the second and third change the own driver.
+
+| # | Driver | Receiver | Sizes | Change against the scheme before |
+|---|--------|----------|-------|----------------------------------|
+| 1 | `grd` | `tracking` | `design/grd.toml` | the first latch receiver of the own driver's level study |
+| 2 | `grd_kick` | `tracking` | `design/grd_kick_tracking.toml` | driver overshoots the wire and clamps it back |
+| 3 | `grd_kick` | `armed` | `design/grd_kick.toml` | reset bias raised above the held level, output armed from the latch |
+
+The first scheme is the tracking receiver of the own driver's level study. Its
+reset gate vb is a copy of the hold at a lower density, 29 to 60 mV below the
+held high level, and its output is a three-stage taper from sb. The second
+scheme keeps that receiver and changes only the driver. The third scheme
+keeps the kick driver and changes three things in the receiver, each of which
+a probe of the second scheme showed to hold most of the delay. The reset bias
+was raised by 0.09 to 0.20 V, because at the old bias the reset device turned
+on only when the wire had fallen to about 0.1 V. The fall path through the
+restore of sb and a three-stage taper was replaced by the armed output, which
+saves the restore time (about 200 ps at ss_hot) and two stages. The set
+device was doubled to 16 um, because with the kick it sees up to 1 V on its
+gate and its drain then carries the node's load.
+
+## 3. Device currents in the held states
+
+Before the armed receiver was built, the currents of its wire-side devices
+were worked out from the kit's device models at ff_hot and fs_hot
+(`tests/cases/receiver_study/devices_ff_hot.sp` and `devices_fs_hot.sp`, run
+with ngspice at 1 um width). A device is on when its gate sees the level of
+an edge and off in the held state that leaves its drain at vdd. The currents
+per um are listed below.
+
+| Device and state | Gate V | Source V | Drain V | ff_hot nA/um | fs_hot nA/um |
+|------------------|--------|----------|---------|--------------|--------------|
+| set, wire at V_H of scheme 1 | 0.375 / 0.387 | 0 | 0.6 | 5513 | 4246 |
+| set, wire at V_H of scheme 3 | 0.419 / 0.417 | 0 | 0.6 | 9358 | 6354 |
+| set, wire at 1.0 V during the kick | 1.0 | 0 | 0.6 | 244456 | 220969 |
+| set, wire held low | 0 | 0 | 1.2 | 6.67 | 3.28 |
+| reset of scheme 1, wire at 0 V | vb = 0.337 / 0.346 | 0 | 0.6 | 3221 | 2296 |
+| reset of scheme 3, wire at 0 V | vb = 0.514 / 0.537 | 0 | 0.6 | 23627 | 22070 |
+| reset of scheme 1, wire held high | 0.337 / 0.346 | V_H | 1.2 | 0.72 | 0.32 |
+| reset of scheme 3, wire held high | 0.514 / 0.537 | V_H | 1.2 | 11.06 | 9.44 |
+
+The on-to-off ratios follow. The set device of the third scheme has a ratio
+of 1400 (ff_hot) and 1940 (fs_hot) at the held level and over 36000 during
+the kick, and its reset device 2140 and 2340. The first scheme's reset device
+has a ratio of 4440 and 7270 but carries only 3.2 and 2.3 uA/um when the wire
+is at 0 V, seven and ten times less than the third. The raised bias thus
+trades a ratio about half as large for seven to ten times the drive.
+
+Every device whose gate lies within about 0.2 V of its threshold in a held
+state is counted below for the third scheme at ff_hot, with its width and the
+held state that puts vdd on its drain.
+
+| Device | Width um | Held state | Estimate nA |
+|--------|----------|------------|-------------|
+| set | 16 | wire low | 107 |
+| reset | 12 | wire high | 133 |
+| bias source and replica | 0.15 | both | 30 to 50 |
+
+The estimate is 140 to 160 nA with the wire low and 160 to 180 nA with the
+wire high before the logic's own leakage. The receiver's measured current in
+the link at ff_hot is 388 nA and 390 nA (run `rxstudy_link_armed`,
+section 5), so about half is the off-state leakage of its inverters and
+output devices at 125 °C. With the wire held high the reset device pushes its
+current into the wire, where the driver's hold stack sinks it, and this lifts
+the held high level at ff_hot from 0.374 V (scheme 2) to 0.421 V (scheme 3).
+
+## 4. Bias
+
+The bias vb is made from diode-connected devices only, fed by tens of nA from
+vdd and decoupled by an 8 x 8 um NMOS capacitor. It needs no reference and no
+second supply. The replica has the hold stack's device (sg13_lv_nmos,
+0.15/0.13 um, body on vss), and 200 in series set its density far below the
+hold's. A PMOS current source rather than a diode-connected keeper feeds it,
+because a source passes a current that changes little with temperature, so vb
+stays further above the held level at the cold corners (where the reset needs
+the drive) than at the hot ones (where its leakage counts).
+
+The power-up run ramps vdd from 0 to 1.2 V in 1 us with din held high and
+held low, then holds for 20 us (`python -m misa_swing.rxcheck powerup`, run
+`grd_kick_powerup`). dout ends at the held bit at every corner, and the end
+current equals the operating point's within 4 nA. vb settles to within 5 mV
+of its DC value 11.8 to 17.7 us after vdd reaches 1.2 V at six corners. At
+ss_hot it is still 20 to 23 mV low at the end of the 20 us hold, because the
+bias passes only tens of nA into the decap. During that time the reset
+device has less drive than in the study's runs, which start from the
+operating point.
+
+## 5. Fixed bench
+
+Each receiver was driven through the pi3 wire of the corner's variant from an
+ideal source in series with 250 ohm, between 0 V and the first scheme's held
+high level of each corner (0.375 to 0.572 V), with 30 ps edges and 20 fF on
+dout (`python -m misa_swing.rxstudy bench`). The source does not overshoot,
+so this bench shows each receiver at the own driver's plain levels. The
+schemes 1 and 2 share the tracking receiver and so one bench run. The delays
+from the wire's mid-swing to dout at 50 % are listed below (runs
+`rxstudy_bench_tracking` and `rxstudy_bench_armed`).
+
+| Corner | Tracking rise / fall after a hold ps | Tracking worst PRBS rise / fall ps | Armed rise / fall after a hold ps | Armed worst PRBS rise / fall ps |
+|--------|------------------------------|-----------------------------|----------------------------|--------------------------|
+| tt | 561 / 1051 | 559 / 971 | 541 / 222 | 523 / 221 |
+| ss_cold | 773 / 1820 | no edge / no edge | 755 / 252 | 727 / 317 |
+| ss_hot | 604 / 1245 | 602 / 1159 | 578 / 246 | 556 / 286 |
+| ff_cold | 496 / 834 | 495 / 773 | 475 / 197 | 462 / 189 |
+| ff_hot | 431 / 705 | 430 / 673 | 389 / 176 | 379 / 180 |
+| sf_cold | 555 / 1097 | 553 / 999 | 526 / 216 | 511 / 211 |
+| fs_hot | 557 / 964 | 555 / 908 | 533 / 216 | 515 / 228 |
+
+On the plain levels the armed receiver's fall takes 176 to 317 ps from the
+wire's mid-swing, four to six times less than the tracking receiver's. Its rise is no faster, because a
+wire-gated NMOS at the held level carries only 5 to 9 uA/um (section 3), and
+the armed receiver relies on the driver's kick for the rise. The tracking
+receiver loses four edges of the PRBS stretch at ss_cold.
+
+The static currents and the wire currents of the fixed bench are listed
+below in nA. A negative wire current is pushed into the wire.
+
+| Corner | Tracking low / high | Tracking wire low / high | Armed low / high | Armed wire low / high |
+|--------|---------------------|--------------------------|------------------|-----------------------|
+| tt | 46.5 / 46.1 | -0.09 / -0.01 | 37.6 / 42.3 | -0.20 / -5.09 |
+| ss_cold | 20.2 / 20.2 | -0.01 / 0.00 | 37.0 / 37.0 | -0.03 / -0.01 |
+| ss_hot | 40.1 / 36.4 | -0.61 / -0.07 | 36.0 / 56.0 | -1.21 / -25.8 |
+| ff_cold | 79.5 / 79.3 | -0.10 / 0.00 | 53.5 / 54.9 | -0.29 / -1.36 |
+| ff_hot | 333.0 / 218.0 | -15.2 / -6.87 | 387.9 / 860.1 | -32.8 / -448.0 |
+| sf_cold | 45.2 / 45.2 | -0.05 / 0.00 | 44.9 / 45.0 | -0.14 / -0.04 |
+| fs_hot | 117.3 / 94.8 | -1.28 / -3.06 | 130.3 / 378.8 | -2.69 / -289.0 |
+
+The armed receiver's current with the wire high at ff_hot (860 nA) and fs_hot
+(379 nA) is the reset device's leakage at the bench's level, which lies 46 and
+31 mV below the kick driver's own held level at those corners. In the link
+the driver's level rises with that leakage and the receiver draws 390 nA and
+216 nA (section 6). Each static current read from the operating point agrees
+with the same figure at the end of a 20 us hold within 0.2 nA, and every held
+bit is kept.
+
+## 6. Link
+
+Each scheme was run with its own driver from din to dout with the benches'
+input buffer and 20 fF on dout (`python -m misa_swing.rxstudy link`, runs
+`rxstudy_link_tracking`, `rxstudy_link_kick_tracking` and
+`rxstudy_link_armed`). The worst delay of each scheme over the single bits,
+the first edges after a hold and a 40-bit PRBS7 stretch is listed below.
+
+| Corner | Scheme 1 rise / fall ps | Scheme 2 rise / fall ps | Scheme 3 rise / fall ps | Scheme 3 wire rise / fall ps |
+|--------|-------------------------|-------------------------|-------------------------|------------------------------|
+| tt | 805 / 1079 | 290 / 1017 | 268 / 274 | 113 / 98 |
+| ss_cold | 2385 / 2440, 2 edges lost | 357 / 1729, 6 edges lost | 334 / 320 | 144 / 120 |
+| ss_hot | 896 / 1325 | 368 / 1245, 2 edges lost | 344 / 340 | 150 / 124 |
+| ff_cold | 632 / 838 | 226 / 788 | 203 / 226 | 87 / 77 |
+| ff_hot | 389 / 762 | 231 / 701 | 206 / 232 | 87 / 79 |
+| sf_cold | 1044 / 1106 | 283 / 1038 | 253 / 261 | 112 / 96 |
+| fs_hot | 582 / 1029 | 297 / 966 | 282 / 294 | 115 / 101 |
+
+The third scheme meets the delay row at every sign-off corner, with 6 ps of
+margin at ss_hot (rise after a hold low, 343.9 ps) and 10 ps at ss_hot on the
+fall (340.0 ps after a single 1). The wire takes 144 to 150 ps of the rise and
+120 to 124 ps of the fall at the slow corners, and the receiver the other 185
+to 220 ps. The second scheme shows that the kick alone brings the rise to
+within 18 ps of the limit at ss_hot, and that the fall is set by the tracking
+receiver's reset. The first scheme misses at every corner.
+
+The receiver's static current in the link and the wire's held levels are
+listed below for the third scheme (run `rxstudy_link_armed`).
+
+| Corner | Receiver, din low nA | Receiver, din high nA | Held high V |
+|--------|----------------------|-----------------------|-------------|
+| tt | 37.6 | 41.9 | 0.4939 |
+| ss_cold | 37.0 | 37.0 | 0.5715 |
+| ss_hot | 36.0 | 47.9 | 0.5002 |
+| ff_cold | 53.5 | 54.9 | 0.4819 |
+| ff_hot | 387.9 | 389.8 | 0.4211 |
+| sf_cold | 44.9 | 45.0 | 0.5683 |
+| fs_hot | 130.3 | 215.6 | 0.4187 |
+
+## 7. Held states and thresholds
+
+The DC level study of the third scheme (`python -m misa_swing.levels`, run
+`grd_kick_levels`) holds din high and low at the seven corners, each at vdd
+of 1.1, 1.2 and 1.3 V. The held high level lies between 0.4187 V (fs_hot)
+and 0.5715 V (ss_cold), the supply coefficient of the held level is at most
+0.289 (ss_cold), and the idle current of driver and receiver together is at
+most 0.837 uA (ff_hot, din high: driver 0.447 uA, receiver 0.390 uA). No held
+bit is lost. The same study started from `.nodeset` guesses that put each
+latch in the state of the other bit (run `grd_kick_levels_wrong`) and both
+latch nodes at vdd / 2 (run `grd_kick_levels_mid`) reaches the same result at
+every corner and supply.
+
+Note that the kick driver alone holds the wire at 0.346 V at fs_hot and
+0.374 V at ff_hot with the tracking receiver (run
+`rxstudy_link_kick_tracking`, section 5). With the armed receiver the reset
+device's leakage into the wire lifts it to 0.419 and 0.421 V. The held level
+of the chosen link thus depends on the receiver's leakage at the hot
+corners.
+
+The receiver's thresholds were taken from slow ramps of the wire
+(`python -m misa_swing.rxcheck thresholds`, run `grd_kick_rx_thresholds`) and
+are listed below against the link's held levels.
+
+| Corner | Rising V | Falling V | Held high V | Margin to held low V | Margin to held high V |
+|--------|----------|-----------|-------------|----------------------|-----------------------|
+| tt | 0.3083 | 0.2880 | 0.4939 | 0.288 | 0.186 |
+| ss_cold | 0.4057 | 0.2870 | 0.5715 | 0.287 | 0.166 |
+| ss_hot | 0.2633 | 0.3182 | 0.5002 | 0.263 | 0.182 |
+| ff_cold | 0.3344 | 0.2661 | 0.4819 | 0.266 | 0.148 |
+| ff_hot | 0.1422 | 0.3000 | 0.4211 | 0.142 | 0.121 |
+| sf_cold | 0.4279 | 0.2917 | 0.5683 | 0.292 | 0.140 |
+| fs_hot | 0.1642 | 0.2942 | 0.4187 | 0.164 | 0.125 |
+
+Each held level clears the nearer threshold by at least 0.12 V. At ss_hot,
+ff_hot and fs_hot the falling threshold lies above the rising one, as in the
+tracking receiver, so a wire that dwells between the two makes dout
+oscillate. The check marks every corner as failing, because its DC sweep did
+not run at six corners and because of those oscillation bands.
+
+## 8. Reset trade
+
+The sweep of the reset device's width and bias against the fall at ss_hot and
+the leakage at ff_hot and fs_hot (`python -m misa_swing.rxstudy sweep`, run
+`reset_sweep_armed`) was started and had not finished when this release was
+closed, so no figure of it is quoted. The chosen 12 um device gives 340.0 ps
+on the fall at ss_hot in the link and 390 nA at ff_hot with din high.
+
+## 9. Verify run
+
+`misa-swing verify --sizes design/grd_kick.toml --corners signoff --benches
+prbs,hold,idle,psrr --name verify_grd_kick --jobs 4` was started at commit
+1d950fe and stopped after 8 of its 28 decks, 50 minutes in, because the PRBS,
+hold and psrr decks at ss_cold had not finished and the rest would not have
+finished within this release. A run over the full set of 45 corners was
+started before it and stopped after 2 of 180 decks. No verify report was
+written. The figures of the decks that finished were read from their raw
+files with the tool's own post-processing and are listed below.
+
+| Corner | Bench | Figures |
+|--------|-------|---------|
+| tt | prbs | 0 of 254 bits lost, swing 0.502 to 0.531 V, delay 267.8 ps, wire delay 112.6 ps, 0.232 pJ per bit |
+| ss_hot | prbs | 0 of 254 bits lost, swing 0.490 to 0.587 V, delay 343.4 ps, wire delay 149.3 ps, 0.236 pJ per bit |
+| tt | psrr | step coefficient 0.144, ripple coefficient 0.120 |
+| tt | hold | first delay 269.8 ps, pulse return 265.8 ps, no bit lost |
+| ss_hot | hold | first delay 343.4 ps, pulse return 330.7 ps, no bit lost |
+| tt, ss_cold, ss_hot | idle | 0.115, 0.064 and 0.103 uA, no held bit lost |
+
+The supply coefficients at tt (0.144 and 0.120) are less than half those of
+the first scheme (0.346 and 0.327), because the bit-end level is now the
+clamp's knee and not a boost stopped as a follower. The energy is 2.3 times
+the first scheme's, because the kick charges the wire past 1 V on every
+rising edge, and stays within the 0.3 pJ row.
+
+## 10. Misses and weaknesses
+
+The third scheme meets the delay row at the seven sign-off corners in the
+study's link run. It is not yet verified, and the following stand open.
+
+- The delay margin is 6 ps at ss_hot (343.9 ps in run `rxstudy_link_armed`,
+  343.4 ps in the PRBS and hold decks of `verify_grd_kick`). The full set of
+  45 corners was not run, so slower points of the set (for example ss at
+  27 degC with the high-RC wire) are not known.
+- The PRBS, hold and psrr decks at ss_cold did not finish in 50 minutes in
+  `misa-swing verify`. A transient of this link at ss_cold stalled in the
+  same way in a probe without a maximum time step and ran with one of 20 ps.
+  The benches set no maximum step, so no bench figure of ss_cold exists.
+- The rise relies on the driver's kick. On the fixed bench, whose source
+  stops at the held level, the armed receiver's rise takes 389 to 755 ps from
+  the wire's mid-swing.
+- The held high level at fs_hot and ff_hot rests on the receiver's reset
+  leakage. The kick driver alone holds 0.346 V at fs_hot, under the swing
+  window.
+- The bit-end levels were 0.355 to 0.643 V over the seven corners in the
+  probes that chose the clamp, so both swing rows hold with 5 to 7 mV of
+  margin there, and the 45-corner set may leave the window.
+- The thresholds cross at ss_hot, ff_hot and fs_hot (section 7), and vb has
+  not settled 20 us after power-up at ss_hot (section 4).
+- The armed output disarms its driver two slow inverters after dout
+  switches. If the latch's restore took longer, dout would be driven back.
+  That race was not measured apart.
+- The reset trade sweep did not finish (section 8). No mismatch, crossings,
+  layout or extracted run exists for the new cells, and the signed-off link
+  is still the first link.
