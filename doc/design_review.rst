@@ -362,9 +362,11 @@ what covers it now.
        against the long-hold leakage.
      - medium
      - Both figures are reported side by side from one sweep.
-     - In part. ``python -m misa_swing.rxstudy sweep`` and its tests
-       (``tests/test_rxstudy.py``) exist; its run on the armed receiver did
-       not finish in this release.
+     - ``python -m misa_swing.rxstudy sweep`` and its tests
+       (``tests/test_rxstudy.py``). The sweep of the armed receiver's reset
+       width and bias reports the fall at ss_hot beside the held-high
+       current at ff_hot and fs_hot (run ``reset_sweep_armed``, receiver
+       study section 8).
    * - 25
      - On the overshooting driver a halved timed clamp raises the one-level
        by only 52 mV, and swing_max passes by 0.3 mV.

@@ -267,12 +267,34 @@ not run at six corners and because of those oscillation bands.
 
 ## 8. Reset trade
 
-The sweep of the reset device's width and bias against the fall at ss_hot and
-the leakage at ff_hot and fs_hot (`python -m misa_swing.rxstudy sweep`, run
-`reset_sweep_armed`) was started and had not finished when this release was
-closed, so no figure of it is quoted. The chosen 12 um device gives 340.0 ps
-on the fall at ss_hot in the link and 390 nA at ff_hot with din high.
+The reset device's width and its bias were swept on the fixed bench
+(`python -m misa_swing.rxstudy sweep`, run `reset_sweep_armed`). A longer
+source segment passes less current and lowers vb. The fall at ss_hot is the
+slower of the fall after a hold high and the worst PRBS fall. The current is
+the receiver's with the wire held high at the bench's level, which at ff_hot
+lies 46 mV below the kick driver's own, so it reads higher than in the link.
 
+| Width um | Source segment um | vb - V_H at ss_hot / ff_hot / fs_hot mV | Fall at ss_hot ps | Held high at ff_hot / fs_hot uA |
+|----------|-------------------|------------------------------------------|-------------------|---------------------------------|
+| 6 | 7.5 | 242 / 222 / 229 | 268.1 | 4.990 / 0.924 |
+| 6 | 15 | 171 / 139 / 151 | 307.4 | 0.505 / 0.233 |
+| 6 | 30 | 109 / 66 / 84 | 368.2 | 0.247 / 0.104 |
+| 12 | 7.5 | 242 / 222 / 229 | 258.0 | 37.08 / 2.593 |
+| 12 | 15 (chosen) | 171 / 139 / 151 | 285.9 | 0.860 / 0.379 |
+| 12 | 30 | 109 / 66 / 84 | 328.2 | 0.308 / 0.139 |
+| 18 | 7.5 | 242 / 222 / 229 | 258.9 | 429.9 / 10.21 |
+| 18 | 15 | 171 / 139 / 151 | 283.6 | 1.332 / 0.520 |
+| 18 | 30 | 109 / 66 / 84 | 319.8 | 0.370 / 0.174 |
+
+The fall follows the bias more than the width, and the leakage follows the
+bias less the held level, as the design review's finding 24 expects. At the
+shortest source the leakage grows by two orders with width, because the reset
+device then passes well above threshold with the wire high. The sweep's best
+point by its own rule (least fall among points within 0.5 uA at ff_hot) is
+18 um with the 30 um segment, 319.8 ps and 0.370 uA. The chosen 12 um device
+with the 15 um segment is faster on the fall (285.9 ps) and draws 0.860 uA on
+the bench, but 0.390 uA in the link (section 6). The best point was not
+taken into the link in this release, so its link delay is not known.
 ## 9. Verify run
 
 `misa-swing verify --sizes design/grd_kick.toml --corners signoff --benches
@@ -326,6 +348,6 @@ study's link run. It is not yet verified, and the following stand open.
 - The armed output disarms its driver two slow inverters after dout
   switches. If the latch's restore took longer, dout would be driven back.
   That race was not measured apart.
-- The reset trade sweep did not finish (section 8). No mismatch, crossings,
+- The reset sweep's best point (section 8) was not tried in the link. No mismatch, crossings,
   layout or extracted run exists for the new cells, and the signed-off link
   is still the first link.
