@@ -132,9 +132,10 @@ The power-up run ramps vdd from 0 to 1.2 V in 1 us with din held high and
 held low, then holds for 20 us (`python -m misa_swing.rxcheck powerup`, run
 `grd_kick_powerup`). dout ends at the held bit at every corner, and the end
 current equals the operating point's within 4 nA. vb settles to within 5 mV
-of its DC value 11.8 to 17.7 us after vdd reaches 1.2 V at six corners. At
-ss_hot it is still 20 to 23 mV low at the end of the 20 us hold, because the
-bias passes only tens of nA into the decap. During that time the reset
+of its DC value 11.8 to 18.1 us after vdd reaches 1.2 V at five corners. At
+ss_hot it is still about 20 mV low and at fs_hot 7 mV low at the end of the
+20 us hold, so the run fails at those two corners, because the bias passes
+only tens of nA into the decap. During that time the reset
 device has less drive than in the study's runs, which start from the
 operating point.
 
@@ -344,7 +345,7 @@ study's link run. It is not yet verified, and the following stand open.
   probes that chose the clamp, so both swing rows hold with 5 to 7 mV of
   margin there, and the 45-corner set may leave the window.
 - The thresholds cross at ss_hot, ff_hot and fs_hot (section 7), and vb has
-  not settled 20 us after power-up at ss_hot (section 4).
+  not settled 20 us after power-up at ss_hot and fs_hot (section 4).
 - The armed output disarms its driver two slow inverters after dout
   switches. If the latch's restore took longer, dout would be driven back.
   That race was not measured apart.
