@@ -12,13 +12,16 @@ from pathlib import Path
 from tqdm import tqdm
 
 from misa_swing import aggregate, corners, netlist, runner
+from misa_swing import screen as screening
 from misa_swing.aggregate import AggregateError, CornerFigures
 from misa_swing.corners import CornerError
+from misa_swing.kit import KitError
 from misa_swing.post import PostError
 from misa_swing.runner import RunError
 from misa_swing.wire import SizesError as WireSizesError
 
 ROOT = corners.ROOT
+SCREEN_SEED = screening.SEED
 LIMITS = ROOT / "signoff/swing_link.limits.toml"
 PROJECT_ROWS = ROOT / "signoff/swing_link.toml"
 BENCHES = ("prbs", "idle", "hold", "psrr")
@@ -212,7 +215,50 @@ def parser():
     check.add_argument("--corners", choices=sorted(CORNER_SETS), default="full")
     check.add_argument("--benches", default=",".join(BENCHES), help="comma-separated benches")
     check.add_argument("--jobs", type=int, default=None, help="decks at once (default: cores)")
+
+    screen = steps.add_parser("screen", help="folded Plackett-Burman screen of delay and energy")
+    screen.add_argument("--sizes", default="design/mj_hand.toml", help="sizes file of the design")
+    screen.add_argument("--name", default="screen", help="run folder under the runs folder")
+    screen.add_argument("--runs", default="runs", help="folder that holds the run folders")
+    screen.add_argument("--seed", type=int, default=SCREEN_SEED,
+                        help=f"ngspice seed of every deck (default {SCREEN_SEED})")
+    screen.add_argument("--rows", type=row_list, default=None,
+                        help="comma-separated runs of the folded design (1 to 24) to run alone, "
+                             "with no fit and no direct pair")
+    screen.add_argument("--jobs", type=int, default=None, help="decks at once (default: cores)")
+
+    plot = steps.add_parser("screen-plot", help="effects chart of a screen run's figures")
+    plot.add_argument("figures", help="screen.json of a screen run")
+    plot.add_argument("output", help="PNG to write")
     return top
+
+
+def row_list(text):
+    try:
+        return [int(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of run numbers") from None
+
+
+def screen(arguments, command):
+    # the commit is taken before the run, so that later edits are not credited to it
+    revision = commit()
+    folder = Path(arguments.runs) / arguments.name
+    result = screening.screen(arguments.sizes, folder, command, seed=arguments.seed,
+                              jobs=arguments.jobs, rows=arguments.rows)
+    header = {"name": arguments.name, "command": command, "commit": revision,
+              "seed": arguments.seed}
+    data = screening.write(result, arguments.sizes, folder, header)
+    for response, entry in data.get("responses", {}).items():
+        ranked = ", ".join(f"{item['name']} {item['effect']:+.4g}" for item in entry["ranked"])
+        print(f"screen: {response} ({entry['unit']}): {ranked}; ME {entry['lenth']['me']:.4g}, "
+              f"SME {entry['lenth']['sme']:.4g}")
+    misses = [check for check in data.get("checks", []) if not check["within"]]
+    for check in misses:
+        print(f"screen: the direct pair of {check['factor']} gives {check['direct']:+.4g} against "
+              f"the screen's {check['effect']:+.4g} for {check['response']}")
+    print(f"screen: report in {folder / 'report.md'}")
+    return 1 if misses else 0
 
 
 def main(argv=None):
@@ -220,9 +266,14 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     command = shlex.join(["misa-swing", *argv])
     try:
+        if arguments.step == "screen":
+            return screen(arguments, command)
+        if arguments.step == "screen-plot":
+            screening.plot(arguments.figures, arguments.output)
+            return 0
         return verify(arguments, command)
-    except (RunError, AggregateError, CornerError, PostError,
-            netlist.SizesError, WireSizesError) as error:
+    except (RunError, AggregateError, CornerError, PostError, screening.ScreenError,
+            netlist.SizesError, WireSizesError, KitError) as error:
         print(f"misa-swing {arguments.step}: {error}", file=sys.stderr)
         return 2
 

@@ -10,6 +10,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 RULES_FILE = "libs.tech/magic/ihp-sg13g2-extract.tech"
+ITF_FILE = "libs.tech/parasitics/itf/sg13g2_typ.itf"
 
 METALS = {
     "Metal1":    1,
@@ -184,6 +185,42 @@ def find_rule(rules, path, metal, index, keyword, variant):
 def check_level(name, level):
     if level not in (-1, 0, 1):
         raise KitError(f"{name} must be -1, 0 or 1, not {level!r}")
+
+
+# ------------------------------------------------------------------------------
+# Metal thickness
+# ------------------------------------------------------------------------------
+
+CONDUCTOR = re.compile(r"^CONDUCTOR\s+(?P<name>\S+)\s*\{(?P<body>[^}]*)\}")
+THICKNESS = re.compile(r"\bTHICKNESS\s*=\s*(?P<value>\S+)")
+
+
+def metal_thickness(metal, kit=KIT, itf_file=None):
+    """Thickness in um of a metal, from the CONDUCTOR line of the kit's typical ITF file."""
+    if metal not in METALS:
+        raise KitError(f"unknown metal '{metal}', expected one of {', '.join(METALS)}")
+    path = Path(itf_file) if itf_file else kit_path(ITF_FILE, "ITF file", kit)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise KitError(f"ITF file not found: {path}") from None
+
+    found = None
+    for number, line in enumerate(lines, start=1):
+        match = CONDUCTOR.match(line.strip())
+        if not match or match.group("name") != metal:
+            continue
+        if found is not None:
+            raise KitError(f"{path}:{number}: CONDUCTOR {metal} is defined twice")
+        thickness = THICKNESS.search(match.group("body"))
+        if not thickness or not NUMBER.fullmatch(thickness.group("value")):
+            raise KitError(f"{path}:{number}: CONDUCTOR {metal} has no readable THICKNESS")
+        found = float(thickness.group("value"))
+        if not found > 0:
+            raise KitError(f"{path}:{number}: CONDUCTOR {metal} THICKNESS is not positive")
+    if found is None:
+        raise KitError(f"{path}: no CONDUCTOR {metal}")
+    return found
 
 
 # ------------------------------------------------------------------------------

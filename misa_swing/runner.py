@@ -120,8 +120,13 @@ def number(value):
     return f"{value:.10g}"
 
 
-def prepare(bench, corner, candidates, folder, command, mismatch=False):
-    """Write one deck that loads the corner once and steps through candidates."""
+def prepare(bench, corner, candidates, folder, command, mismatch=False, seed=None,
+            scale=wire.NOMINAL):
+    """Write one deck that loads the corner once and steps through candidates.
+
+    seed fixes ngspice's random numbers, so that a mismatch section draws the
+    same sample in every deck; scale changes the wire's drawn sizes.
+    """
     if not candidates:
         raise RunError(f"{bench} deck at corner {corner.name}: no candidate")
     folder = Path(folder)
@@ -146,9 +151,13 @@ def prepare(bench, corner, candidates, folder, command, mismatch=False):
     shutil.copy(spiceinit(), folder / ".spiceinit")
     cells = [netlist.render(cell, first, command, parametric=True) for cell in CELLS]
     (folder / "cells.spice").write_text("\n".join(cells))
-    (folder / "wire_pi3.sp").write_text(wire.render_wire(first["wire"], command))
+    (folder / "wire_pi3.sp").write_text(wire.render_wire(first["wire"], command, scale=scale))
 
     setup = corner.header(mismatch)
+    if seed is not None:
+        if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+            raise RunError(f"{bench} deck at corner {corner.name}: seed {seed!r} is not a positive whole number")
+        setup.append(f".options seed={seed}")
     setup += [f".param {name}={number(value)}" for name, value in parameters[0].items()]
     setup += [".include cells.spice", ".include wire_pi3.sp"]
     steps = [{name: number(value) for name, value in values.items()} for values in parameters]

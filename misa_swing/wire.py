@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from misa_swing.kit import KIT, KitError, wire_rc
+from misa_swing.kit import KIT, KitError, metal_thickness, wire_rc
 
 LEVELS = (-1, 0, 1)
 NODES = ("near", "n1", "n2", "far")
@@ -76,10 +76,37 @@ class Totals:
         return self.ground[index] + 2 * self.side[index]
 
 
-def totals(wire):
+@dataclass(frozen=True)
+class Scale:
+    """Drawn width, spacing and metal thickness of the wire as factors of nominal.
+
+    Width and spacing reach the kit's rules as drawn sizes, so R goes as 1/w,
+    the area term as w and the sidewall coupling and fringe shielding follow
+    the rules at the new spacing. The rules have no thickness, so R is divided
+    by the thickness factor and the sidewall coupling multiplied by it.
+    """
+    width:     float = 1.0
+    spacing:   float = 1.0
+    thickness: float = 1.0
+
+    def __post_init__(self):
+        for name in ("width", "spacing", "thickness"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise SizesError(f"wire {name} factor must be a positive number, not {value!r}")
+
+    @property
+    def nominal(self):
+        return self.width == 1.0 and self.spacing == 1.0 and self.thickness == 1.0
+
+
+NOMINAL = Scale()
+
+
+def totals(wire, scale=NOMINAL):
     metal = wire["metal"]
-    width = wire["width_um"]
-    spacing = wire["spacing_um"]
+    width = wire["width_um"] * scale.width
+    spacing = wire["spacing_um"] * scale.spacing
     length = wire["length_um"] + 2 * wire["end_um"]
 
     # the kit pairs R and C corners in its variants, so each is read on its own
@@ -90,16 +117,17 @@ def totals(wire):
     # never lighter than the wire alone; the shortfall goes to ground
     ground, side, isolated, raised = [], [], [], []
     for rc in by_c:
-        shielded = rc.c_ground_per_um + 2 * rc.c_side_per_um[0]
+        coupling = rc.c_side_per_um[0] * scale.thickness
+        shielded = rc.c_ground_per_um + 2 * coupling
         shortfall = max(0.0, rc.c_isolated_per_um - shielded)
         ground.append((rc.c_ground_per_um + shortfall) * length)
-        side.append(rc.c_side_per_um[0] * length)
+        side.append(coupling * length)
         isolated.append(rc.c_isolated_per_um * length)
         raised.append(shortfall * length)
 
     return Totals(
         length_um=length,
-        resistance=bounded([rc.r_per_um * length for rc in by_r]),
+        resistance=bounded([rc.r_per_um / scale.thickness * length for rc in by_r]),
         ground=bounded(ground),
         side=bounded(side),
         isolated=tuple(isolated),
@@ -112,9 +140,9 @@ def render(sizes_path, out_name):
     return render_wire(read_wire(sizes_path), command, sizes_path)
 
 
-def render_wire(wire, command, source="the [wire] table"):
+def render_wire(wire, command, source="the [wire] table", scale=NOMINAL):
     check_wire(wire, source)
-    model = totals(wire)
+    model = totals(wire, scale)
     femto = [f"{model.capacitance(index) * 1e15:.1f}" for index in range(3)]
     ohms = [f"{value:.1f}" for value in model.resistance]
     raised = [f"{value * 1e15:.1f}" for value in model.raised]
@@ -129,6 +157,9 @@ def render_wire(wire, command, source="the [wire] table"):
         f"* spacing    {wire['spacing_um']:g} um to each neighbour",
         f"* length     {wire['length_um']:g} um and {wire['end_um']:g} um at each end",
         f"* kit        {KIT} Magic extraction rules, fringe shielded as in the side halo",
+        *([] if scale.nominal else [
+            f"* scaled     width x{scale.width:g}, spacing x{scale.spacing:g}, thickness "
+            f"x{scale.thickness:g} of {metal_thickness(wire['metal']):g} um (kit ITF)"]),
         f"* R total    {ohms[0]} / {ohms[1]} / {ohms[2]} ohm (low / typical / high)",
         f"* C total    {femto[0]} / {femto[1]} / {femto[2]} fF",
         f"* to ground  {raised[0]} / {raised[1]} / {raised[2]} fF added to reach the wire alone",

@@ -54,7 +54,7 @@ project.
 | Magic, Netgen | extraction and LVS, run by `signoff` |
 | ihp-sg13g2 under `$PDK_ROOT` | models, PCells and Magic extraction rules |
 
-The Python dependencies (jinja2, spicelib, optuna, pymoo, numpy, matplotlib, tqdm, pytest) are
+The Python dependencies (jinja2, spicelib, optuna, pymoo, numpy, pyDOE3, scipy, matplotlib, tqdm, pytest) are
 all served by PyPI under these names, so no substitute is used.
 
 ## 3. Layout of the repository
