@@ -62,11 +62,22 @@ the step of the plan's order of work that will.
      - medium
      - Fold-over to 24 runs, responses defined in every run, Lenth's
        pseudo standard error.
-     - In part. The screen's delay response is the prbs bench's
-       ``wire_delay_ps`` (din to the far end's own mid-swing), which
-       ``tests/test_post.py`` holds to a first-order RC edge and keeps finite
-       for a 30 mV swing. The screen and its tests are not yet built
-       (step 5).
+     - Yes. ``misa-swing screen`` folds pyDOE3's 12-run design over to 24
+       runs; ``tests/test_screen.py`` holds the matrix to the printed
+       Plackett-Burman generator, checks balance, orthogonality and the
+       negated fold, recovers two effects of unequal size and opposite sign
+       exactly from a synthetic response with a collapsed run, ranks in both
+       orders and on a tie, holds Lenth's PSE and ME to figures worked by
+       hand, and fails a run with a missing or garbled response or a wire
+       that does not move. The delay response is the prbs bench's
+       ``wire_delay_ps``, which ``tests/test_post.py`` holds to a first-order
+       RC edge and keeps finite for a 30 mV swing. The mismatch factor is
+       none against one seed-1 sample; the same test runs two rows twice with
+       one seed and once with another. Runs ``screen_mj`` and ``screen_ddc``:
+       the DDC collapses in runs 7, 10 and 24 and the screen goes on; the top
+       factor of each response agrees with a direct pair of simulations
+       (ratios 0.87 to 0.97). The delay response reads short in a collapsed
+       run (Plackett-Burman screen, section 5).
    * - 5
      - MJ has no feasible point under the full constraints, and a
        non-switching candidate would stop the search.

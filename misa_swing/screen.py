@@ -573,7 +573,7 @@ def plot(figures_path, output):
         axis.set_title(f"{response} ({RESPONSES[response]})")
         axis.legend(loc="lower right", fontsize=8)
     chart.suptitle(f"Screen {data.get('name', '?')}: {data.get('sizes', '?')}, "
-                   f"commit {data.get('commit', '?')}", fontsize=9)
+                   f"commit {data.get('commit', '?')}; drawn by misa-swing screen-plot", fontsize=9)
     chart.tight_layout()
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -30,6 +30,15 @@ design in `design/sizes.toml`, prints the worst case of each row, and writes
 `runs/NAME/report.md`. It takes about 6 minutes on 8 cores. doc/tool.md
 describes the corner sets, the batched runner and the failure rules.
 
+`misa-swing screen` runs the folded Plackett-Burman screen of supply, device
+corner, mismatch, temperature and the wire's width, spacing and thickness on
+the MJ baseline (`design/mj_hand.toml`, or another design with `--sizes`),
+ranks the factors by their effect on the wire delay and the energy per bit,
+checks the top factor of each with a direct pair of simulations, and writes
+`runs/NAME/report.md`. Run `screen_mj` took 28 decks and 1841 s of CPU.
+`misa-swing screen-plot` draws its effects chart. The screen document gives
+the ranked lists of the MJ baseline and the DDC.
+
 The own ground-referenced driver `grd` and the tracking receiver are sized in
 `design/grd.toml`, and the kick-and-clamp driver `grd_kick` with the armed
 latch receiver, the receiver study's choice, in `design/grd_kick.toml`. None
@@ -68,7 +77,7 @@ all served by PyPI under these names, so no substitute is used.
 | `layout/` | KLayout scripts of each cell |
 | `benches/` | sign-off decks and the generated pi3 wire model |
 | `signoff/` | sign-off configuration, the copied specification, pending list |
-| `doc/` | hand sizing, baseline drivers, MJ hand sizing, own driver level study, tool description, design review table |
+| `doc/` | hand sizing, baseline drivers, MJ hand sizing, own driver level study, receiver study, Plackett-Burman screen, tool description, design review table |
 | `runs/` | reports of quoted tool runs |
 | `tests/` | pytest; `tests/cases/` holds inputs written by the project, `tests/faults/` the patches of planted faults |
 

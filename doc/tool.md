@@ -304,3 +304,65 @@ it too, both currents at the end are at most 1 uA and vb settles within the
 run. A vb that is still outside the band at the end of the run fails the
 corner. The step writes `runs/NAME/report.md` and exits with 0 when every run
 passes, 1 when one fails and 2 when a run could not be simulated or read.
+
+## 12. Screen
+
+`misa-swing screen` ranks the factors of the architecture's screen by their
+effect on the link's delay and energy. The design is pyDOE3's 12-run
+Plackett-Burman matrix over 11 columns (`pbdesign(11)`), folded over to 24
+runs by appending its negation, so that main effects are clear of two-factor
+interactions. The first seven columns carry the factors below and the last
+four are dummies.
+
+| Factor | Low | High | Centre | How it reaches the deck |
+|--------|-----|------|--------|-------------------------|
+| supply | 1.08 V | 1.32 V | 1.2 V | `.param vdd`, the supply of the driver, the receiver and the input buffer |
+| corner | ss | ff | tt | `mos_ss` or `mos_ff` of `cornerMOSlv.lib` |
+| mismatch | none | one sample | none | the section's `_mismatch` form, with `.options seed=N` in every deck |
+| temperature | −40 °C | 125 °C | 27 °C | `.temp` |
+| width | 0.9 | 1.1 | 1 | the drawn width in the kit's rules: R as 1/w, area term as w, fringe per edge unchanged |
+| spacing | 0.9 | 1.1 | 1 | the drawn spacing in the kit's rules: sidewall coupling and fringe shielding |
+| thickness | 0.9 | 1.1 | 1 | R divided by the factor and sidewall coupling multiplied by it, of the metal's thickness in the kit's ITF file |
+
+The wire factors change the pi3 model through `misa_swing.wire.Scale`, and the
+floor at the isolated wire's capacitance applies as for any wire; the model
+file of each run states its scale. Every run uses the typical wire variant.
+The seed is the same in every deck, so each run with mismatch draws the same
+sample, and the mismatch factor compares the mean models with that sample.
+
+Each run is one prbs deck through the batched runner. The responses are the
+wire delay (`prbs.wire_delay_ps`, din at 50 % to the far end crossing the
+middle of its own swing, worst edge) and the energy per bit
+(`prbs.energy_pj`), with the swing, the delay to dout and the bit errors
+reported beside them. A run whose wire misses a din edge, or whose figures
+lack a response or hold a garbled one, stops the screen with an error naming
+the run. A run where dout does not switch is kept, because both responses
+are still defined.
+
+The main effect of a column is the mean response at its high level less the
+mean at its low level. Lenth's pseudo standard error is taken over the 23
+contrasts of the folded design (the 11 columns, the fold column and the 11
+fold-by-column contrasts): s0 = 1.5 median|c|, PSE = 1.5 median of the |c|
+below 2.5 s0, with d = 23 / 3 degrees of freedom. The margin of error is the t
+quantile at 0.975 times PSE, and the simultaneous margin the t quantile at
+(1 + 0.95^(1/23)) / 2 times PSE. The factors are ranked by the magnitude of
+their effect, and a tie keeps the order of the table above.
+
+The top-ranked factor of each response is then moved alone between its levels
+with every other factor at its centre, in two more runs. The check agrees
+when the direct difference has the screen effect's sign and lies within 30 %
+of it. The command writes `runs/NAME/report.md` and `runs/NAME/screen.json`
+and exits with 0 when both checks agree, 1 when one misses and 2 when the
+screen stops with an error. Its options are listed below.
+
+| Option | Default | Use |
+|--------|---------|-----|
+| `--sizes` | `design/mj_hand.toml` | the design |
+| `--name` | `screen` | the run folder under `runs/` |
+| `--seed` | 1 | ngspice's seed in every deck |
+| `--rows` | all 24 | a comma-separated subset of runs, simulated with no fit and no direct pair |
+| `--jobs` | the cores the process may use | decks at once |
+
+`misa-swing screen-plot FIGURES PNG` draws the effects of every column of
+both responses from a run's `screen.json` as bars, with the margin of error
+and the simultaneous margin as lines.
