@@ -13,6 +13,7 @@ from tqdm import tqdm
 
 from misa_swing import aggregate, corners, netlist, runner
 from misa_swing import screen as screening
+from misa_swing import size as sizing
 from misa_swing.aggregate import AggregateError, CornerFigures
 from misa_swing.corners import CornerError
 from misa_swing.kit import KitError
@@ -227,6 +228,23 @@ def parser():
                              "with no fit and no direct pair")
     screen.add_argument("--jobs", type=int, default=None, help="decks at once (default: cores)")
 
+    sizing = steps.add_parser("size", help="Optuna and NSGA-II search of the sizes")
+    sizing.add_argument("--space", default="design/search.toml", help="search-space file")
+    sizing.add_argument("--name", default="size", help="run folder under the runs folder")
+    sizing.add_argument("--runs", default="runs", help="folder that holds the run folders")
+    sizing.add_argument("--topologies", default=None,
+                        help="comma-separated topologies (default: every one of the space)")
+    sizing.add_argument("--trials", type=int, default=None, help="Optuna trials in all")
+    sizing.add_argument("--generations", type=int, default=None, help="NSGA-II generations")
+    sizing.add_argument("--population", type=int, default=None, help="NSGA-II population")
+    sizing.add_argument("--seed", type=int, default=None, help="seed of both samplers")
+    sizing.add_argument("--batch", type=int, default=8, help="candidates evaluated together")
+    sizing.add_argument("--objective", default=None,
+                        help="sizes file whose [objective] the MJ reproduction searches for")
+    sizing.add_argument("--write-sizes", action="store_true",
+                        help="write the winner to design/sizes.toml as well")
+    sizing.add_argument("--jobs", type=int, default=None, help="decks at once (default: cores)")
+
     plot = steps.add_parser("screen-plot", help="effects chart of a screen run's figures")
     plot.add_argument("figures", help="screen.json of a screen run")
     plot.add_argument("output", help="PNG to write")
@@ -268,12 +286,15 @@ def main(argv=None):
     try:
         if arguments.step == "screen":
             return screen(arguments, command)
+        if arguments.step == "size":
+            return sizing.main(arguments, command, commit())
         if arguments.step == "screen-plot":
             screening.plot(arguments.figures, arguments.output)
             return 0
         return verify(arguments, command)
     except (RunError, AggregateError, CornerError, PostError, screening.ScreenError,
-            netlist.SizesError, WireSizesError, KitError) as error:
+            netlist.SizesError, WireSizesError, KitError, sizing.SizeError,
+            sizing.search.SearchError, sizing.SpaceError) as error:
         print(f"misa-swing {arguments.step}: {error}", file=sys.stderr)
         return 2
 

@@ -1,0 +1,493 @@
+# ------------------------------------------------------------------------------
+# search.py    Optuna and NSGA-II search of the link's sizes
+# ------------------------------------------------------------------------------
+
+import json
+import math
+import pickle
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import optuna
+from optuna.storages import JournalStorage
+from optuna.storages.journal import JournalFileBackend
+from optuna.trial import TrialState
+from pymoo.algorithms.moo.nsga2 import NSGA2
+from pymoo.core.evaluator import Evaluator
+from pymoo.core.problem import Problem
+from pymoo.problems.static import StaticProblem
+
+JOURNAL      = "optuna.journal"
+NSGA_STATE   = "nsga2.pickle"
+POINTS       = "points.jsonl"
+RESUMES      = "resumes.jsonl"
+STUDY        = "size"
+PENALTY      = 1e9          # objective of a candidate that did not switch
+MARGIN_SHARE = 0.05         # least margin of the winner, as a share of each limit
+FINALISTS    = 5
+SWITCHING    = "switching"  # constraint of a candidate whose dout never moved
+
+
+class SearchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Points
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Outcome:
+    """What an evaluator returns for one candidate."""
+    objectives: tuple             # worst energy pJ, worst delay ps
+    margins:    dict              # row name to margin, negative where violated
+    limits:     dict              # row name to limit
+    feasible:   bool = True       # False: dout did not switch at some corner
+    reason:     str = ""
+    worst:      dict = field(default_factory=dict)   # row name to (value, corner)
+
+
+@dataclass
+class Point:
+    label:    str
+    phase:    str                 # timing, optuna or nsga2
+    topology: str
+    values:   dict
+    outcome:  Outcome
+    verified: bool | None = None  # full verify: None not run
+    note:     str = ""
+
+    @property
+    def energy(self):
+        return self.outcome.objectives[0]
+
+    @property
+    def delay(self):
+        return self.outcome.objectives[1]
+
+    def violation(self):
+        """Sum of the shortfalls against each limit, as shares of the limit."""
+        total = 0.0 if self.outcome.feasible else 1.0
+        for row, margin in self.outcome.margins.items():
+            if margin < 0:
+                limit = self.outcome.limits[row]
+                total += -margin / abs(limit) if limit else -margin
+        return total
+
+    def violated(self):
+        rows = [row for row, margin in self.outcome.margins.items() if margin < 0]
+        return rows if self.outcome.feasible else [SWITCHING, *rows]
+
+    @property
+    def passes(self):
+        return self.outcome.feasible and not self.violated() and self.verified is not False
+
+    def to_json(self):
+        return {"label": self.label, "phase": self.phase, "topology": self.topology,
+                "values": self.values, "objectives": list(self.outcome.objectives),
+                "margins": self.outcome.margins, "limits": self.outcome.limits,
+                "feasible": self.outcome.feasible, "reason": self.outcome.reason,
+                "worst": self.outcome.worst}
+
+    @classmethod
+    def from_json(cls, data):
+        outcome = Outcome(tuple(data["objectives"]), data["margins"], data["limits"],
+                          data["feasible"], data["reason"],
+                          {row: tuple(entry) for row, entry in data.get("worst", {}).items()})
+        return cls(data["label"], data["phase"], data["topology"], data["values"], outcome)
+
+
+def comfortable(point, share=MARGIN_SHARE):
+    """Every margin at least the share of its limit; a zero limit met exactly."""
+    if not point.outcome.feasible:
+        return False
+    for row, margin in point.outcome.margins.items():
+        limit = point.outcome.limits[row]
+        if margin < (share * abs(limit) if limit else 0.0):
+            return False
+    return True
+
+
+def dominates(first, second):
+    a, b = first.outcome.objectives, second.outcome.objectives
+    return all(x <= y for x, y in zip(a, b)) and any(x < y for x, y in zip(a, b))
+
+
+def pareto(points):
+    """Points no other point dominates, by energy then delay."""
+    front = [point for point in points if not any(dominates(other, point) for other in points)]
+    return sorted(front, key=lambda point: point.outcome.objectives)
+
+
+def winner(points, share=MARGIN_SHARE):
+    """The least-energy point whose margins are all comfortable; the first on a tie."""
+    chosen = None
+    for point in points:
+        if point.verified is False or not comfortable(point, share):
+            continue
+        if chosen is None or point.energy < chosen.energy:
+            chosen = point
+    return chosen
+
+
+def least_violating(points):
+    """The point of each topology with the least summed shortfall, the first on a tie."""
+    found = {}
+    for point in points:
+        best = found.get(point.topology)
+        if best is None or point.violation() < best.violation():
+            found[point.topology] = point
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Variables
+# ------------------------------------------------------------------------------
+
+def snap(variable, value):
+    if variable.step:
+        value = variable.low + round((value - variable.low) / variable.step) * variable.step
+        value = round(value, 9)
+    return min(max(value, variable.low), variable.high)
+
+
+def parameter(topology, variable):
+    """Optuna's name of a variable; the wire's are shared by every topology."""
+    return variable.name if variable.name.startswith("wire.") else f"{topology}/{variable.name}"
+
+
+def suggest(trial, space, topologies):
+    topology = trial.suggest_categorical("topology", list(topologies))
+    values = {}
+    for variable in space.variables(topology):
+        name = parameter(topology, variable)
+        if variable.choices:
+            values[variable.name] = trial.suggest_categorical(name, list(variable.choices))
+        else:
+            values[variable.name] = trial.suggest_float(name, variable.low, variable.high,
+                                                        step=variable.step)
+    return topology, values
+
+
+def encode(variables, values):
+    row = []
+    for variable in variables:
+        value = values[variable.name]
+        row.append(variable.choices.index(value) + 0.5 if variable.choices else value)
+    return row
+
+
+def decode(variables, row):
+    values = {}
+    for variable, x in zip(variables, row):
+        if variable.choices:
+            values[variable.name] = variable.choices[min(int(x), len(variable.choices) - 1)]
+        else:
+            values[variable.name] = snap(variable, float(x))
+    return values
+
+
+def bounds(variables):
+    low = [0.0 if variable.choices else variable.low for variable in variables]
+    high = [len(variable.choices) - 1e-9 if variable.choices else variable.high
+            for variable in variables]
+    return np.array(low), np.array(high)
+
+
+# ------------------------------------------------------------------------------
+# Constraint vector
+# ------------------------------------------------------------------------------
+
+def constraint_vector(outcome, rows):
+    """Shortfall of each row as a share of its limit, positive where violated."""
+    vector = [0.0 if outcome.feasible else 1.0]
+    for row in rows:
+        margin, limit = outcome.margins[row], outcome.limits[row]
+        vector.append(-margin / abs(limit) if limit else -margin)
+    return vector
+
+
+def objective_values(outcome):
+    return [value if math.isfinite(value) else PENALTY for value in outcome.objectives]
+
+
+# ------------------------------------------------------------------------------
+# Search state
+# ------------------------------------------------------------------------------
+
+@dataclass
+class State:
+    folder:  Path
+    points:  list = field(default_factory=list)
+    resumes: list = field(default_factory=list)
+
+    @classmethod
+    def open(cls, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        state = cls(folder)
+        for name, target in ((POINTS, state.points), (RESUMES, state.resumes)):
+            path = folder / name
+            if not path.is_file():
+                continue
+            for number, line in enumerate(path.read_text().splitlines(), start=1):
+                try:
+                    data = json.loads(line)
+                    target.append(Point.from_json(data) if name == POINTS else data)
+                except (json.JSONDecodeError, KeyError, TypeError):
+                    raise SearchError(f"{path}:{number}: garbled line") from None
+        return state
+
+    def add(self, point):
+        self.points.append(point)
+        with (self.folder / POINTS).open("a") as handle:
+            handle.write(json.dumps(point.to_json()) + "\n")
+
+    def resumed(self, phase, at, about):
+        entry = {"phase": phase, "at": at, "about": about}
+        self.resumes.append(entry)
+        with (self.folder / RESUMES).open("a") as handle:
+            handle.write(json.dumps(entry) + "\n")
+
+    def labels(self):
+        return {point.label for point in self.points}
+
+
+def check_outcomes(outcomes, count):
+    if len(outcomes) != count:
+        raise SearchError(f"the evaluator returned {len(outcomes)} outcomes for {count} candidates")
+    rows = None
+    for outcome in outcomes:
+        if rows is None:
+            rows = list(outcome.margins)
+        if list(outcome.margins) != rows or set(outcome.limits) != set(rows):
+            raise SearchError("candidates of one search were judged on different rows")
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Optuna
+# ------------------------------------------------------------------------------
+
+def open_study(folder, seed):
+    storage = JournalStorage(JournalFileBackend(str(Path(folder) / JOURNAL)))
+    sampler = optuna.samplers.TPESampler(seed=seed)
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    return optuna.create_study(study_name=STUDY, storage=storage, sampler=sampler,
+                               directions=["minimize", "minimize"], load_if_exists=True)
+
+
+def explore(state, space, evaluate, topologies, trials, seed, batch, progress=None):
+    """Optuna's TPE sampler over every topology, until the study holds `trials` finished trials."""
+    study = open_study(state.folder, seed)
+    stale = study.get_trials(deepcopy=False, states=(TrialState.RUNNING,))
+    done = len(study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,)))
+    if done or stale:
+        state.resumed("optuna", done, f"{done} trials finished, {len(stale)} left running "
+                                      f"marked failed and asked again")
+    for trial in stale:
+        study.tell(trial.number, state=TrialState.FAIL)
+        study.enqueue_trial(trial.params, skip_if_exists=False)
+
+    rows = None
+    while done < trials:
+        count = min(batch, trials - done)
+        asked = [study.ask() for _ in range(count)]
+        chosen = [suggest(trial, space, topologies) for trial in asked]
+        outcomes = evaluate(chosen)
+        rows = rows or check_outcomes(outcomes, count)
+        check_outcomes(outcomes, count)
+        for trial, (topology, values), outcome in zip(asked, chosen, outcomes):
+            for name, value in zip([SWITCHING, *rows], constraint_vector(outcome, rows)):
+                trial.set_constraint(name, value)
+            study.tell(trial, objective_values(outcome))
+            state.add(Point(f"optuna {trial.number}", "optuna", topology, values, outcome))
+        done += count
+        if progress:
+            progress(count)
+    return study
+
+
+# ------------------------------------------------------------------------------
+# NSGA-II
+# ------------------------------------------------------------------------------
+
+def leading(points):
+    """The topology of the least-energy comfortable point, else of the least-violating point."""
+    chosen = winner(points)
+    if chosen is not None:
+        return chosen.topology
+    ranked = sorted(points, key=lambda point: (point.violation(), point.energy))
+    if not ranked:
+        raise SearchError("no point to choose a leading topology from")
+    return ranked[0].topology
+
+
+def first_population(points, variables, topology, population, seed):
+    """The topology's best points first, then seeded uniform draws."""
+    own = [point for point in points if point.topology == topology]
+    own.sort(key=lambda point: (point.violation(), point.energy))
+    rows, seen = [], set()
+    for point in own:
+        row = tuple(encode(variables, point.values))
+        if row not in seen:
+            seen.add(row)
+            rows.append(list(row))
+        if len(rows) == population:
+            break
+    low, high = bounds(variables)
+    draws = np.random.default_rng(seed).uniform(low, high, size=(population, len(variables)))
+    for draw in draws[:population - len(rows)]:
+        rows.append(list(draw))
+    return np.array(rows, dtype=float)
+
+
+def refine(state, space, evaluate, topology, generations, population, seed, progress=None):
+    """pymoo's NSGA-II on one topology, its state saved after every generation."""
+    variables = list(space.variables(topology))
+    path = state.folder / NSGA_STATE
+    if path.is_file():
+        try:
+            algorithm, topology_saved, rows = pickle.loads(path.read_bytes())
+        except Exception as error:
+            raise SearchError(f"{path} cannot be read: {error}") from None
+        if topology_saved != topology:
+            raise SearchError(f"{path} refines {topology_saved}, not {topology}")
+        state.resumed("nsga2", algorithm.n_gen - 1, f"restarted after generation {algorithm.n_gen - 1}")
+    else:
+        if not state.points:
+            raise SearchError("NSGA-II starts from the explored points, and there are none")
+        rows = list(state.points[0].outcome.margins)
+        low, high = bounds(variables)
+        sampling = first_population(state.points, variables, topology, population, seed)
+        algorithm = NSGA2(pop_size=population, sampling=sampling, eliminate_duplicates=True)
+        problem = Problem(n_var=len(variables), n_obj=2, n_ieq_constr=len(rows) + 1,
+                          xl=low, xu=high)
+        algorithm.setup(problem, termination=("n_gen", generations), seed=seed, verbose=False)
+
+    while algorithm.has_next():
+        generation = algorithm.n_gen if algorithm.n_gen is not None else 1
+        offspring = algorithm.ask()
+        chosen = [(topology, decode(variables, row)) for row in offspring.get("X")]
+        outcomes = evaluate(chosen)
+        if check_outcomes(outcomes, len(chosen)) != rows:
+            raise SearchError("NSGA-II candidates were judged on other rows than the explored points")
+        objectives = np.array([objective_values(outcome) for outcome in outcomes])
+        constraints = np.array([constraint_vector(outcome, rows) for outcome in outcomes])
+        Evaluator().eval(StaticProblem(algorithm.problem, F=objectives, G=constraints), offspring)
+        algorithm.tell(infills=offspring)
+        for index, ((name, values), outcome) in enumerate(zip(chosen, outcomes)):
+            state.add(Point(f"nsga2 {generation}.{index}", "nsga2", name, values, outcome))
+        path.write_bytes(pickle.dumps((algorithm, topology, rows)))
+        if progress:
+            progress(len(chosen))
+    return algorithm
+
+
+# ------------------------------------------------------------------------------
+# Whole search
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Result:
+    points:   list
+    resumes:  list
+    leading:  str
+    chosen:   Point | None
+    verified: list            # points given the full verify, in order
+    failures: dict            # topology to its least-violating point, when none passes
+
+
+def finish(points, verify=None, finalists=FINALISTS, share=MARGIN_SHARE):
+    """Full verify of the leading comfortable Pareto points, and the winner among those passing."""
+    verified = []
+    while verify is not None:
+        pool = [point for point in points if comfortable(point, share) and point.verified is None]
+        passing = [point for point in verified if point.verified]
+        if not pool or len(passing) >= finalists:
+            break
+        point = pareto(pool)[0]
+        point.verified, point.note = verify(point)
+        verified.append(point)
+    pool = [point for point in points if point.verified is not False]
+    if verify is not None:
+        pool = [point for point in pool if point.verified]
+    return winner(pool, share), verified
+
+
+def search(space, evaluate, folder, topologies, trials, generations, population, seed,
+           batch=8, verify=None, progress=None, share=MARGIN_SHARE):
+    state = State.open(folder)
+    explore(state, space, evaluate, topologies, trials, seed, batch, progress)
+    lead = leading([point for point in state.points if point.phase == "optuna"])
+    if generations > 0:
+        refine(state, space, evaluate, lead, generations, population, seed, progress)
+    chosen, verified = finish(state.points, verify, share=share)
+    failures = {} if chosen else least_violating(state.points)
+    return Result(state.points, state.resumes, lead, chosen, verified, failures)
+
+
+# ------------------------------------------------------------------------------
+# Reproduction of a hand point
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Match:
+    name:      str
+    hand:      float
+    found:     float
+    tolerance: float
+
+    @property
+    def deviation(self):
+        return (self.found - self.hand) / self.hand
+
+    @property
+    def within(self):
+        return abs(self.deviation) <= self.tolerance
+
+
+def reproduction(hand, found, tolerance):
+    """Each found value against the hand value, as a share of the hand value."""
+    missing = [name for name in hand if name not in found]
+    if missing:
+        raise SearchError(f"the found point has no {', '.join(missing)}")
+    matches = []
+    for name, value in hand.items():
+        if not value:
+            raise SearchError(f"hand value of {name} is zero, so no share of it can be taken")
+        matches.append(Match(name, float(value), float(found[name]), tolerance))
+    return matches
+
+
+# ------------------------------------------------------------------------------
+# Pareto plot
+# ------------------------------------------------------------------------------
+
+def plot(points, output, title):
+    """Energy against delay, a colour a topology, points that fail a row hollow."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    chart, axis = plt.subplots(figsize=(7, 5))
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for index, topology in enumerate(sorted({point.topology for point in points})):
+        colour = colours[index % len(colours)]
+        own = [point for point in points if point.topology == topology
+               and math.isfinite(point.delay)]
+        for passing in (True, False):
+            chosen = [point for point in own if point.passes == passing]
+            if not chosen:
+                continue
+            axis.scatter([point.delay for point in chosen], [point.energy for point in chosen],
+                         s=22, edgecolors=colour, facecolors=colour if passing else "none",
+                         label=f"{topology}, {'meets every row' if passing else 'fails a row'}")
+    axis.set_xlabel("worst-case delay, ps")
+    axis.set_ylabel("worst-case energy per bit, pJ")
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=8)
+    chart.tight_layout()
+    chart.savefig(output, dpi=100)
+    plt.close(chart)
