@@ -329,6 +329,7 @@ def analyse_hold(waves, start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
 # ------------------------------------------------------------------------------
 
 PSRR_LINKS = ("ref", "up", "down", "rip")
+PSRR_STEP_LINKS = ("ref", "up", "down")
 PSRR_COLUMNS = ("time", "din", *(f"wire_{link}" for link in PSRR_LINKS),
                 *(f"vdd_{link}" for link in PSRR_LINKS))
 STEP_V = 0.1
@@ -352,6 +353,11 @@ class PsrrTiming:
 
 def psrr_bits():
     return prbs.prbs7(prbs.PREAMBLE + RIPPLE_BITS + 2)
+
+
+def psrr_step_bits():
+    # the sign-off pattern cut after the step's sampled bits
+    return prbs.prbs7(prbs.PREAMBLE + STEP_BITS + 2)
 
 
 @dataclass
@@ -381,42 +387,75 @@ def bit_ends(after, count, offset, bits, start_ns, bit_ns):
     return chosen
 
 
-def analyse_psrr(waves, bits=None, timing=None, start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
-    bits = psrr_bits() if bits is None else bits
-    timing = PsrrTiming() if timing is None else timing
-    time = waves["time"]
+@dataclass
+class PsrrStepFigures:
+    step_coeff: float
+    step_up_coeff: float
+    step_down_coeff: float
+
+    def lines(self):
+        return [
+            f"step_coeff = {self.step_coeff:.6g}",
+            f"step_up_coeff = {self.step_up_coeff:.6g}",
+            f"step_down_coeff = {self.step_down_coeff:.6g}",
+        ]
+
+
+def reference_offset(waves, bits, start_ns, bit_ns):
     vdd = float(np.median(waves["vdd_ref"]))
     if vdd <= 0:
         raise PostError("vdd_ref is not positive")
     _, _, offset = input_edges(waves, bits, start_ns, bit_ns, 0, vdd / 2)
+    return offset
 
+
+def change(waves, name, times):
+    time = waves["time"]
+    return np.array([sample(time, waves[name], when) - sample(time, waves["wire_ref"], when)
+                     for when in times])
+
+
+def check_supply(waves, name, times, expected):
+    time = waves["time"]
+    applied = np.array([sample(time, waves[name], when) - sample(time, waves["vdd_ref"], when)
+                        for when in times])
+    worst = float(np.max(np.abs(applied - expected)))
+    if worst > SUPPLY_TOLERANCE_V:
+        raise PostError(f"{name} is {worst * 1e3:.1f} mV off its defined disturbance")
+
+
+def step_coeffs(waves, bits, timing, offset, start_ns, bit_ns):
     step_after = (timing.step_ns + STEP_EDGE_NS) * 1e-9
-    step_times = bit_ends(step_after, STEP_BITS, offset, bits, start_ns, bit_ns)
+    times = bit_ends(step_after, STEP_BITS, offset, bits, start_ns, bit_ns)
+    check_supply(waves, "vdd_up", times, STEP_V)
+    check_supply(waves, "vdd_down", times, -STEP_V)
+    up = float(np.max(np.abs(change(waves, "wire_up", times)))) / STEP_V
+    down = float(np.max(np.abs(change(waves, "wire_down", times)))) / STEP_V
+    return up, down
+
+
+def analyse_psrr(waves, bits=None, timing=None, start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
+    bits = psrr_bits() if bits is None else bits
+    timing = PsrrTiming() if timing is None else timing
+    offset = reference_offset(waves, bits, start_ns, bit_ns)
+    up, down = step_coeffs(waves, bits, timing, offset, start_ns, bit_ns)
+
     ripple_times = bit_ends(timing.ripple_ns * 1e-9, RIPPLE_BITS, offset, bits, start_ns, bit_ns)
-
-    def change(name, times):
-        return np.array([sample(time, waves[name], when) - sample(time, waves["wire_ref"], when)
-                         for when in times])
-
-    def check_supply(name, times, expected):
-        applied = np.array([sample(time, waves[name], when) - sample(time, waves["vdd_ref"], when)
-                            for when in times])
-        worst = float(np.max(np.abs(applied - expected)))
-        if worst > SUPPLY_TOLERANCE_V:
-            raise PostError(f"{name} is {worst * 1e3:.1f} mV off its defined disturbance")
-
-    check_supply("vdd_up", step_times, STEP_V)
-    check_supply("vdd_down", step_times, -STEP_V)
     phase = 2 * np.pi * RIPPLE_MHZ * 1e6 * (np.array(ripple_times) - timing.ripple_ns * 1e-9)
-    check_supply("vdd_rip", ripple_times, RIPPLE_V * np.sin(phase))
-
-    up = float(np.max(np.abs(change("wire_up", step_times)))) / STEP_V
-    down = float(np.max(np.abs(change("wire_down", step_times)))) / STEP_V
-    ripple = float(np.max(np.abs(change("wire_rip", ripple_times)))) / RIPPLE_V
+    check_supply(waves, "vdd_rip", ripple_times, RIPPLE_V * np.sin(phase))
+    ripple = float(np.max(np.abs(change(waves, "wire_rip", ripple_times)))) / RIPPLE_V
     return PsrrFigures(
         step_coeff=max(up, down), step_up_coeff=up, step_down_coeff=down,
         ripple_coeff=ripple, sample_times=ripple_times,
     )
+
+
+def analyse_psrr_step(waves, bits=None, timing=None, start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
+    bits = psrr_step_bits() if bits is None else bits
+    timing = PsrrTiming() if timing is None else timing
+    offset = reference_offset(waves, bits, start_ns, bit_ns)
+    up, down = step_coeffs(waves, bits, timing, offset, start_ns, bit_ns)
+    return PsrrStepFigures(step_coeff=max(up, down), step_up_coeff=up, step_down_coeff=down)
 
 
 # ------------------------------------------------------------------------------

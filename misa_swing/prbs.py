@@ -42,3 +42,22 @@ def pwl_text(points, per_line=6):
     for first in range(0, len(items), per_line):
         lines.append("+ " + " ".join(items[first:first + per_line]))
     return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Search pattern
+# ------------------------------------------------------------------------------
+# PRBS7 runs seven ones from bit 120 straight into six zeros and a lone one
+# (bits 127 to 133 of the repeated sequence), so one window holds the longest
+# run of each level and the edge after each. Energy per bit follows the count
+# of edges, so the window starts at bit 88, where the compared bits hold 20
+# edges in 40 as the whole sequence holds 64 in 127.
+
+SEARCH_START    = 88
+SEARCH_BITS     = 48
+SEARCH_PREAMBLE = 8
+SEARCH_COMPARED = SEARCH_BITS - SEARCH_PREAMBLE
+
+
+def search_pattern():
+    return prbs7(SEARCH_START + SEARCH_BITS)[SEARCH_START:]

@@ -1,5 +1,7 @@
 {% if drawn %}
 * prbs_drawn    PRBS7 at {{ rate }} Gb/s through the drawn link
+{% elif search %}
+* prbs    {{ bits }}-bit PRBS7 window at {{ rate }} Gb/s through the link, search form
 {% else %}
 * prbs    PRBS7 at {{ rate }} Gb/s through the link
 {% endif %}
@@ -20,6 +22,12 @@
 * corner's variant, both neighbours on vss. din comes from an input buffer
 * of kit devices on its own supply, and dout drives {{ load_ff }} fF.
 * The waveforms go to {{ "prbs_N.raw" if tool else "prbs_waves.txt" }} for python3 -m misa_swing.post prbs.
+{% endif %}
+{% if search %}
+*
+* The pattern is the window of PRBS7 that holds its longest runs and the
+* edge after each. The transient has a maximum step of {{ max_step_ps }} ps, because the
+* grd_kick driver stalls ngspice at ss_cold without one.
 {% endif %}
 * ------------------------------------------------------------------------------
 
@@ -55,13 +63,13 @@ Cload dout    0       {{ load_ff }}f
 
 {% call(index) batch.control(tool, candidates) %}
 {% if tool %}
-tran 2p {{ stop_ns }}n
+tran 2p {{ stop_ns }}n{{ tran_tail }}
 write prbs_{{ index }}.raw v(din) v(dout) v(wire_in) i(vdd) v(vdd)
 {% else %}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 2p {{ stop_ns }}n
+tran 2p {{ stop_ns }}n{{ tran_tail }}
 {% if drawn %}
 let wire_in = v(xlink.{{ far_node }})
 wrdata prbs_waves.txt v(din) v(dout) wire_in i(vdd) v(vdd)

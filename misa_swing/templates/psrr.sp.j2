@@ -1,17 +1,29 @@
 {% if drawn %}
 * psrr_drawn    supply step and ripple during PRBS7, drawn link
+{% elif not ripple %}
+* psrr    supply step during PRBS7, search form
 {% else %}
 * psrr    supply step and ripple during PRBS7
 {% endif %}
 {{ header }}
 {% import "batch.j2" as batch %}
 * ------------------------------------------------------------------------------
+{% if ripple %}
 * Four links see the same PRBS7 din, each from its own input buffer on vbuf.
 * The reference link keeps vdd steady. The others get a {{ step_mv }} mV step up,
 * a {{ step_mv }} mV step down ({{ edge_ps }} ps edges, at {{ step_ns }} ns) or {{ ripple_mhz }} MHz ripple of
 * {{ ripple_pp_mv }} mV peak to peak (from {{ ripple_ns }} ns). The wire is read at each receiver
 * input at bit ends, against the reference link. The waveforms go to
 * {{ "psrr_N.raw" if tool else "psrr_waves.txt" }} for python3 -m misa_swing.post psrr.
+{% else %}
+* Three links see the same PRBS7 din, each from its own input buffer on vbuf.
+* The reference link keeps vdd steady. The others get a {{ step_mv }} mV step up
+* or a {{ step_mv }} mV step down ({{ edge_ps }} ps edges, at {{ step_ns }} ns). The wire is read at
+* each receiver input at bit ends, against the reference link. The waveforms
+* go to psrr_N.raw. The ripple link of the sign-off deck is left out, and the
+* transient has a maximum step of {{ max_step_ps }} ps, as in the search form of the
+* prbs bench.
+{% endif %}
 {% if drawn %}
 *
 * Each link is an extracted swing_link, which holds the driver, the drawn
@@ -32,7 +44,9 @@
 Vref  vdd_ref  0 {vdd}
 Vup   vdd_up   0 PWL(0 {vdd} {{ step_ns }}n {vdd} {{ step_end_ns }}n {vdd+{{ step_v }}})
 Vdown vdd_down 0 PWL(0 {vdd} {{ step_ns }}n {vdd} {{ step_end_ns }}n {vdd-{{ step_v }}})
+{% if ripple %}
 Vrip  vdd_rip  0 SIN({vdd} {{ ripple_v }} {{ ripple_mhz }}meg {{ ripple_ns }}n)
+{% endif %}
 Vbuf  vbuf     0 {vdd}
 
 * pattern, {{ bits }} bits from {{ start_ns }} ns
@@ -65,13 +79,13 @@ Cload_{{ link }} dout_{{ link }}    0                  {{ load_ff }}f
 {% endif %}
 {% call(index) batch.control(tool, candidates) %}
 {% if tool %}
-tran 2p {{ stop_ns }}n
+tran 2p {{ stop_ns }}n{{ tran_tail }}
 write psrr_{{ index }}.raw {{ vectors }}
 {% else %}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 2p {{ stop_ns }}n
+tran 2p {{ stop_ns }}n{{ tran_tail }}
 {% if drawn %}
 {% for link in links %}
 let wire_{{ link }} = v(xlink_{{ link }}.{{ far_node }})

@@ -51,7 +51,10 @@ every size of the driver and receiver as a global `.param`, and the cell
 netlists rendered with those parameters in place of numbers. Its control block
 runs the first candidate, then sets each further candidate with `alterparam`
 and `reset`, so the corner's models are loaded once per deck. Candidates in one
-deck share the wire model.
+deck share the wire model, except in the search's decks, where the pi3's
+totals at the corner's variant are parameters (`pi3_r`, `pi3_cg`, `pi3_cs`)
+stepped with each candidate's sizes. The search forms of the prbs and psrr
+benches are described in the sizing document.
 
 Each deck runs in its own folder under the run folder, with a copy of the
 kit's `.spiceinit` beside it, PDK=ihp-sg13g2 and OMP_NUM_THREADS=1. spicelib's
