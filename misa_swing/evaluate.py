@@ -13,6 +13,7 @@ SEARCH_BENCHES = ("prbs", "idle", "psrr")
 SEARCH_FORM    = {"prbs": True, "idle": False, "psrr": True}
 PSRR_BASE      = "tt"
 PSRR_PREFIX    = "psrr_"
+DECK_CANDIDATES = 3       # most candidates in one deck
 
 # figures of measured benches that the search forms do not give
 LEFT_OUT_FIGURES = {
@@ -137,9 +138,11 @@ def split(members, parts):
 def bench_decks(bench, candidates, groups, plans, folder, command, jobs):
     """Decks of one bench, each group split so that the decks fill the jobs."""
     count = sum(len(plans[key][bench]) for key in groups)
-    parts = max(1, math.ceil(jobs / count))
     decks, members = [], []
     for number, (key, indices) in enumerate(groups.items()):
+        # A slow corner's deck would hold up the batch, so no deck takes more
+        # than a few candidates and the runner balances the rest.
+        parts = max(1, math.ceil(jobs / count), math.ceil(len(indices) / DECK_CANDIDATES))
         for corner in plans[key][bench]:
             for part, chunk in enumerate(split(indices, min(parts, len(indices)))):
                 where = Path(folder) / bench / f"{corner.name}_group{number}_part{part}"
