@@ -39,6 +39,16 @@ checks the top factor of each with a direct pair of simulations, and writes
 `misa-swing screen-plot` draws its effects chart. The screen document gives
 the ranked lists of the MJ baseline and the DDC.
 
+`misa-swing size` searches the sizes of the link over the driver topologies of
+`design/search.toml` with Optuna's TPE sampler and then pymoo's NSGA-II, at the
+worst case over the four search corners, and writes `runs/NAME/report.md` with
+the Pareto points of each topology and the winner, or the least-violating
+point of each topology when no point meets every row. With `--objective
+design/mj_hand.toml` it searches the MJ boost and diode widths for the hand
+sizing's own objective. A stopped run resumes where it stopped when the same
+command is given again. The sizing document describes the search and its
+budget.
+
 The own ground-referenced driver `grd` and the tracking receiver are sized in
 `design/grd.toml`, and the kick-and-clamp driver `grd_kick` with the armed
 latch receiver, the receiver study's choice, in `design/grd_kick.toml`. None
@@ -77,7 +87,7 @@ all served by PyPI under these names, so no substitute is used.
 | `layout/` | KLayout scripts of each cell |
 | `benches/` | sign-off decks and the generated pi3 wire model |
 | `signoff/` | sign-off configuration, the copied specification, pending list |
-| `doc/` | hand sizing, baseline drivers, MJ hand sizing, own driver level study, receiver study, Plackett-Burman screen, tool description, design review table |
+| `doc/` | hand sizing, baseline drivers, MJ hand sizing, own driver level study, receiver study, Plackett-Burman screen, sizing search, tool description, design review table |
 | `runs/` | reports of quoted tool runs |
 | `tests/` | pytest; `tests/cases/` holds inputs written by the project, `tests/faults/` the patches of planted faults |
 

@@ -197,3 +197,34 @@ capacitance in section 3.7, so the energy depends only weakly on its width, and
 a search that minimises energy may settle on another diode width within the
 objective's limits. The boost widths
 are held by the swing floor and the wire delay, which bind at the hand point.
+
+## 6. Reproduction by the search
+
+`misa-swing size --objective design/mj_hand.toml` searched the four widths of
+the boost and the diode pair for the objective of section 2, with every other
+size at the hand point (run `size_mj_reproduction`, commit 90a3418, 40 Optuna
+trials and 3 NSGA-II generations of 16, 88 candidates, 5981 s of CPU). The
+widths are searched between the bounds of `design/search.toml` (0.55 to 3.3 um
+for the boost NMOS, 1.1 to 6.6 um for the boost PMOS, 1 to 6 um for each diode
+device). The least-energy point that meets every limit is compared with the
+hand point below.
+
+| Figure | Hand | Found | Deviation | Tolerance | Result |
+|--------|------|-------|-----------|-----------|--------|
+| boost NMOS width | 1.1 um | 1.13 um | +2.7 % | 25 % | within |
+| boost PMOS width | 2.2 um | 2.34 um | +6.4 % | 25 % | within |
+| diode NMOS width | 2.0 um | 4.19 um | +109.5 % | 25 % | miss |
+| diode PMOS width | 2.0 um | 1.26 um | −37.0 % | 25 % | miss |
+| wire delay | 204 ps | 227.1 ps | +11.3 % | 15 % | within |
+
+The found point uses 0.0646 pJ per bit, against 0.064 pJ for the simulated hand
+point (section 4), so the search did not find a lower energy than the hand
+point within its budget. Its swing floor binds (0.417 V against 0.40 V) and its
+wire delay is close to the limit (227.1 ps against 230 ps).
+
+The two boost widths are reproduced. The two diode widths miss, for the reason
+section 5 gives: the energy hardly depends on them. The feasible points within
+2 % of the least energy have diode NMOS widths from 3.28 um to 5.41 um and
+diode PMOS widths from 1.26 um to 5.84 um, so the search's choice among them is
+set by the sampler and not by the objective. The miss stands in
+`signoff/pending`; the bounds and the tolerance are left as they are.
