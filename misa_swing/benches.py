@@ -37,10 +37,19 @@ class ToolForm:
     """Set-up lines and candidates of a deck that the tool runs itself."""
     setup: list[str]
     candidates: list[dict[str, float]] = field(default_factory=lambda: [{}])
+    max_step_ps: int | None = None     # transient's maximum step, none by default
 
 
 def stop_ns(bit_count):
     return f"{prbs.START_NS + (bit_count + 4) * prbs.BIT_NS:g}"
+
+
+def tran_tail(tool, search):
+    if search:
+        return f" 0 {SEARCH_MAX_STEP_PS}p"
+    if tool is not None and tool.max_step_ps:
+        return f" 0 {tool.max_step_ps}p"
+    return ""
 
 
 def render(bench, command, tool=None, search=False):
@@ -67,7 +76,7 @@ def render(bench, command, tool=None, search=False):
         "far_node": FAR_NODE,
         "search": search,
         "max_step_ps": SEARCH_MAX_STEP_PS,
-        "tran_tail": f" 0 {SEARCH_MAX_STEP_PS}p" if search else "",
+        "tran_tail": tran_tail(tool, search),
     }
 
     if bench == "prbs":

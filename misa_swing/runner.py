@@ -185,7 +185,7 @@ def stepped_wire(command):
 # ------------------------------------------------------------------------------
 
 def prepare(bench, corner, candidates, folder, command, mismatch=False, seed=None,
-            scale=wire.NOMINAL, search=False, stepped_wire_model=False):
+            scale=wire.NOMINAL, search=False, stepped_wire_model=False, max_step_ps=None):
     """Write one deck that loads the corner once and steps through candidates.
 
     seed fixes ngspice's random numbers, so that a mismatch section draws the
@@ -234,7 +234,7 @@ def prepare(bench, corner, candidates, folder, command, mismatch=False, seed=Non
     setup += [f".param {name}={number(value)}" for name, value in parameters[0].items()]
     setup += [".include cells.spice", ".include wire_pi3.sp"]
     steps = [{name: number(value) for name, value in values.items()} for values in parameters]
-    form = benches.ToolForm(setup=setup, candidates=steps)
+    form = benches.ToolForm(setup=setup, candidates=steps, max_step_ps=max_step_ps)
     (folder / DECK).write_text(benches.render(bench, command, form, search=search))
     return Deck(bench, corner, folder, list(candidates), search=search)
 

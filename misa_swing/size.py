@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from tqdm import tqdm
 
-from misa_swing import aggregate, corners, netlist, runner, search
+from misa_swing import aggregate, benches, corners, netlist, runner, search
 from misa_swing.space import SpaceError, load_space
 
 ROOT = corners.ROOT
@@ -178,9 +178,14 @@ BENCHES = ("prbs", "idle", "hold", "psrr")
 
 
 def full_verify(sizes, folder, command, rows, jobs=None):
-    """Every bench over the 45 corners; passed when every binding row passes."""
+    """Every bench over the 45 corners; passed when every binding row passes.
+
+    The transients take the search decks' maximum step, because grd_kick
+    stalls ngspice at ss_cold without one.
+    """
     points = corners.full_set()
-    decks = [runner.prepare(bench, corner, [sizes], Path(folder) / f"{bench}_{corner.name}", command)
+    decks = [runner.prepare(bench, corner, [sizes], Path(folder) / f"{bench}_{corner.name}", command,
+                            max_step_ps=benches.SEARCH_MAX_STEP_PS)
              for corner in points for bench in BENCHES]
     batch = runner.run(decks, parallel=jobs)
     results = []

@@ -50,7 +50,7 @@ Esrc{{ link.suffix }} src{{ link.suffix }} 0 pat{{ link.suffix }} 0 {vdd}
 {% set probes %}{% for link in links %}v(din_{{ link.suffix }}) v(dout_{{ link.suffix }}) {% endfor %}v(vdd){% endset %}
 {% call(index) batch.control(tool, candidates) %}
 {% if tool %}
-tran 2p {{ stop_ns }}n
+tran 2p {{ stop_ns }}n{{ tran_tail }}
 write hold_{{ index }}.raw {{ probes }}
 {% else %}
 set wr_singlescale
