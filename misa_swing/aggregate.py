@@ -185,3 +185,18 @@ def aggregate(rows, results: Sequence[CornerFigures]):
     feasible = not infeasible
     passed = feasible and all(item.passed for item in worst if not item.row.stretch)
     return Summary(worst=worst, feasible=feasible, infeasible=infeasible, passed=passed)
+
+
+def corner_results(points, batch):
+    """Figures of every corner from a batch of one-candidate decks, benches merged."""
+    results = []
+    for corner in points:
+        values, feasible, reasons = {}, True, []
+        for deck, outcomes in zip(batch.decks, batch.outcomes):
+            if deck.corner.name == corner.name:
+                values.update(outcomes[0].values)
+                if not outcomes[0].feasible:
+                    feasible = False
+                    reasons.append(f"{deck.bench}: {outcomes[0].reason}")
+        results.append(CornerFigures(corner.name, values, feasible, "; ".join(reasons)))
+    return results

@@ -14,7 +14,7 @@ from tqdm import tqdm
 from misa_swing import aggregate, corners, netlist, runner
 from misa_swing import screen as screening
 from misa_swing import size as sizing
-from misa_swing.aggregate import AggregateError, CornerFigures
+from misa_swing.aggregate import AggregateError
 from misa_swing.corners import CornerError
 from misa_swing.kit import KitError
 from misa_swing.post import PostError
@@ -139,16 +139,7 @@ def verify(arguments, command):
     with tqdm(total=len(decks), desc="verify", unit="deck", file=sys.stderr) as bar:
         batch = runner.run(decks, parallel=arguments.jobs, progress=bar.update)
 
-    results = []
-    for corner in points:
-        values, feasible, reasons = {}, True, []
-        for deck, outcomes in zip(batch.decks, batch.outcomes):
-            if deck.corner.name == corner.name:
-                values.update(outcomes[0].values)
-                if not outcomes[0].feasible:
-                    feasible = False
-                    reasons.append(f"{deck.bench}: {outcomes[0].reason}")
-        results.append(CornerFigures(corner.name, values, feasible, "; ".join(reasons)))
+    results = aggregate.corner_results(points, batch)
     summary = aggregate.aggregate(rows, results)
 
     table = worst_table(summary)

@@ -360,14 +360,16 @@ def wire_figures(sizes, scale):
     return model.resistance[1], model.capacitance(1) * 1e15
 
 
+def run_entry(run, values, sizes):
+    ohm, femto = wire_figures(sizes, run.scale)
+    return {"label": run.label, "coded": list(run.coded),
+            "levels": {name: level_text(value) for name, value in run.levels.items()},
+            "wire_r_ohm": ohm, "wire_c_ff": femto, **values}
+
+
 def figures_data(result, sizes, header):
     """Everything the report and the plot print, as plain data."""
-    runs = []
-    for run, values in zip(result.runs, result.figures):
-        ohm, femto = wire_figures(sizes, run.scale)
-        runs.append({"label": run.label, "coded": list(run.coded),
-                     "levels": {name: level_text(value) for name, value in run.levels.items()},
-                     "wire_r_ohm": ohm, "wire_c_ff": femto, **values})
+    runs = [run_entry(run, values, sizes) for run, values in zip(result.runs, result.figures)]
     data = {**header, "factors": list(FACTOR_NAMES), "dummies": list(DUMMIES), "runs": runs}
     if result.effects:
         data["responses"] = {
@@ -501,11 +503,7 @@ def write(result, sizes_path, folder, header):
               "chosen_by": sizes.get("source", {}).get("chosen_by", "not stated"),
               "simulations": result.simulations, "cpu_seconds": result.cpu_seconds}
     data = figures_data(result, sizes, header)
-    for run, values in result.direct:
-        ohm, femto = wire_figures(sizes, run.scale)
-        data["runs"].append({"label": run.label, "coded": [],
-                             "levels": {name: level_text(value) for name, value in run.levels.items()},
-                             "wire_r_ohm": ohm, "wire_c_ff": femto, **values})
+    data["runs"] += [run_entry(run, values, sizes) for run, values in result.direct]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "screen.json").write_text(json.dumps(data, indent=2, default=encode) + "\n")

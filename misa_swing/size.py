@@ -188,17 +188,7 @@ def full_verify(sizes, folder, command, rows, jobs=None):
                             max_step_ps=benches.SEARCH_MAX_STEP_PS)
              for corner in points for bench in BENCHES]
     batch = runner.run(decks, parallel=jobs)
-    results = []
-    for corner in points:
-        values, feasible, reasons = {}, True, []
-        for deck, outcomes in zip(batch.decks, batch.outcomes):
-            if deck.corner.name == corner.name:
-                values.update(outcomes[0].values)
-                if not outcomes[0].feasible:
-                    feasible = False
-                    reasons.append(f"{deck.bench}: {outcomes[0].reason}")
-        results.append(aggregate.CornerFigures(corner.name, values, feasible, "; ".join(reasons)))
-    summary = aggregate.aggregate(rows, results)
+    summary = aggregate.aggregate(rows, aggregate.corner_results(points, batch))
     failed = [worst.row.name for worst in summary.worst if not worst.passed and not worst.row.stretch]
     note = "passes every binding row" if summary.passed else f"fails {', '.join(failed) or 'to switch'}"
     return summary.passed, note, batch

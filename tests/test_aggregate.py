@@ -152,3 +152,17 @@ def test_bad_spec_fails(tmp_path, text, match):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(AggregateError, match="none.toml"):
         load_rows(tmp_path / "none.toml")
+
+
+def test_corner_results_merge_benches_and_keep_infeasible_reasons():
+    from types import SimpleNamespace
+    from misa_swing.runner import Outcome
+    points = [SimpleNamespace(name="tt"), SimpleNamespace(name="ss_cold")]
+    decks = [SimpleNamespace(corner=points[0], bench="prbs"), SimpleNamespace(corner=points[0], bench="idle"),
+             SimpleNamespace(corner=points[1], bench="prbs")]
+    outcomes = [[Outcome({"prbs.delay_ps": 400.0})], [Outcome({"idle.current_ua": 0.1})],
+                [Outcome({"prbs.bit_errors": 254.0}, False, "no edge at dout")]]
+    from misa_swing.aggregate import corner_results
+    results = corner_results(points, SimpleNamespace(decks=decks, outcomes=outcomes))
+    assert results[0].values == {"prbs.delay_ps": 400.0, "idle.current_ua": 0.1} and results[0].feasible
+    assert not results[1].feasible and results[1].reason == "prbs: no edge at dout"
