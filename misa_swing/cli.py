@@ -232,6 +232,8 @@ def parser():
     sizing.add_argument("--batch", type=int, default=8, help="candidates evaluated together")
     sizing.add_argument("--objective", default=None,
                         help="sizes file whose [objective] the MJ reproduction searches for")
+    sizing.add_argument("--finalists", type=int, default=5,
+                        help="points that must pass the 45-corner verify (0: no verify)")
     sizing.add_argument("--write-sizes", action="store_true",
                         help="write the winner to design/sizes.toml as well")
     sizing.add_argument("--jobs", type=int, default=None, help="decks at once (default: cores)")

@@ -28,6 +28,10 @@ MARGIN_SHARE = 0.05         # least margin of the winner, as a share of each lim
 FINALISTS    = 5
 SWITCHING    = "switching"  # constraint of a candidate whose dout never moved
 
+# The bench sets the bit rate, so the data_rate row's margin is zero by
+# construction; it is met exactly rather than by a share of its limit.
+EXACT_ROWS = ("data_rate",)
+
 
 class SearchError(Exception):
     pass
@@ -104,7 +108,7 @@ def comfortable(point, share=MARGIN_SHARE):
         return False
     for row, margin in point.outcome.margins.items():
         limit = point.outcome.limits[row]
-        if margin < (share * abs(limit) if limit else 0.0):
+        if margin < (share * abs(limit) if limit and row not in EXACT_ROWS else 0.0):
             return False
     return True
 
@@ -271,21 +275,26 @@ def check_outcomes(outcomes, count):
 # ------------------------------------------------------------------------------
 
 def open_study(folder, seed):
+    """The run folder's study; a resumed one's sampler is seeded past the trials it holds."""
     storage = JournalStorage(JournalFileBackend(str(Path(folder) / JOURNAL)))
-    sampler = optuna.samplers.TPESampler(seed=seed)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    return optuna.create_study(study_name=STUDY, storage=storage, sampler=sampler,
-                               directions=["minimize", "minimize"], load_if_exists=True)
+    study = optuna.create_study(study_name=STUDY, storage=storage,
+                                directions=["minimize", "minimize"], load_if_exists=True)
+    # A sampler seeded afresh would draw its first random trials again, so a
+    # resumed study takes the seed plus the count of trials it already holds.
+    offset = len(study.get_trials(deepcopy=False))
+    study.sampler = optuna.samplers.TPESampler(seed=seed + offset)
+    return study, seed + offset
 
 
 def explore(state, space, evaluate, topologies, trials, seed, batch, progress=None):
     """Optuna's TPE sampler over every topology, until the study holds `trials` finished trials."""
-    study = open_study(state.folder, seed)
+    study, sampler_seed = open_study(state.folder, seed)
     stale = study.get_trials(deepcopy=False, states=(TrialState.RUNNING,))
     done = len(study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,)))
     if done or stale:
         state.resumed("optuna", done, f"{done} trials finished, {len(stale)} left running "
-                                      f"marked failed and asked again")
+                                      f"marked failed and asked again, sampler seed {sampler_seed}")
     for trial in stale:
         study.tell(trial.number, state=TrialState.FAIL)
         study.enqueue_trial(trial.params, skip_if_exists=False)
@@ -417,13 +426,13 @@ def finish(points, verify=None, finalists=FINALISTS, share=MARGIN_SHARE):
 
 
 def search(space, evaluate, folder, topologies, trials, generations, population, seed,
-           batch=8, verify=None, progress=None, share=MARGIN_SHARE):
+           batch=8, verify=None, progress=None, share=MARGIN_SHARE, finalists=FINALISTS):
     state = State.open(folder)
     explore(state, space, evaluate, topologies, trials, seed, batch, progress)
     lead = leading([point for point in state.points if point.phase == "optuna"])
     if generations > 0:
         refine(state, space, evaluate, lead, generations, population, seed, progress)
-    chosen, verified = finish(state.points, verify, share=share)
+    chosen, verified = finish(state.points, verify if finalists else None, finalists, share)
     failures = {} if chosen else least_violating(state.points)
     return Result(state.points, state.resumes, lead, chosen, verified, failures)
 

@@ -448,13 +448,18 @@ def main(arguments, command, revision):
 
     with tqdm(total=budget, desc="size", unit="candidate", file=sys.stderr) as bar:
         result = search.search(space, evaluate, folder, topologies, trials, generations,
-                               population, seed, arguments.batch, verify, bar.update)
+                               population, seed, arguments.batch, verify, bar.update,
+                               finalists=arguments.finalists)
     timing["measured_cpu_s"] = ledger.cpu_seconds
 
     optuna_done = len([point for point in result.points if point.phase == "optuna"])
     items += [("Topologies", ", ".join(topologies)),
               ("Budget", f"{trials} Optuna trials, {generations} NSGA-II generations of {population}, "
                          f"candidates evaluated {arguments.batch} at a time"),
+              ("Full verify", f"until {arguments.finalists} final points pass over the 45 corners"
+                              if arguments.finalists else
+                              "not run (--finalists 0), so a winner is chosen on the search corners "
+                              "alone and is not verified"),
               ("Counts", f"{optuna_done} Optuna trials, "
                          f"{len([p for p in result.points if p.phase == 'nsga2'])} NSGA-II candidates "
                          f"on {result.leading}, {len(result.points)} candidates in all"),

@@ -204,3 +204,29 @@ def test_outcomes_on_other_rows_stop_the_search():
 def test_inf_delay_becomes_the_penalty():
     outcome = search.Outcome((0.1, math.inf), {}, {}, feasible=False)
     assert search.objective_values(outcome) == [0.1, search.PENALTY]
+
+
+def test_data_rate_is_met_exactly_and_not_by_a_share():
+    fixed = point(0.1, {"data_rate": 0.0, "delay": 50.0}, limits={"data_rate": 1.0, "delay": 100.0})
+    assert search.comfortable(fixed)
+    slow = point(0.1, {"data_rate": -0.1, "delay": 50.0}, limits={"data_rate": 1.0, "delay": 100.0})
+    assert not search.comfortable(slow)
+
+
+def test_resumed_sampler_does_not_repeat_the_first_draws(tmp_path):
+    folder = tmp_path / "run"
+    with pytest.raises(Stop):
+        search.search(Space(), stopping(4), folder, ["a", "b"], 12, 0, 6, seed=1, batch=4)
+    first = [trial.params for trial in trials(folder)]
+    search.search(Space(), synthetic, folder, ["a", "b"], 12, 0, 6, seed=1, batch=4)
+    after = [trial.params for trial in trials(folder)]
+    # the stale trials are asked again first, and the fresh draws that follow differ
+    assert after[8:12] == first[4:8]
+    assert all(params not in first for params in after[12:])
+
+
+def test_no_finalists_means_no_verify(tmp_path):
+    called = []
+    result = search.search(Space(), synthetic, tmp_path / "run", ["a", "b"], 6, 0, 6, seed=1, batch=3,
+                           verify=lambda p: called.append(p) or (True, ""), finalists=0)
+    assert not called and result.verified == [] and result.chosen is not None
