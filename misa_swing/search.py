@@ -113,6 +113,13 @@ def comfortable(point, share=MARGIN_SHARE):
     return True
 
 
+def tight(point, share=MARGIN_SHARE):
+    """Rows met with less than the share of their limit to spare."""
+    return [row for row, margin in point.outcome.margins.items()
+            if 0 <= margin < share * abs(point.outcome.limits[row])
+            and point.outcome.limits[row] and row not in EXACT_ROWS]
+
+
 def dominates(first, second):
     a, b = first.outcome.objectives, second.outcome.objectives
     return all(x <= y for x, y in zip(a, b)) and any(x < y for x, y in zip(a, b))

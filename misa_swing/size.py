@@ -284,7 +284,7 @@ def report(header, result, timing=None, left_out=(), verified=(), plot_name=None
     if left_out:
         lines += [f"## {section}. Rows not judged in the search", "",
                   "The binding rows below are not constraints of the search.", ""]
-        lines += [f"- {name}: {reason}" for name, reason in left_out]
+        lines += [f"- {getattr(row, 'name', row)}: {reason}" for row, reason in left_out]
         lines.append("")
         section += 1
 
@@ -316,14 +316,23 @@ def report(header, result, timing=None, left_out=(), verified=(), plot_name=None
                   "The least-violating point of each topology and the rows it violates are listed below.", ""]
         for topology, point in sorted(result.failures.items()):
             lines += [f"### {topology}: point {point.label}", "",
-                      f"{values_text(point.values)}; violated: {', '.join(point.violated())}.", "",
+                      f"{values_text(point.values)}; it {shortfall(point)}.", "",
                       *point_rows(point), ""]
     lines += list(extra)
     return "\n".join(lines).rstrip() + "\n"
 
 
+def shortfall(point):
+    """Rows a point violates, or failing that the rows inside the winner's margin."""
+    violated = point.violated()
+    if violated:
+        return f"violates {', '.join(violated)}"
+    tight = search.tight(point)
+    return f"meets every row but is within {search.MARGIN_SHARE:.0%} of {', '.join(tight)}"
+
+
 def failure_message(failures):
-    return "; ".join(f"{topology}: point {point.label} violates {', '.join(point.violated())}"
+    return "; ".join(f"{topology}: point {point.label} {shortfall(point)}"
                      for topology, point in sorted(failures.items()))
 
 

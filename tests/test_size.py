@@ -117,9 +117,14 @@ def test_report_names_the_least_violating_points():
     result = search.Result([point], [], "ddc", None, [], {"ddc": point})
     text = size.report({"name": "case", "items": [("Command", "`test`")]}, result)
     assert "### ddc: point optuna 3" in text
-    assert "violated: switching, delay" in text
+    assert "it violates switching, delay." in text
     assert "| delay | no edge | ss_cold | 350 | -20 (violated) |" in text
     assert size.failure_message({"ddc": point}) == "ddc: point optuna 3 violates switching, delay"
+    close = search.Point("timing 2", "timing", "grd_kick", {},
+                         search.Outcome((0.2, 333.0), {"delay": 17.0, "data_rate": 0.0},
+                                        {"delay": 350.0, "data_rate": 1.0}))
+    assert size.failure_message({"grd_kick": close}) == \
+        "grd_kick: point timing 2 meets every row but is within 5% of delay"
 
 
 @pytest.mark.parametrize("bench", ["prbs", "hold", "psrr"])
