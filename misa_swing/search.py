@@ -359,6 +359,20 @@ def first_population(points, variables, topology, population, seed):
     return np.array(rows, dtype=float)
 
 
+def point_key(topology, values):
+    return topology, json.dumps(values, sort_keys=True)
+
+
+def known_or_evaluated(points, chosen, evaluate):
+    """Outcomes of the candidates, taken from earlier points where the same one was judged."""
+    known = {point_key(point.topology, point.values): point.outcome for point in points}
+    missing = [pair for pair in chosen if point_key(*pair) not in known]
+    if missing:
+        for pair, outcome in zip(missing, evaluate(missing)):
+            known[point_key(*pair)] = outcome
+    return [known[point_key(*pair)] for pair in chosen]
+
+
 def refine(state, space, evaluate, topology, generations, population, seed, progress=None):
     """pymoo's NSGA-II on one topology, its state saved after every generation."""
     variables = list(space.variables(topology))
@@ -386,7 +400,7 @@ def refine(state, space, evaluate, topology, generations, population, seed, prog
         generation = algorithm.n_gen if algorithm.n_gen is not None else 1
         offspring = algorithm.ask()
         chosen = [(topology, decode(variables, row)) for row in offspring.get("X")]
-        outcomes = evaluate(chosen)
+        outcomes = known_or_evaluated(state.points, chosen, evaluate)
         if check_outcomes(outcomes, len(chosen)) != rows:
             raise SearchError("NSGA-II candidates were judged on other rows than the explored points")
         objectives = np.array([objective_values(outcome) for outcome in outcomes])

@@ -102,9 +102,15 @@ def test_stopped_optuna_run_resumes_to_the_total(tmp_path):
 
 def test_stopped_nsga2_restarts_from_its_saved_generation(tmp_path):
     folder = tmp_path / "run"
-    # 8 trials, then generations of 6: the stop comes inside generation 2
+
+    # the stop comes at the first evaluation after generation 1 was saved
+    def stop_in_generation_two(chosen):
+        if (folder / search.NSGA_STATE).is_file():
+            raise Stop
+        return synthetic(chosen)
+
     with pytest.raises(Stop):
-        search.search(Space(), stopping(8 + 6 + 3), folder, ["a", "b"], 8, 3, 6, seed=1, batch=4)
+        search.search(Space(), stop_in_generation_two, folder, ["a", "b"], 8, 3, 6, seed=1, batch=4)
     assert (folder / search.NSGA_STATE).is_file()
     result = search.search(Space(), synthetic, folder, ["a", "b"], 8, 3, 6, seed=1, batch=4)
     assert {"phase": "nsga2", "at": 1, "about": "restarted after generation 1"} in result.resumes
@@ -230,3 +236,16 @@ def test_no_finalists_means_no_verify(tmp_path):
     result = search.search(Space(), synthetic, tmp_path / "run", ["a", "b"], 6, 0, 6, seed=1, batch=3,
                            verify=lambda p: called.append(p) or (True, ""), finalists=0)
     assert not called and result.verified == [] and result.chosen is not None
+
+
+def test_seeded_population_is_not_simulated_again(tmp_path):
+    judged = []
+
+    def counting(chosen):
+        judged.extend(chosen)
+        return synthetic(chosen)
+
+    result = search.search(Space(), counting, tmp_path / "run", ["a", "b"], 8, 1, 6, seed=1, batch=4)
+    keys = [search.point_key(*pair) for pair in judged]
+    assert len(keys) == len(set(keys))
+    assert len([p for p in result.points if p.phase == "nsga2"]) == 6
