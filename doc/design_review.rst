@@ -51,11 +51,14 @@ the step of the plan's order of work that will.
      - A full search at every corner costs about 35 hours on 8 cores.
      - medium
      - Four search corners, a 48-bit pattern and count budgets.
-     - In part. The four search corners are the tool's search set
+     - Yes. The four search corners are the tool's search set
        (``tests/test_corners.py``), and no ngspice run of the tool has a
-       time limit. The verify report records its simulations and CPU time
-       (2520 s for 180 decks in ``runs/verify_first_link``). The 48-bit
-       pattern and the size run's budget are not yet covered (step 6).
+       time limit. ``misa-swing size`` judges a candidate on them with the
+       48-bit search pattern (``tests/test_evaluate.py`` holds its longest
+       runs and the edge after each) and budgets by counts (120 trials and
+       8 generations of 24 by default). The short search's report
+       ``runs/size_short/report.md`` records trials, simulations and CPU
+       time.
    * - 4
      - The 12-run Plackett-Burman screen aliases interactions and has runs
        with no defined delay.
@@ -92,9 +95,14 @@ the step of the plan's order of work that will.
        candidate infeasible. The MJ hand sizing states its own objective
        (MJ hand sizing document, section 2, and the ``[objective]`` table of
        ``design/mj_hand.toml``), and ``tests/test_mj_hand.py`` runs the hand
-       point at tt and holds it to every limit of that objective. The empty
-       feasible set of a search and the MJ reproduction are not yet covered
-       (step 6).
+       point at tt and holds it to every limit of that objective.
+       ``tests/test_evaluate.py``: a candidate whose dout never switches is
+       infeasible through the search's evaluation with its figures saying
+       so, and an ngspice error stops it. ``tests/test_search.py``: an empty
+       feasible set names the least-violating point of each topology and
+       its violated rows. The MJ reproduction uses exactly the hand
+       objective (run ``size_mj_reproduction``, MJ hand sizing document,
+       section 6); its diode widths miss (``signoff/pending``).
    * - 6
      - The first own driver's held high level falls below its held low level
        at ff and 125 degC.
@@ -154,8 +162,9 @@ the step of the plan's order of work that will.
      - At minimum width the wire's own RC delay reaches the delay limit.
      - medium
      - The wire width is bounded at 0.4 um or more on Metal3 to Metal5.
-     - The hand-sized wire is 0.5 um wide. The search bounds are not yet
-       covered (step 6).
+     - ``design/search.toml`` bounds the wire width at 0.4 um on Metal3 to
+       Metal5 and 1.64 um on TopMetal1; ``tests/test_space.py`` refuses a
+       0.3 um bound on Metal3 and loads 0.4 um.
 
 2. Findings on the first change
 ===============================
@@ -321,12 +330,18 @@ ngspice runs. The table below keeps each finding with what covers it now.
      - The plan costed a candidate at a third of its measured CPU time.
      - medium
      - The budget is restated from measured CPU per bench.
-     - Not yet covered: the search is not built (step 6).
+     - Each size run evaluates a timed batch of eight candidates first and
+       reports the CPU per candidate of each bench and the expected CPU of
+       the search (``runs/size_short/report.md``, section 1).
    * - 21
      - A resumed search miscounts trials and restarts its samplers.
      - medium
      - The trial count is a total and every resume point is recorded.
-     - Not yet covered: the search is not built (step 6).
+     - ``tests/test_search.py``: a search on a synthetic objective stopped
+       after 5 of 12 trials and resumed ends with 12 finished trials, its
+       stale trial marked failed and asked again with its own parameters;
+       NSGA-II stopped inside generation 2 restarts after generation 1. The
+       report lists every resume point.
 
 5. Findings on the overshoot link
 =================================

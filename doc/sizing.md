@@ -1,0 +1,190 @@
+# Sizing search
+
+## 1. Design
+
+`misa-swing size` searches the sizes of the link over the driver topologies
+of the search-space file `design/search.toml`. For each topology the file names
+a base sizes file, the bounds of every driver width, the receiver's template
+and the receiver widths that are searched, and the corner of its supply
+attenuation deck. One wire table is shared by every topology. The topologies
+in the file are listed below.
+
+| Topology | Base sizes | Receiver | Receiver searched | psrr corner |
+|----------|-----------|----------|-------------------|-------------|
+| ddc | `design/sizes.toml` | inverter | input and output widths | sf_cold |
+| mj | `design/mj_hand.toml` | inverter | input and output widths | ff_hot |
+| grd_kick | `design/grd_kick.toml` | armed | no (sized by the receiver study) | ss_hot |
+
+Driver widths run from about half to three times the hand width, never under
+0.15 um a finger. The wire metal is one of Metal3, Metal4, Metal5 and
+TopMetal1. Its width is searched as a factor of 1 to 4 of the metal's least
+width, which is 0.4 um on Metal3 to Metal5 (design-review finding 12, above
+the kit's 0.2 um) and 1.64 um on TopMetal1 (TM1.a). The spacing runs from
+0.5 um to 3 um, and on TopMetal1 a spacing under 1.64 um (TM1.b) is raised to
+it.
+
+## 2. Evaluation of a candidate
+
+Every candidate is judged on the benches below, each at schematic level with
+the pi3 wire of the corner's variant.
+
+| Bench | Corners | Figures |
+|-------|---------|---------|
+| prbs, 48 bits | ss_cold (high-RC wire), ff_hot (low-RC wire), fs_hot, sf_cold | bit errors, swing, delay, energy, wire delay |
+| idle | the same four | idle current, held bits |
+| psrr, step only | tt and the topology's psrr corner | step coefficient |
+
+The 48-bit pattern holds PRBS7's longest run of ones and of zeros and the
+transition after each. The step-only psrr deck has the reference link and the
+links stepped up and down, over about 50 bits. Candidates that render the
+same cells share a deck at each corner, which loads the corner's models once
+and steps through them with `alterparam`, and each candidate's wire reaches
+its pi3 model through parameters of the deck.
+
+Each figure is reduced to its worst case over the corners. The objectives are
+the worst-case energy per bit and the worst-case delay, both minimised. Every
+binding row that the search measures is a constraint, with its margin as the
+value. The rows the search cannot measure are listed in each report (the bits
+checked, because the search pattern is shorter, and the ripple coefficient,
+because the search deck has no ripple link). A candidate whose dout never
+switches is infeasible, with its bit errors at the bits checked and its delay
+as no edge. A deck error, an ngspice error or an unparsed line stops the run.
+
+## 3. Search
+
+Optuna's multi-objective TPE sampler with a fixed seed explores every
+topology, which is one categorical variable. The constraints reach the
+sampler as each row's shortfall over its limit. The study is kept in a
+journal file in the run folder. pymoo's NSGA-II then refines the leading
+topology (the topology of the least-energy point within 5 % of every limit,
+else of the least-violating point), and its first population is that
+topology's best trials, filled with seeded uniform draws. Its state is saved
+after every generation.
+
+A stopped run is resumed by the same command. The trial count is a total,
+trials left running at the stop are marked failed and asked again with their
+own parameters, NSGA-II restarts from its last saved generation, and each
+resume point is recorded in the report. A resumed search does not repeat the
+samples of an uninterrupted one.
+
+The winner is the feasible point with the least worst-case energy whose every
+margin is at least 5 % of its limit (a zero limit must be met exactly). The
+least-energy such points on the Pareto front are verified over the 45
+corners, one after another, until five pass or none is left, and a point that
+fails there is set back as infeasible. The winner is written to
+`runs/NAME/winner.toml`, and to `design/sizes.toml` only with
+`--write-sizes`. When no point meets every row, the run ends with an error
+that names the least-violating point of each topology and its violated rows,
+and the report is still written.
+
+Before the search, a timed batch of eight candidates (each topology's hand
+point, then seeded draws) measures the CPU per candidate of each bench, and
+the report gives it with the CPU the whole search is expected to take.
+
+The options are listed below.
+
+| Option | Default | Use |
+|--------|---------|-----|
+| `--space` | `design/search.toml` | the search space |
+| `--name` | `size` | the run folder under `runs/` |
+| `--topologies` | every one of the space | a comma-separated subset |
+| `--trials` | 120 | Optuna trials in all |
+| `--generations`, `--population` | 8, 24 | NSGA-II budget |
+| `--seed` | 1 | seed of both samplers |
+| `--batch` | 8 | candidates evaluated together |
+| `--objective` | none | a sizes file whose `[objective]` table the MJ reproduction uses |
+| `--write-sizes` | off | write the winner to `design/sizes.toml` |
+| `--jobs` | the cores the process may use | decks at once |
+
+## 4. CPU per bench
+
+The timed batch of the short search (eight candidates: the three hand
+points, then five seeded draws) measured the CPU per candidate of each bench
+below, summed over the bench's corners and averaged over the topologies.
+
+| Bench | CPU s per candidate |
+|-------|---------------------|
+| prbs, 48 bits, four corners | 80.7 |
+| idle, four corners | 16.8 |
+| psrr, step only, two corners | 51.6 |
+
+The average hides a spread of about 30 between the topologies. One hand
+point alone costs about 13 s (ddc), 20 s (mj) and 584 s (grd_kick, run of
+`misa_swing.evaluate` on its hand point at jobs 3), because the kick-and-clamp
+driver forces short time steps at ss_cold and ss_hot. From the average, the
+72 candidates of the short search were expected to take 2.98 CPU hours. A
+search that refines grd_kick costs about ten times more a candidate than one
+that refines MJ, so the full budget of 312 candidates over the three
+topologies must be restated from the topology that leads.
+
+## 5. Short search (run size_short)
+
+The short search ran 24 Optuna trials and 2 NSGA-II generations of 24
+over ddc, mj and grd_kick. Its timed batch ran at commit f45ea79, and the run
+was then stopped and resumed at commit 6a8a760 to give the finalists' verify
+a maximum time step (section 3). Its report is `runs/size_short/report.md`;
+the CPU of the batch in flight at the stop is not in its totals. The run
+ended with no point that meets every row with 5 % to spare, and its best
+point of each topology is listed below.
+
+| Topology | Point | Energy pJ | Delay ps | Rows that bind |
+|----------|-------|-----------|----------|----------------|
+| ddc | optuna 31 | 0.0947 | 760.8 | swing_min 0.179 V, swing_max 0.850 V, delay, psrr_step 0.967 |
+| mj | nsga2 2.10 | 0.1112 | 398.2 | swing_max 0.763 V, delay, psrr_step |
+| grd_kick | timing 2 (the hand point) | 0.2388 | 332.9 | none violated; swing_max (0.639 V against 0.65 V) and delay (17 ps to spare) are inside 5 % |
+
+As the issue expected, neither DDC nor MJ meets the supply coefficient: the
+DDC's step coefficient lies between 0.927 and 0.967 over its 8 points and
+MJ's between 0.662 and 0.924 over its 66 points, against the limit of 0.3. The
+hand point of grd_kick, the receiver study's choice, meets every row measured
+at the four search corners, which no searched point of grd_kick did.
+
+The run showed three faults of the search, which were mended after it (the
+report was written by the search as it stood at commit 6a8a760):
+
+- The data_rate row has a margin of zero by construction, so no point could
+  ever be within 5 % of every limit. It is now met exactly.
+- The resumed Optuna sampler, seeded afresh, drew its first eight random
+  trials again, so trials 16 to 23 repeated trials 8 to 15. A resumed
+  study's sampler is now seeded with the seed plus the trials it holds.
+- NSGA-II simulated its seeded first population again (for example nsga2 1.4
+  repeats timing 1). A candidate already judged now takes its earlier outcome.
+
+NSGA-II refined mj in that run, because the leading topology is taken from
+the Optuna trials, and no grd_kick trial came as close as MJ's least-violating
+trial.
+
+## 6. Second short search, stopped
+
+The same short search was run again from the start with the mended search
+(commit d5a7803, `--finalists 0`). It stopped in its third batch of Optuna
+trials, after 8 timed candidates and 16 trials, because ngspice could not
+find the operating point of one grd_kick candidate at ss_cold ("Transient op
+failed, timestep too small"). A deck error stops the search by design
+(design-review finding 5), so the run wrote no report and none is kept. The
+candidate has a 25.9 um kick PMOS, a 25.2 um clamp, a 27.7 um switch and a
+35.2 um pull-down (hand point 16, 20, 16 and 20 um), a 0.27 um hold device
+(0.15 um) and a wire of 172.7 ohm at the typical variant; its deck is
+`batch004/prbs/ss_cold_group0_part0`, third candidate. Its timed batch measured 80.9 s, 19.8 s and 55.5 s of
+CPU per candidate for prbs, idle and psrr, close to the first run's.
+
+The search therefore cannot yet cover grd_kick's whole space: a corner of
+that space that ngspice cannot solve ends the run. A search over grd_kick
+needs either narrower bounds on the kick and clamp devices, worked out from
+the driver's operating point, or an operating-point aid in the search decks
+(for example `.nodeset` from the driver's held state). Neither is built.
+
+## 7. What was run and what was not
+
+- `misa-swing size --objective design/mj_hand.toml --name size_mj_reproduction
+  --trials 40 --generations 3 --population 16 --jobs 4` at commit 90a3418
+  (MJ hand sizing document, section 6).
+- `misa-swing size --name size_short --trials 24 --generations 2 --population
+  24 --jobs 8`, timed batch at f45ea79, search at 6a8a760 (section 5), and
+  its second run at d5a7803, stopped (section 6).
+- The 45-corner verify of final points never ran: no point of either short
+  search came within 5 % of every row, and the second run was given
+  `--finalists 0` because a 45-corner verify of a grd_kick point was
+  estimated at several CPU hours from its search decks' cost. The verify
+  path is covered only by the synthetic tests.
+- The full-budget search (120 trials, 8 generations of 24) has not run.
