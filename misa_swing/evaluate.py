@@ -79,15 +79,12 @@ def evaluated_corners(bench, psrr_corners=None):
 def measured_rows(rows=None, psrr_corners=None):
     """The binding rows that the search measures, and those left out with reasons."""
     rows = aggregate.load_rows(cli.LIMITS, cli.PROJECT_ROWS) if rows is None else rows
-    kept, left = [], []
-    for row in rows:
+    measured, left = cli.measured_rows(rows, SEARCH_BENCHES)
+    kept = []
+    for row in measured:
         bench = row.figure.split(".")[0]
         if row.stretch:
             left.append((row, "stretch row"))
-        elif row.samples:
-            left.append((row, f"mismatch row of the sign-off run ({row.samples} samples)"))
-        elif bench not in SEARCH_BENCHES:
-            left.append((row, f"no {bench} bench in the search"))
         elif row.figure in LEFT_OUT_FIGURES:
             left.append((row, LEFT_OUT_FIGURES[row.figure]))
         elif row.corners and not set(row.corners) <= evaluated_corners(bench, psrr_corners):

@@ -14,6 +14,7 @@ import numpy as np
 from tqdm import tqdm
 
 from misa_swing import aggregate, benches, corners, netlist, runner, search
+from misa_swing import evaluate as evaluating
 from misa_swing.space import SpaceError, load_space
 
 ROOT = corners.ROOT
@@ -92,10 +93,10 @@ class HandSpace:
 
 
 def corner_named(name):
-    for corner in corners.signoff_set():
-        if corner.name == name:
-            return corner
-    raise SizeError(f"no sign-off corner {name}")
+    points = evaluating.corner_points()
+    if name not in points:
+        raise SizeError(f"no sign-off corner {name}")
+    return points[name]
 
 
 def hand_evaluator(objective, hand_space, folder, command, jobs=None, record=None):
@@ -110,9 +111,7 @@ def hand_evaluator(objective, hand_space, folder, command, jobs=None, record=Non
 
         # A prbs deck runs its candidates one after the other, so they are
         # spread over as many decks as there are cores; idle is quick.
-        share = max(1, math.ceil(len(candidates) / (jobs or runner.cores())))
-        groups = [list(range(first, min(first + share, len(candidates))))
-                  for first in range(0, len(candidates), share)]
+        groups = evaluating.split(list(range(len(candidates))), jobs or runner.cores())
         decks = [runner.prepare("prbs", corner, [candidates[i] for i in group],
                                 work / f"prbs{number:02d}", command)
                  for number, group in enumerate(groups)]
@@ -365,7 +364,6 @@ def outcome_of(evaluation):
 
 
 def search_evaluator(space, folder, command, psrr_corners, ledger, jobs=None, costs=None):
-    from misa_swing import evaluate as evaluating
     count = [0]
 
     def evaluate(chosen):
@@ -483,7 +481,6 @@ def main(arguments, command, revision):
             write_sizes(sizes, ROOT / "design/sizes.toml", f"misa-swing size, run {arguments.name}, "
                                                            f"point {result.chosen.label}")
     header = {"name": arguments.name, "items": items}
-    from misa_swing import evaluate as evaluating
     (folder / "report.md").write_text(report(header, result, timing, evaluating.left_out(psrr_corners),
                                              result.verified, "pareto.png", extra))
     if result.chosen is None:
