@@ -14,6 +14,12 @@ from typing import Sequence
 # worse(new, old) is true where new replaces old as the worst value
 WORSE = {"max": operator.gt, "min": operator.lt}
 
+# specification files of the link, and the benches the tool can run
+ROOT         = Path(__file__).resolve().parent.parent
+LIMITS       = ROOT / "signoff/swing_link.limits.toml"
+PROJECT_ROWS = ROOT / "signoff/swing_link.toml"
+TOOL_BENCHES = ("prbs", "idle", "hold", "psrr")
+
 FIGURE = re.compile(r"[A-Za-z_]\w*\.[A-Za-z_]\w*")
 
 
@@ -122,6 +128,26 @@ def load_rows(*paths):
     if not rows:
         raise AggregateError(f"no [[spec]] rows in {', '.join(str(path) for path in paths) or 'no files'}")
     return rows
+
+
+def link_rows():
+    return load_rows(LIMITS, PROJECT_ROWS)
+
+
+def measured_rows(rows, bench_names):
+    """Rows that the asked benches measure, and the others with the reason."""
+    kept, left = [], []
+    for row in rows:
+        bench = row.figure.split(".")[0]
+        if row.samples:
+            left.append((row, f"mismatch row of the sign-off run ({row.samples} samples)"))
+        elif bench not in TOOL_BENCHES:
+            left.append((row, f"no {bench} bench in the tool yet"))
+        elif bench not in bench_names:
+            left.append((row, f"the {bench} bench was not asked for"))
+        else:
+            kept.append(row)
+    return kept, left
 
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # benches.py    bench decks rendered from templates
 # ------------------------------------------------------------------------------
 
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -22,9 +23,17 @@ IDLE_FIGURES = ("current_ua", "hold_errors", "current_high_ua", "current_low_ua"
 # so they are sign-off decks only.
 DRAWN_BENCHES = ("prbs_drawn", "psrr_drawn")
 
-# Benches with a shorter search form, and its transient's maximum step
+# Benches that run a transient
+TRANSIENT_BENCHES = ("prbs", "hold", "psrr")
+
+# Maximum step of every transient, in either form. Without one, ngspice
+# limits the step to TSTEP (2 ps here), and the grd_kick driver then stalls
+# ngspice at ss_cold.
+MAX_STEP_PS = 20
+
+# Benches with a shorter search form, which takes the same step
 SEARCH_BENCHES = ("prbs", "psrr")
-SEARCH_MAX_STEP_PS = 20
+SEARCH_MAX_STEP_PS = MAX_STEP_PS
 
 # Receiver end of the drawn wire in the extracted swing_link, the gate node
 # of the receiver's input pair. Magic names the pieces of net wire by layout
@@ -32,27 +41,80 @@ SEARCH_MAX_STEP_PS = 20
 FAR_NODE = "wire__label1xt13"
 
 
+# SPICE number with an optional scale suffix, and the suffixes in ps
+SPICE_NUMBER = re.compile(r"^(\d+(?:\.\d*)?|\.\d+)(?:e([+-]?\d+))?(meg|[fpnumk])?s?$", re.IGNORECASE)
+SCALE_PS = {None: 1e12, "f": 1e-3, "p": 1.0, "n": 1e3, "u": 1e6, "m": 1e9, "k": 1e15, "meg": 1e18}
+
+
+class BenchError(Exception):
+    pass
+
+
 @dataclass
 class ToolForm:
     """Set-up lines and candidates of a deck that the tool runs itself."""
     setup: list[str]
     candidates: list[dict[str, float]] = field(default_factory=lambda: [{}])
-    max_step_ps: int | None = None     # transient's maximum step, none by default
 
 
 def stop_ns(bit_count):
     return f"{prbs.START_NS + (bit_count + 4) * prbs.BIT_NS:g}"
 
 
-def tran_tail(tool, search):
-    if search:
-        return f" 0 {SEARCH_MAX_STEP_PS}p"
-    if tool is not None and tool.max_step_ps:
-        return f" 0 {tool.max_step_ps}p"
-    return ""
+# ------------------------------------------------------------------------------
+# Maximum step check
+# ------------------------------------------------------------------------------
 
+def picoseconds(text):
+    match = SPICE_NUMBER.match(text)
+    if not match:
+        return None
+    mantissa, exponent, suffix = match.groups()
+    value = float(mantissa) * 10 ** int(exponent or 0)
+    return value * SCALE_PS[suffix.lower() if suffix else None]
+
+
+def check_max_step(text, where, transient=True):
+    """Every tran line of a deck is `tran TSTEP TSTOP 0 MAX_STEP_PS p`.
+
+    Returns the count of tran lines. A deck of a transient bench without one
+    fails, as does a tran line that does not parse.
+    """
+    count = 0
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].lower() not in ("tran", ".tran"):
+            continue
+        count += 1
+        at = f"{where}, line {number}"
+        times = [picoseconds(word) for word in words[1:]]
+        if len(words) not in (3, 5) or None in times:
+            raise BenchError(f"{at}: garbled tran line '{line.strip()}'")
+        if len(words) == 3:
+            raise BenchError(f"{at}: '{line.strip()}' has no maximum step, {MAX_STEP_PS} ps expected")
+        if times[2] != 0:
+            raise BenchError(f"{at}: '{line.strip()}' starts its output at {words[3]}, not at 0")
+        if abs(times[3] - MAX_STEP_PS) > 1e-9 * MAX_STEP_PS:
+            raise BenchError(f"{at}: '{line.strip()}' has a maximum step of {times[3]:g} ps, "
+                             f"{MAX_STEP_PS} ps expected")
+    if transient and not count:
+        raise BenchError(f"{where}: no tran line, and the bench runs a transient")
+    return count
+
+
+# ------------------------------------------------------------------------------
+# Rendering
+# ------------------------------------------------------------------------------
 
 def render(bench, command, tool=None, search=False):
+    text = fill(bench, command, tool, search)
+    form = "search" if search else "tool" if tool is not None else "sign-off"
+    check_max_step(text, f"{bench} deck, {form} form",
+                   transient=bench.removesuffix("_drawn") in TRANSIENT_BENCHES)
+    return text
+
+
+def fill(bench, command, tool, search):
     drawn = bench in DRAWN_BENCHES
     if drawn:
         if tool is not None:
@@ -75,8 +137,7 @@ def render(bench, command, tool=None, search=False):
         "drawn": drawn,
         "far_node": FAR_NODE,
         "search": search,
-        "max_step_ps": SEARCH_MAX_STEP_PS,
-        "tran_tail": tran_tail(tool, search),
+        "max_step_ps": MAX_STEP_PS,
     }
 
     if bench == "prbs":

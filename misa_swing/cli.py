@@ -5,13 +5,13 @@
 import argparse
 import math
 import shlex
-import subprocess
 import sys
 from pathlib import Path
 
 from tqdm import tqdm
 
 from misa_swing import aggregate, corners, netlist, runner
+from misa_swing.revision import commit
 from misa_swing import screen as screening
 from misa_swing import size as sizing
 from misa_swing.aggregate import AggregateError
@@ -21,11 +21,8 @@ from misa_swing.post import PostError
 from misa_swing.runner import RunError
 from misa_swing.wire import SizesError as WireSizesError
 
-ROOT = corners.ROOT
 SCREEN_SEED = screening.SEED
-LIMITS = ROOT / "signoff/swing_link.limits.toml"
-PROJECT_ROWS = ROOT / "signoff/swing_link.toml"
-BENCHES = ("prbs", "idle", "hold", "psrr")
+BENCHES = aggregate.TOOL_BENCHES
 CORNER_SETS = {
     "full":    lambda: corners.full_set(),
     "signoff": lambda: corners.signoff_set(),
@@ -64,17 +61,6 @@ def show(value, form="{:.4g}"):
     return form.format(value)
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
-                              capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               check=True, capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (no git work tree)"
-    return f"{head}, with uncommitted changes" if dirty else head
-
-
 def worst_table(summary):
     lines = [
         "| Row | Figure | Limit | Worst | Corner | Margin | Result |",
@@ -105,20 +91,6 @@ def corner_table(results):
 # verify
 # ------------------------------------------------------------------------------
 
-def measured_rows(rows, bench_names):
-    kept, left = [], []
-    for row in rows:
-        if row.samples:
-            left.append((row, f"mismatch row of the sign-off run ({row.samples} samples)"))
-        elif row.figure.split(".")[0] not in BENCHES:
-            left.append((row, f"no {row.figure.split('.')[0]} bench in the tool yet"))
-        elif row.figure.split(".")[0] not in bench_names:
-            left.append((row, f"the {row.figure.split('.')[0]} bench was not asked for"))
-        else:
-            kept.append(row)
-    return kept, left
-
-
 def verify(arguments, command):
     # the commit is taken before the run, so that later edits are not credited to it
     revision = commit()
@@ -129,7 +101,7 @@ def verify(arguments, command):
     unknown = [name for name in bench_names if name not in BENCHES]
     if unknown:
         raise RunError(f"unknown bench {', '.join(unknown)}, expected some of {', '.join(BENCHES)}")
-    rows, left = measured_rows(aggregate.load_rows(LIMITS, PROJECT_ROWS), bench_names)
+    rows, left = aggregate.measured_rows(aggregate.link_rows(), bench_names)
 
     folder = Path(arguments.runs) / arguments.name
     work = folder / "work"

@@ -6,14 +6,15 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from misa_swing import aggregate, cli, corners, netlist, runner
-from misa_swing.aggregate import CornerFigures, Summary
+from misa_swing import aggregate, corners, netlist, runner
+from misa_swing.aggregate import CornerFigures, Summary, Worst
 
-SEARCH_BENCHES = ("prbs", "idle", "psrr")
-SEARCH_FORM    = {"prbs": True, "idle": False, "psrr": True}
-PSRR_BASE      = "tt"
-PSRR_PREFIX    = "psrr_"
+SEARCH_BENCHES  = ("prbs", "idle", "psrr")
+SEARCH_FORM     = {"prbs": True, "idle": False, "psrr": True}
+PSRR_BASE       = "tt"
+PSRR_PREFIX     = "psrr_"
 DECK_CANDIDATES = 3       # most candidates in one deck
+NO_MESSAGE      = "ngspice failed and left no message"
 
 # figures of measured benches that the search forms do not give
 LEFT_OUT_FIGURES = {
@@ -34,6 +35,7 @@ class Evaluation:
     reason:     str
     objectives: tuple[float, float]           # worst energy_pj, worst delay_ps
     margins:    dict[str, float]              # row name to margin, negative where violated
+    solved:     bool = True                   # False: ngspice failed on it in its batch and alone
 
 
 @dataclass
@@ -78,8 +80,8 @@ def evaluated_corners(bench, psrr_corners=None):
 
 def measured_rows(rows=None, psrr_corners=None):
     """The binding rows that the search measures, and those left out with reasons."""
-    rows = aggregate.load_rows(cli.LIMITS, cli.PROJECT_ROWS) if rows is None else rows
-    measured, left = cli.measured_rows(rows, SEARCH_BENCHES)
+    rows = aggregate.link_rows() if rows is None else rows
+    measured, left = aggregate.measured_rows(rows, SEARCH_BENCHES)
     kept = []
     for row in measured:
         bench = row.figure.split(".")[0]
@@ -132,6 +134,11 @@ def split(members, parts):
     return [members[first:first + size] for first in range(0, len(members), size)]
 
 
+def search_deck(bench, corner, candidates, folder, command):
+    return runner.prepare(bench, corner, candidates, folder, command, search=SEARCH_FORM[bench],
+                          stepped_wire_model=True)
+
+
 def bench_decks(bench, candidates, groups, plans, folder, command, jobs):
     """Decks of one bench, each group split so that the decks fill the jobs."""
     count = sum(len(plans[key][bench]) for key in groups)
@@ -143,11 +150,58 @@ def bench_decks(bench, candidates, groups, plans, folder, command, jobs):
         for corner in plans[key][bench]:
             for part, chunk in enumerate(split(indices, min(parts, len(indices)))):
                 where = Path(folder) / bench / f"{corner.name}_group{number}_part{part}"
-                decks.append(runner.prepare(bench, corner, [candidates[index] for index in chunk],
-                                            where, command, search=SEARCH_FORM[bench],
-                                            stepped_wire_model=True))
+                decks.append(search_deck(bench, corner, [candidates[index] for index in chunk],
+                                         where, command))
                 members.append(chunk)
     return decks, members
+
+
+# ------------------------------------------------------------------------------
+# Candidates ngspice cannot solve
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Unsolved:
+    """A candidate that failed in its batch deck and again in a deck of its own."""
+    message: str
+
+
+def run_apart(decks, jobs, alone):
+    """Run the decks, and every candidate of a deck that fails once more alone.
+
+    alone(deck, position) writes a deck of that one candidate with the batch
+    deck's own settings, so that the rerun separates an effect of the batch
+    and nothing else. A candidate that fails alone too gets an Unsolved with
+    ngspice's message in place of its outcome.
+    """
+    batch = runner.run(decks, parallel=jobs, keep_going=True)
+    outcomes = [list(found) if found is not None else [None] * len(deck.candidates)
+                for deck, found in zip(decks, batch.outcomes)]
+    failed = [(number, position) for number, error in enumerate(batch.errors) if error is not None
+              for position in range(len(decks[number].candidates))]
+    if failed:
+        single = [alone(decks[number], position) for number, position in failed]
+        again = runner.run(single, parallel=jobs, keep_going=True)
+        for (number, position), found, error in zip(failed, again.outcomes, again.errors):
+            outcomes[number][position] = (found[0] if error is None
+                                          else Unsolved(error.strip() or NO_MESSAGE))
+        batch.simulations += again.simulations
+        batch.cpu_seconds += again.cpu_seconds
+    batch.outcomes = outcomes
+    return batch
+
+
+def alone_folder(deck, position):
+    return deck.folder.parent / "alone" / f"{deck.folder.name}_{position}"
+
+
+def unsolved_evaluation(rows, names, figures, messages):
+    worst = [Worst(row=row, value=None, corner="-", margin=-math.inf, relative_margin=None,
+                   passed=False) for row in rows]
+    summary = Summary(worst=worst, feasible=False, infeasible=[], passed=False)
+    return Evaluation(figures=figures, summary=summary, feasible=False, reason="; ".join(messages),
+                      objectives=(math.inf, math.inf), margins={name: -math.inf for name in names},
+                      solved=False)
 
 
 # ------------------------------------------------------------------------------
@@ -181,7 +235,9 @@ def evaluate(candidates, folder, command, psrr_corners, jobs=None):
     """Figures, worst cases and margins of each candidate, and the cost of the runs.
 
     Each bench runs as its own batch, so that its CPU time is known apart.
-    A deck or ngspice error stops the evaluation with runner.RunError.
+    A candidate that ngspice cannot solve, in its batch deck and alone, is
+    returned unsolved with ngspice's message; a deck that cannot be written
+    still stops the evaluation.
     """
     if not candidates:
         raise EvaluateError("no candidate to evaluate")
@@ -201,16 +257,25 @@ def evaluate(candidates, folder, command, psrr_corners, jobs=None):
     # one batch per bench
     figures = [{} for _ in candidates]
     infeasible = [[] for _ in candidates]
+    unsolved = [[] for _ in candidates]
     cost = Cost()
     for bench in SEARCH_BENCHES:
         decks, members = bench_decks(bench, candidates, groups, plans, folder, command, jobs)
-        batch = runner.run(decks, parallel=jobs)
+
+        def alone(deck, position):
+            return search_deck(bench, deck.corner, [deck.candidates[position]],
+                               alone_folder(deck, position), command)
+
+        batch = run_apart(decks, jobs, alone)
         cost.simulations += batch.simulations
         cost.cpu_seconds += batch.cpu_seconds
         cost.cpu_per_bench[bench] = batch.cpu_seconds
         for deck, chunk, outcomes in zip(decks, members, batch.outcomes):
             label = PSRR_PREFIX + deck.corner.name if bench == "psrr" else deck.corner.name
             for index, outcome in zip(chunk, outcomes):
+                if isinstance(outcome, Unsolved):
+                    unsolved[index].append(f"{deck.corner.name}: {bench}: {outcome.message}")
+                    continue
                 figures[index].setdefault(label, {}).update(outcome.values)
                 if not outcome.feasible:
                     infeasible[index].append((deck.corner.name, f"{bench}: {outcome.reason}"))
@@ -219,6 +284,9 @@ def evaluate(candidates, folder, command, psrr_corners, jobs=None):
     search_names = list(corners.SEARCH_CORNERS)
     evaluations = []
     for index, key in enumerate(keys):
+        if unsolved[index]:
+            evaluations.append(unsolved_evaluation(rows, names, figures[index], unsolved[index]))
+            continue
         psrr_names = [corner.name for corner in plans[key]["psrr"]]
         summary, margins = summarise(rows, names, figures[index], infeasible[index],
                                      search_names, psrr_names)

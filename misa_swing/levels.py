@@ -14,8 +14,9 @@ import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from misa_swing import benches, cli, corners, netlist, runner, wire
+from misa_swing import benches, corners, netlist, runner, wire
 from misa_swing.corners import CornerError
+from misa_swing.revision import commit
 from misa_swing.runner import RunError
 
 ROOT = corners.ROOT
@@ -733,7 +734,7 @@ def render(scheme, rows, corner_list, batch, command):
         sources = [["Deck", f"`{scheme.source}`, sha256 {digest(scheme.body)}"]]
     lines += table(["Item", "Value"], [
         ["Command", f"`{command}`"],
-        ["Commit", cli.commit()],
+        ["Commit", commit()],
         ["Module", "`misa_swing/levels.py`"],
         *sources,
         ["Simulations", f"{batch.simulations} operating points in {len(batch.decks)} decks"],

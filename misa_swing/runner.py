@@ -84,9 +84,10 @@ class Outcome:
 @dataclass
 class Batch:
     decks:       list[Deck]
-    outcomes:    list[list[Outcome]] = field(default_factory=list)
+    outcomes:    list[list[Outcome] | None] = field(default_factory=list)
     simulations: int = 0
     cpu_seconds: float = 0.0
+    errors:      list[str | None] = field(default_factory=list)   # with keep_going, per deck
 
 
 # ------------------------------------------------------------------------------
@@ -185,16 +186,21 @@ def stepped_wire(command):
 # ------------------------------------------------------------------------------
 
 def prepare(bench, corner, candidates, folder, command, mismatch=False, seed=None,
-            scale=wire.NOMINAL, search=False, stepped_wire_model=False, max_step_ps=None):
+            scale=wire.NOMINAL, search=False, stepped_wire_model=False,
+            max_step_ps=benches.MAX_STEP_PS):
     """Write one deck that loads the corner once and steps through candidates.
 
     seed fixes ngspice's random numbers, so that a mismatch section draws the
     same sample in every deck; scale changes the wire's drawn sizes. search
     renders the bench's search form. stepped_wire_model lets the candidates
     differ in wire, each stepping the pi3's totals with its sizes.
+    max_step_ps may only restate the benches' fixed maximum step.
     """
     if not candidates:
         raise RunError(f"{bench} deck at corner {corner.name}: no candidate")
+    if max_step_ps != benches.MAX_STEP_PS:
+        raise RunError(f"{bench} deck at corner {corner.name}: maximum step {max_step_ps!r} ps "
+                       f"asked, and every bench runs at {benches.MAX_STEP_PS} ps")
     folder = Path(folder)
     if folder.exists():
         # only an earlier run folder is cleared, never a folder of other files
@@ -234,7 +240,7 @@ def prepare(bench, corner, candidates, folder, command, mismatch=False, seed=Non
     setup += [f".param {name}={number(value)}" for name, value in parameters[0].items()]
     setup += [".include cells.spice", ".include wire_pi3.sp"]
     steps = [{name: number(value) for name, value in values.items()} for values in parameters]
-    form = benches.ToolForm(setup=setup, candidates=steps, max_step_ps=max_step_ps)
+    form = benches.ToolForm(setup=setup, candidates=steps)
     (folder / DECK).write_text(benches.render(bench, command, form, search=search))
     return Deck(bench, corner, folder, list(candidates), search=search)
 
@@ -383,8 +389,12 @@ def collect(deck, task):
 # Batch
 # ------------------------------------------------------------------------------
 
-def run(decks, parallel=None, progress=None):
-    """Run every deck, as many at once as there are cores, one thread each."""
+def run(decks, parallel=None, progress=None, keep_going=False):
+    """Run every deck, as many at once as there are cores, one thread each.
+
+    A deck that fails stops the batch with RunError, unless keep_going is
+    set, in which case its outcomes are None and its error is kept.
+    """
     os.environ["PDK"] = KIT
     os.environ["OMP_NUM_THREADS"] = "1"
     logging.getLogger("spicelib").setLevel(logging.CRITICAL)
@@ -411,7 +421,15 @@ def run(decks, parallel=None, progress=None):
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     batch = Batch(decks=list(decks))
-    batch.outcomes = [collect(deck, task) for deck, task in zip(decks, tasks)]
+    for deck, task in zip(decks, tasks):
+        try:
+            batch.outcomes.append(collect(deck, task))
+            batch.errors.append(None)
+        except RunError as error:
+            if not keep_going:
+                raise
+            batch.outcomes.append(None)
+            batch.errors.append(str(error))
     batch.simulations = sum(len(deck.candidates) for deck in decks)
     batch.cpu_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return batch

@@ -18,9 +18,10 @@ from pathlib import Path
 
 import numpy as np
 
-from misa_swing import benches, cli, corners, levels, netlist, post, prbs, runner, wire
+from misa_swing import benches, corners, levels, netlist, post, prbs, runner, wire
 from misa_swing.corners import CornerError
 from misa_swing.kit import KIT
+from misa_swing.revision import commit
 
 COMMAND  = "python -m misa_swing.rxcheck"
 PARALLEL = 4          # ngspice runs at once, one thread each
@@ -852,7 +853,7 @@ class CornerThresholds:
 
 
 def thresholds(sizes_path, name, runs_folder, command, jobs=PARALLEL):
-    revision = cli.commit()
+    revision = commit()
     sizes = netlist.load_sizes(sizes_path)
     digest = cells_digest(sizes)
     points = signoff_corners()
@@ -1123,7 +1124,7 @@ def hold_name(corner, case, max_step_ns):
 
 
 def longhold(sizes_path, name, runs_folder, command, jobs=PARALLEL):
-    revision = cli.commit()
+    revision = commit()
     sizes = netlist.load_sizes(sizes_path)
     digest = cells_digest(sizes)
     points = signoff_corners(HOLD_CORNERS)
@@ -1441,7 +1442,7 @@ def powerup_name(corner, level):
 
 
 def powerup(sizes_path, name, runs_folder, command, jobs=PARALLEL):
-    revision = cli.commit()
+    revision = commit()
     sizes = netlist.load_sizes(sizes_path)
     digest = cells_digest(sizes)
     bias = has_bias(sizes, command)

@@ -13,8 +13,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from misa_swing import benches, cli, netlist, post, prbs, runner, rxcheck, wire
+from misa_swing import benches, netlist, post, prbs, runner, rxcheck, wire
 from misa_swing.corners import CornerError
+from misa_swing.revision import commit
 from misa_swing.rxcheck import CheckError, Job, control_block, number, pwl, table
 
 COMMAND  = "python -m misa_swing.rxstudy"
@@ -830,7 +831,7 @@ def best_point(figures):
 
 
 def sweep(sizes_path, name, runs_folder, command, widths, sources, jobs=PARALLEL):
-    revision = cli.commit()
+    revision = commit()
     sizes = netlist.load_sizes(sizes_path)
     if not rxcheck.has_bias(sizes, command):
         raise CheckError(f"the receiver of {sizes_path} has no bias node {rxcheck.BIAS_NODE}")
@@ -878,7 +879,7 @@ def sweep(sizes_path, name, runs_folder, command, widths, sources, jobs=PARALLEL
 # ------------------------------------------------------------------------------
 
 def study(step, sizes_path, name, runs_folder, command, corner_names=None, jobs=PARALLEL):
-    revision = cli.commit()
+    revision = commit()
     sizes = netlist.load_sizes(sizes_path)
     digest = rxcheck.cells_digest(sizes)
     points = rxcheck.signoff_corners(corner_names)

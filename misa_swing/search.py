@@ -27,6 +27,15 @@ PENALTY      = 1e9          # objective of a candidate that did not switch
 MARGIN_SHARE = 0.05         # least margin of the winner, as a share of each limit
 FINALISTS    = 5
 SWITCHING    = "switching"  # constraint of a candidate whose dout never moved
+UNSOLVED     = "unsolved"   # ngspice could not solve the candidate, even alone
+NO_MESSAGE   = "ngspice failed and left no message"
+
+# Candidates ngspice cannot solve: more than 4 of the first 40, or more than
+# 10 % of those after the 40th, stop the search, because the bench is then
+# more likely at fault than the candidates.
+EARLY_CANDIDATES = 40
+EARLY_UNSOLVED   = 4
+LATE_PERCENT     = 10
 
 # The bench sets the bit rate, so the data_rate row's margin is zero by
 # construction; it is met exactly rather than by a share of its limit.
@@ -50,6 +59,13 @@ class Outcome:
     feasible:   bool = True       # False: dout did not switch at some corner
     reason:     str = ""
     worst:      dict = field(default_factory=dict)   # row name to (value, corner)
+    solved:     bool = True       # False: ngspice failed on it in its batch and alone
+
+
+def unsolvable(limits, message):
+    """The outcome of a candidate ngspice cannot solve: every row short by infinity."""
+    return Outcome((math.inf, math.inf), {row: -math.inf for row in limits}, dict(limits),
+                   False, message.strip() or NO_MESSAGE, {}, solved=False)
 
 
 @dataclass
@@ -80,25 +96,35 @@ class Point:
         return total
 
     def violated(self):
+        if not self.outcome.solved:
+            return [UNSOLVED]
         rows = [row for row, margin in self.outcome.margins.items() if margin < 0]
         return rows if self.outcome.feasible else [SWITCHING, *rows]
 
     @property
     def passes(self):
-        return self.outcome.feasible and not self.violated() and self.verified is not False
+        return (self.outcome.solved and self.outcome.feasible and not self.violated()
+                and self.verified is not False)
 
     def to_json(self):
         return {"label": self.label, "phase": self.phase, "topology": self.topology,
                 "values": self.values, "objectives": list(self.outcome.objectives),
                 "margins": self.outcome.margins, "limits": self.outcome.limits,
                 "feasible": self.outcome.feasible, "reason": self.outcome.reason,
-                "worst": self.outcome.worst}
+                "worst": self.outcome.worst, "solved": self.outcome.solved}
 
     @classmethod
     def from_json(cls, data):
+        # points written before unsolved candidates were kept are all solved
+        solved = data.get("solved", True)
+        if not isinstance(solved, bool):
+            raise ValueError(f"solved is {solved!r}")
+        if not solved and (data["feasible"] is not False or not str(data["reason"]).strip()):
+            raise ValueError("an unsolved point must be infeasible and carry ngspice's message")
         outcome = Outcome(tuple(data["objectives"]), data["margins"], data["limits"],
                           data["feasible"], data["reason"],
-                          {row: tuple(entry) for row, entry in data.get("worst", {}).items()})
+                          {row: tuple(entry) for row, entry in data.get("worst", {}).items()},
+                          solved)
         return cls(data["label"], data["phase"], data["topology"], data["values"], outcome)
 
 
@@ -126,8 +152,9 @@ def dominates(first, second):
 
 
 def pareto(points):
-    """Points no other point dominates, by energy then delay."""
-    front = [point for point in points if not any(dominates(other, point) for other in points)]
+    """Points no other point dominates, by energy then delay; unsolved points never."""
+    solved = [point for point in points if point.outcome.solved]
+    front = [point for point in solved if not any(dominates(other, point) for other in solved)]
     return sorted(front, key=lambda point: point.outcome.objectives)
 
 
@@ -212,6 +239,8 @@ def bounds(variables):
 
 def constraint_vector(outcome, rows):
     """Shortfall of each row as a share of its limit, positive where violated."""
+    if not outcome.solved:
+        return [math.inf] * (len(rows) + 1)
     vector = [0.0 if outcome.feasible else 1.0]
     for row in rows:
         margin, limit = outcome.margins[row], outcome.limits[row]
@@ -246,7 +275,7 @@ class State:
                 try:
                     data = json.loads(line)
                     target.append(Point.from_json(data) if name == POINTS else data)
-                except (json.JSONDecodeError, KeyError, TypeError):
+                except (json.JSONDecodeError, KeyError, TypeError, ValueError):
                     raise SearchError(f"{path}:{number}: garbled line") from None
         return state
 
@@ -278,6 +307,68 @@ def check_outcomes(outcomes, count):
 
 
 # ------------------------------------------------------------------------------
+# Unsolved candidates
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class UnsolvedCount:
+    early:        int             # candidates among the first 40
+    early_failed: int
+    late:         int             # candidates after the 40th
+    late_failed:  int
+    last:         Point | None    # the latest unsolved candidate
+
+    @property
+    def failed(self):
+        return self.early_failed + self.late_failed
+
+    @property
+    def count(self):
+        return self.early + self.late
+
+
+def count_unsolved(points):
+    """Candidates and unsolved candidates, among the first 40 and after them.
+
+    An NSGA-II point whose candidate was judged before took the earlier
+    outcome and was not simulated, so it is not counted again. A repeated
+    Optuna trial was simulated again and counts.
+    """
+    seen = set()
+    early = early_failed = late = late_failed = 0
+    last = None
+    for point in points:
+        key = point_key(point.topology, point.values)
+        if point.phase == "nsga2" and key in seen:
+            continue
+        seen.add(key)
+        failed = not point.outcome.solved
+        if failed:
+            last = point
+        if early < EARLY_CANDIDATES:
+            early, early_failed = early + 1, early_failed + failed
+        else:
+            late, late_failed = late + 1, late_failed + failed
+    return UnsolvedCount(early, early_failed, late, late_failed, last)
+
+
+def check_unsolved(points):
+    """Stop when too many candidates could not be solved by ngspice."""
+    tally = count_unsolved(points)
+    if tally.early_failed > EARLY_UNSOLVED:
+        why = (f"{tally.early_failed} of the first {tally.early} candidates, more than "
+               f"{EARLY_UNSOLVED} of the first {EARLY_CANDIDATES}")
+    elif 100 * tally.late_failed > LATE_PERCENT * tally.late:
+        why = (f"{tally.late_failed} of the {tally.late} candidates after the "
+               f"{EARLY_CANDIDATES}th, more than {LATE_PERCENT} %")
+    else:
+        return tally
+    last = tally.last
+    raise SearchError(f"ngspice could not solve {why}, so the benches are suspect; the latest, "
+                      f"point {last.label} ({last.topology}): {last.outcome.reason}")
+
+
+# ------------------------------------------------------------------------------
 # Optuna
 # ------------------------------------------------------------------------------
 
@@ -296,6 +387,7 @@ def open_study(folder, seed):
 
 def explore(state, space, evaluate, topologies, trials, seed, batch, progress=None):
     """Optuna's TPE sampler over every topology, until the study holds `trials` finished trials."""
+    check_unsolved(state.points)
     study, sampler_seed = open_study(state.folder, seed)
     stale = study.get_trials(deepcopy=False, states=(TrialState.RUNNING,))
     done = len(study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,)))
@@ -319,6 +411,7 @@ def explore(state, space, evaluate, topologies, trials, seed, batch, progress=No
                 trial.set_constraint(name, value)
             study.tell(trial, objective_values(outcome))
             state.add(Point(f"optuna {trial.number}", "optuna", topology, values, outcome))
+        check_unsolved(state.points)
         done += count
         if progress:
             progress(count)
@@ -410,6 +503,7 @@ def refine(state, space, evaluate, topology, generations, population, seed, prog
         for index, ((name, values), outcome) in enumerate(zip(chosen, outcomes)):
             state.add(Point(f"nsga2 {generation}.{index}", "nsga2", name, values, outcome))
         path.write_bytes(pickle.dumps((algorithm, topology, rows)))
+        check_unsolved(state.points)
         if progress:
             progress(len(chosen))
     return algorithm

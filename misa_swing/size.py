@@ -18,8 +18,6 @@ from misa_swing import evaluate as evaluating
 from misa_swing.space import SpaceError, load_space
 
 ROOT = corners.ROOT
-LIMITS = ROOT / "signoff/swing_link.limits.toml"
-PROJECT_ROWS = ROOT / "signoff/swing_link.toml"
 
 # MJ hand point: the widths a reproduction searches
 REPRODUCED = ("driver.boost.wn", "driver.boost.wp", "driver.out.wn", "driver.out.wp")
@@ -116,24 +114,38 @@ def hand_evaluator(objective, hand_space, folder, command, jobs=None, record=Non
                                 work / f"prbs{number:02d}", command)
                  for number, group in enumerate(groups)]
         decks.append(runner.prepare("idle", corner, candidates, work / "idle", command))
-        batch = runner.run(decks, parallel=jobs)
+
+        def alone(deck, position):
+            return runner.prepare(deck.bench, corner, [deck.candidates[position]],
+                                  evaluating.alone_folder(deck, position), command)
+
+        batch = evaluating.run_apart(decks, jobs, alone)
         if record is not None:
             record(batch)
 
         figures = [{} for _ in candidates]
         feasible = [True] * len(candidates)
         reasons = [[] for _ in candidates]
+        unsolved = [[] for _ in candidates]
         placed = [(group, results) for group, results in zip(groups, batch.outcomes[:-1])]
         placed.append((list(range(len(candidates))), batch.outcomes[-1]))
-        for group, results in placed:
+        for deck, (group, results) in zip(decks, placed):
             for index, result in zip(group, results):
+                if isinstance(result, evaluating.Unsolved):
+                    unsolved[index].append(f"{corner.name}: {deck.bench}: {result.message}")
+                    continue
                 figures[index].update(result.values)
                 if not result.feasible:
                     feasible[index] = False
                     reasons[index].append(result.reason)
-        return [hand_outcome(objective, values, ok, "; ".join(why))
-                for values, ok, why in zip(figures, feasible, reasons)]
+        return [search.unsolvable(hand_limits(objective), "; ".join(failed)) if failed
+                else hand_outcome(objective, values, ok, "; ".join(why))
+                for values, ok, why, failed in zip(figures, feasible, reasons, unsolved)]
     return evaluate
+
+
+def hand_limits(objective):
+    return {name: limit for name, (_, limit, _) in objective.limits.items()}
 
 
 def hand_outcome(objective, values, feasible=True, reason=""):
@@ -246,8 +258,9 @@ def point_rows(point):
     lines = ["| Row | Worst | Corner | Limit | Margin |", "|-----|-------|--------|-------|--------|"]
     for row, margin in point.outcome.margins.items():
         value, corner = point.outcome.worst.get(row, (None, "-"))
-        lines.append(f"| {row} | {number(value)} | {corner} | {point.outcome.limits[row]:g} | "
-                     f"{number(margin)}{'' if margin >= 0 else ' (violated)'} |")
+        shown = f"{number(margin)}{'' if margin >= 0 else ' (violated)'}" if point.outcome.solved \
+            else "unsolved"
+        lines.append(f"| {row} | {number(value)} | {corner} | {point.outcome.limits[row]:g} | {shown} |")
     return lines
 
 
@@ -293,6 +306,14 @@ def report(header, result, timing=None, left_out=(), verified=(), plot_name=None
     for topology in sorted({point.topology for point in result.points}):
         own = [point for point in result.points if point.topology == topology]
         lines += [f"### {topology} ({len(own)} points)", "", *pareto_table(own), ""]
+    failed = [point for point in result.points if not point.outcome.solved]
+    if failed:
+        lines += ["The candidates below could not be solved by ngspice, in their batch deck or "
+                  "alone, and are on no front. Each is given with ngspice's message.", "",
+                  "| Point | Topology | ngspice |", "|-------|----------|---------|"]
+        lines += [f"| {point.label} | {point.topology} | {cell(point.outcome.reason)} |"
+                  for point in failed]
+        lines.append("")
     if plot_name:
         lines += [f"![Energy against delay]({plot_name})", ""]
     section += 1
@@ -321,8 +342,21 @@ def report(header, result, timing=None, left_out=(), verified=(), plot_name=None
     return "\n".join(lines).rstrip() + "\n"
 
 
+def cell(text):
+    return " ".join(text.replace("|", "/").split())
+
+
+def unsolved_text(points):
+    tally = search.count_unsolved(points)
+    return (f"{tally.failed} of {tally.count} candidates could not be solved by ngspice "
+            f"({tally.early_failed} of the first {tally.early}, {tally.late_failed} of the "
+            f"{tally.late} after them)")
+
+
 def shortfall(point):
     """Rows a point violates, or failing that the rows inside the winner's margin."""
+    if not point.outcome.solved:
+        return f"could not be solved by ngspice ({point.outcome.reason})"
     violated = point.violated()
     if violated:
         return f"violates {', '.join(violated)}"
@@ -358,6 +392,8 @@ class Ledger:
 def outcome_of(evaluation):
     names = list(evaluation.margins)
     limits = {name: worst.row.limit for name, worst in zip(names, evaluation.summary.worst)}
+    if not evaluation.solved:
+        return search.unsolvable(limits, evaluation.reason)
     worst = {name: (worst.value, worst.corner) for name, worst in zip(names, evaluation.summary.worst)}
     return search.Outcome(tuple(evaluation.objectives), dict(evaluation.margins), limits,
                           evaluation.feasible, evaluation.reason, worst)
@@ -403,6 +439,14 @@ def timed_batch(state_folder, space, topologies, evaluate, costs, budget, count,
         return json.loads(path.read_text())
     chosen = timing_draws(space, topologies, count, seed)
     outcomes = evaluate(chosen)
+
+    # A hand point is a known circuit, so a failure there is the bench's.
+    # Nothing is kept, and a resumed run times the batch again.
+    for (topology, _), outcome in zip(chosen[:len(topologies)], outcomes):
+        if not outcome.solved:
+            raise SizeError(f"ngspice cannot solve the hand point of {topology}, so the benches "
+                            f"are at fault: {outcome.reason}")
+
     state = search.State.open(state_folder)
     for index, ((topology, values), outcome) in enumerate(zip(chosen, outcomes)):
         state.add(search.Point(f"timing {index}", "timing", topology, values, outcome))
@@ -411,6 +455,7 @@ def timed_batch(state_folder, space, topologies, evaluate, costs, budget, count,
     timing = {"candidates": budget, "per_bench": per_bench,
               "expected_cpu_s": sum(per_bench.values()) * budget, "measured_cpu_s": 0.0}
     path.write_text(json.dumps(timing) + "\n")
+    search.check_unsolved(state.points)
     return timing
 
 
@@ -444,7 +489,7 @@ def main(arguments, command, revision):
     evaluate = search_evaluator(space, folder, command, psrr_corners, ledger, arguments.jobs, costs)
     budget = trials + generations * population
     timing = timed_batch(folder, space, topologies, evaluate, costs, budget, arguments.batch, seed)
-    rows = aggregate.load_rows(LIMITS, PROJECT_ROWS)
+    rows = aggregate.link_rows()
 
     def verify(point):
         sizes = space.candidate(point.topology, point.values)
@@ -470,6 +515,7 @@ def main(arguments, command, revision):
               ("Counts", f"{optuna_done} Optuna trials, "
                          f"{len([p for p in result.points if p.phase == 'nsga2'])} NSGA-II candidates "
                          f"on {result.leading}, {len(result.points)} candidates in all"),
+              ("Unsolved", unsolved_text(result.points)),
               ("Simulations", f"{ledger.simulations} decks' candidates, {ledger.cpu_seconds:.0f} s of CPU")]
     search.plot(result.points, folder / "pareto.png", f"misa-swing size {arguments.name} at {revision}")
     extra = []
@@ -513,6 +559,7 @@ def reproduce(arguments, command, space, folder, ledger, items, trials, generati
               ("Searched", ", ".join(REPRODUCED) + ", every other size at the hand point"),
               ("Budget", f"{trials} Optuna trials, {generations} NSGA-II generations of {population}"),
               ("Counts", f"{len(result.points)} candidates"),
+              ("Unsolved", unsolved_text(result.points)),
               ("Simulations", f"{ledger.simulations} decks' candidates, {ledger.cpu_seconds:.0f} s of CPU")]
     search.plot(result.points, folder / "pareto.png", f"misa-swing size {arguments.name}")
     extra, landed = [], False

@@ -155,12 +155,19 @@ def test_non_switching_candidate_is_infeasible(tmp_path):
     assert set(cost.cpu_per_bench) == set(evaluate.SEARCH_BENCHES)
 
 
-def test_ngspice_error_stops_the_evaluation(tmp_path, monkeypatch):
+def test_ngspice_error_makes_the_candidate_unsolved(tmp_path, monkeypatch):
     points = evaluate.corner_points()
     points["ff_hot"] = dataclasses.replace(points["ff_hot"], section="mos_nowhere")
     monkeypatch.setattr(evaluate, "corner_points", lambda: points)
-    with pytest.raises(runner.RunError, match="at corner ff_hot"):
-        evaluate.evaluate([design()], tmp_path, "test", PSRR_CORNERS, jobs=JOBS)
+    found, cost = evaluate.evaluate([design()], tmp_path, "test", PSRR_CORNERS, jobs=JOBS)
+    result = found[0]
+    assert not result.solved and not result.feasible
+    assert result.reason.startswith("ff_hot: prbs: ") and "at corner ff_hot" in result.reason
+    assert "ff_hot: idle: " in result.reason
+    assert set(result.margins.values()) == {-math.inf}
+    # each failed ff_hot deck ran once more alone
+    assert (tmp_path / "prbs" / "alone" / "ff_hot_group0_part0_0" / runner.DECK).is_file()
+    assert cost.simulations == 10 + 2
 
 
 def test_rows_left_out_are_reported():

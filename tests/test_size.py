@@ -130,8 +130,6 @@ def test_report_names_the_least_violating_points():
 @pytest.mark.parametrize("bench", ["prbs", "hold", "psrr"])
 def test_verify_decks_take_the_maximum_step(bench):
     from misa_swing import benches
-    stepped = benches.render(bench, "test", benches.ToolForm(setup=[], max_step_ps=20))
-    plain = benches.render(bench, "test", benches.ToolForm(setup=[]))
-    tran = [line for line in stepped.splitlines() if line.startswith("tran ")]
-    assert tran and all(line.endswith("n 0 20p") for line in tran)
-    assert not any(line.endswith(" 0 20p") for line in plain.splitlines() if line.startswith("tran "))
+    deck = benches.render(bench, "test", benches.ToolForm(setup=[]))
+    tran = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert tran and all(line.endswith(f"n 0 {benches.SEARCH_MAX_STEP_PS}p") for line in tran)

@@ -7,6 +7,10 @@
 * other level and {{ body }} bits of PRBS7. The links hz and lo get one bit of the
 * other level and then return to the held level for the rest of the run. The
 * waveforms go to {{ "hold_N.raw" if tool else "hold_waves.txt" }} for python3 -m misa_swing.post hold.
+*
+* The transient has a maximum step of {{ max_step_ps }} ps. Without one, ngspice
+* limits the step to TSTEP (2 ps), and the grd_kick driver then stalls
+* ngspice at ss_cold.
 * ------------------------------------------------------------------------------
 
 {{ batch.setup(tool, setup) -}}
@@ -50,13 +54,13 @@ Esrc{{ link.suffix }} src{{ link.suffix }} 0 pat{{ link.suffix }} 0 {vdd}
 {% set probes %}{% for link in links %}v(din_{{ link.suffix }}) v(dout_{{ link.suffix }}) {% endfor %}v(vdd){% endset %}
 {% call(index) batch.control(tool, candidates) %}
 {% if tool %}
-tran 2p {{ stop_ns }}n{{ tran_tail }}
+tran 2p {{ stop_ns }}n 0 {{ max_step_ps }}p
 write hold_{{ index }}.raw {{ probes }}
 {% else %}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 2p {{ stop_ns }}n
+tran 2p {{ stop_ns }}n 0 {{ max_step_ps }}p
 wrdata hold_waves.txt {{ probes }}
 {% endif %}
 {% endcall %}

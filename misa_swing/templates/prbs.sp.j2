@@ -26,9 +26,12 @@
 {% if search %}
 *
 * The pattern is the window of PRBS7 that holds its longest runs and the
-* edge after each. The transient has a maximum step of {{ max_step_ps }} ps, because the
-* grd_kick driver stalls ngspice at ss_cold without one.
+* edge after each.
 {% endif %}
+*
+* The transient has a maximum step of {{ max_step_ps }} ps. Without one, ngspice
+* limits the step to TSTEP (2 ps), and the grd_kick driver then stalls
+* ngspice at ss_cold.
 * ------------------------------------------------------------------------------
 
 {{ batch.setup(tool, setup) -}}
@@ -63,13 +66,13 @@ Cload dout    0       {{ load_ff }}f
 
 {% call(index) batch.control(tool, candidates) %}
 {% if tool %}
-tran 2p {{ stop_ns }}n{{ tran_tail }}
+tran 2p {{ stop_ns }}n 0 {{ max_step_ps }}p
 write prbs_{{ index }}.raw v(din) v(dout) v(wire_in) i(vdd) v(vdd)
 {% else %}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 2p {{ stop_ns }}n{{ tran_tail }}
+tran 2p {{ stop_ns }}n 0 {{ max_step_ps }}p
 {% if drawn %}
 let wire_in = v(xlink.{{ far_node }})
 wrdata prbs_waves.txt v(din) v(dout) wire_in i(vdd) v(vdd)

@@ -20,10 +20,12 @@
 * The reference link keeps vdd steady. The others get a {{ step_mv }} mV step up
 * or a {{ step_mv }} mV step down ({{ edge_ps }} ps edges, at {{ step_ns }} ns). The wire is read at
 * each receiver input at bit ends, against the reference link. The waveforms
-* go to psrr_N.raw. The ripple link of the sign-off deck is left out, and the
-* transient has a maximum step of {{ max_step_ps }} ps, as in the search form of the
-* prbs bench.
+* go to psrr_N.raw. The ripple link of the sign-off deck is left out.
 {% endif %}
+*
+* The transient has a maximum step of {{ max_step_ps }} ps. Without one, ngspice
+* limits the step to TSTEP (2 ps), and the grd_kick driver then stalls
+* ngspice at ss_cold.
 {% if drawn %}
 *
 * Each link is an extracted swing_link, which holds the driver, the drawn
@@ -79,13 +81,13 @@ Cload_{{ link }} dout_{{ link }}    0                  {{ load_ff }}f
 {% endif %}
 {% call(index) batch.control(tool, candidates) %}
 {% if tool %}
-tran 2p {{ stop_ns }}n{{ tran_tail }}
+tran 2p {{ stop_ns }}n 0 {{ max_step_ps }}p
 write psrr_{{ index }}.raw {{ vectors }}
 {% else %}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 2p {{ stop_ns }}n{{ tran_tail }}
+tran 2p {{ stop_ns }}n 0 {{ max_step_ps }}p
 {% if drawn %}
 {% for link in links %}
 let wire_{{ link }} = v(xlink_{{ link }}.{{ far_node }})

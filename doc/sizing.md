@@ -48,7 +48,39 @@ value. The rows the search cannot measure are listed in each report (the bits
 checked, because the search pattern is shorter, and the ripple coefficient,
 because the search deck has no ripple link). A candidate whose dout never
 switches is infeasible, with its bit errors at the bits checked and its delay
-as no edge. A deck error, an ngspice error or an unparsed line stops the run.
+as no edge.
+
+A candidate that ngspice cannot solve (no operating point, a time step too
+small, or any other failure of its batch deck) is run once more in a deck of
+its own. That deck is written with exactly the settings of the batch deck,
+which are those of the verify and sign-off decks: the same options and the
+same 20 ps maximum step, with no other integration method or tolerance. The
+rerun therefore separates an effect of the batch and can never make feasible
+a point that verify and sign-off cannot solve (design-review finding 28). A
+candidate that fails alone too is unsolved. Each of its constraints is an
+infinite shortfall, it is on no Pareto front and is never a finalist or the
+winner, and ngspice's message is kept with it in the points file and in the
+report, whose header counts such candidates. A rerun that fails with a
+missing or unreadable message is unsolved in the same way.
+
+The search stops with an error in the cases below, because the benches are
+then more likely at fault than the candidates.
+
+| Case | Stops when |
+|------|------------|
+| candidates 1 to 40 | more than 4 are unsolved |
+| candidates from the 41st on | more than 10 % of them are unsolved |
+| hand point of a topology in the timed batch | it is unsolved |
+| 45-corner verify of a final point | any deck fails |
+| deck that cannot be written | always |
+
+Candidates are counted in the order they were evaluated, the timed batch
+first, and an NSGA-II candidate that takes an earlier outcome is not counted
+again. The counts are checked after every batch, and a stopped run that is
+resumed stops again before it simulates. Note that one unsolved candidate
+among the 41st to the 49th already exceeds 10 % of the candidates after the
+40th, so the search stops there. An unsolved hand point leaves no timed batch
+behind, and a resumed run times the batch again.
 
 ## 3. Search
 
@@ -160,7 +192,7 @@ The same short search was run again from the start with the mended search
 (commit d5a7803, `--finalists 0`). It stopped in its third batch of Optuna
 trials, after 8 timed candidates and 16 trials, because ngspice could not
 find the operating point of one grd_kick candidate at ss_cold ("Transient op
-failed, timestep too small"). A deck error stops the search by design
+failed, timestep too small"). A deck error then stopped the search
 (design-review finding 5), so the run wrote no report and none is kept. The
 candidate has a 25.9 um kick PMOS, a 25.2 um clamp, a 27.7 um switch and a
 35.2 um pull-down (hand point 16, 20, 16 and 20 um), a 0.27 um hold device
@@ -168,11 +200,13 @@ candidate has a 25.9 um kick PMOS, a 25.2 um clamp, a 27.7 um switch and a
 `batch004/prbs/ss_cold_group0_part0`, third candidate. Its timed batch measured 80.9 s, 19.8 s and 55.5 s of
 CPU per candidate for prbs, idle and psrr, close to the first run's.
 
-The search therefore cannot yet cover grd_kick's whole space: a corner of
-that space that ngspice cannot solve ends the run. A search over grd_kick
-needs either narrower bounds on the kick and clamp devices, worked out from
-the driver's operating point, or an operating-point aid in the search decks
-(for example `.nodeset` from the driver's held state). Neither is built.
+Such a candidate is now run alone and kept as unsolved (section 2), so one
+unsolvable corner of grd_kick's space no longer ends the run. The search still
+stops where such candidates pass the counts of section 2. Narrower bounds on
+the kick and clamp devices, worked out from the driver's operating point, or
+an operating-point aid in every deck (for example `.nodeset` from the
+driver's held state) would make fewer candidates unsolved. Neither is built,
+and the candidate above has not been run again.
 
 ## 7. What was run and what was not
 

@@ -62,6 +62,34 @@ kit's `.spiceinit` beside it, PDK=ihp-sg13g2 and OMP_NUM_THREADS=1. spicelib's
 has a time limit, so the size of a run is set only by its count of decks and
 candidates.
 
+Every transient runs with a maximum step of 20 ps (`tran 2p STOP 0 20p`), in
+the sign-off form, the tool's form and the search forms alike. Without a
+maximum step ngspice limits the step to TSTEP, here 2 ps, and the grd_kick
+driver then stalls ngspice at ss_cold. The step is one constant of the bench
+renderer (`MAX_STEP_PS`), and a rendered deck with a tran line that lacks it,
+gives another step or does not parse is an error before the deck is written.
+The idle bench solves only the operating point and has no transient. Verify
+runs made before this change ran their transients at the 2 ps step.
+
+The change from 2 ps to 20 ps moved the figures of the first link as listed
+below. The figures come from run max_step_signoff, which holds two signoff
+runs at commit 7fe75e9, before and after the change, and each row gives the
+largest change over every bench, corner and mismatch sample.
+
+| Figures | Largest change | Where | Tolerance |
+|---------|----------------|-------|-----------|
+| Delays and latency | +15.8 ps (+1.28 %) | prbs, ss_cold mismatch sample 5 | 1.5 % |
+| Delays and latency, mean models only | +7.0 ps (+0.64 %) | prbs_drawn, sf_cold | 1.5 % |
+| Swings | +0.72 mV | prbs_drawn `swing_max_v`, ff_cold | 1 mV |
+| Energy per bit | −0.47 % | prbs, ss_cold mismatch sample 5 | 1 % |
+| Supply coefficients | +0.0008 | psrr `step_coeff`, ff_cold | 0.001 |
+| Bit errors, bits checked, edges lost | none | every corner and sample | none |
+| Idle currents and held wire levels | none | every corner and sample | none |
+
+The sign-off passed the same 9 of 23 spec items in both runs, and the worst
+delay went from 1125.8 ps to 1124.6 ps at ss_cold. A transient now holds about
+a tenth of the time points (14,603 against 138,800 in the prbs deck at tt).
+
 ## 4. Figures and failures
 
 Each candidate's figures are printed as `misa: NAME = VALUE` lines between a
@@ -77,6 +105,13 @@ deck and the corner.
   missing or not finite
 - the post-processing cannot read the run, for example because din does not
   follow the pattern or a supply disturbance is not as defined
+
+Verify, the screen, the studies and sign-off stop on every one of these cases.
+The sizing search runs the candidates of a failed batch deck once more, each
+in a deck of its own with the same settings, and keeps a candidate that fails
+there too as unsolved, with ngspice's message. It stops with an error only on
+too many unsolved candidates, an unsolved hand point or a failed verify deck,
+as section 2 of the sizing search document gives.
 
 A link that simulates cleanly but never switches dout is an infeasible
 candidate and not an error. Its bit errors are set to the bits compared and its
