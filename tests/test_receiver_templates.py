@@ -84,7 +84,7 @@ def test_armed_bias_copies_the_hold_type_and_body():
     rx = netlist.render("swing_rx", sizes, "test")
     hold = [line.split() for line in drv.splitlines() if line.startswith("XMNH")]
     replica = [line.split() for line in rx.splitlines() if line.startswith("XMNR")]
-    assert len(hold) == 10 and len(replica) == 200
+    assert len(hold) == 10 and len(replica) == sizes["receiver"]["replica"]["count"] == 100
     for device in hold + replica:
         assert device[5] == "sg13_lv_nmos" and device[4] == "vss"
     assert {device[6] for device in hold} == {device[6] for device in replica}
@@ -96,3 +96,22 @@ def test_armed_receiver_has_unique_devices_and_no_multiplier():
     devices = [line.split()[0] for line in text.splitlines() if line.startswith("XM")]
     assert len(devices) == len(set(devices))
     assert not re.search(r"\bm\s*=", text)
+
+
+def test_armed_bias_counts_stay_whole_in_the_parametric_form():
+    sizes = sizes_of("armed")
+    text = netlist.render("swing_rx", sizes, "test", parametric=True)
+    assert sum(line.startswith("XMNR") for line in text.splitlines()) == sizes["receiver"]["replica"]["count"]
+    assert sum(line.startswith("XMCAP") for line in text.splitlines()) == sizes["receiver"]["decap"]["count"]
+    assert "receiver_replica_count" not in netlist.size_parameters(sizes)
+    assert "{receiver_replica_count}" not in text
+
+
+@pytest.mark.parametrize("value", [0, 2.5, True, "100"])
+def test_armed_bias_count_must_be_whole(value):
+    sizes = copy.deepcopy(sizes_of("armed"))
+    sizes["receiver"]["replica"]["count"] = value
+    with pytest.raises(netlist.SizesError, match="receiver_replica_count"):
+        netlist.render("swing_rx", sizes, "test")
+    with pytest.raises(netlist.SizesError, match="receiver_replica_count"):
+        netlist.render("swing_rx", sizes, "test", parametric=True)

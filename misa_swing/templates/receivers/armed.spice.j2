@@ -2,12 +2,17 @@
 *
 * A wire-gated NMOS pulls sb low when the wire rises, and a common-gate NMOS
 * from the wire pulls rb low when it falls. The common-gate device's gate vb
-* is the driver's hold stack copied at a far lower current density, fed by a
-* long PMOS current source, so vb sits 0.09 to 0.20 V above the wire's held
-* high level. The reset device is then nearly off with the wire high and has
-* that much more overdrive when the wire falls. Each latch node has a weak
-* PMOS pull-up gated by the other node, and a PMOS pair restores it for three
-* inverter delays after the other node falls.
+* is the driver's hold device copied in type, size and body connection and
+* stacked in series at a far lower current density, fed by a long PMOS
+* current source, so vb sits 0.09 to 0.20 V above the wire's held high level.
+* The reset device is then nearly off with the wire high and has that much
+* more overdrive when the wire falls. Each latch node has a weak PMOS pull-up
+* gated by the other node, and a PMOS pair restores it for three inverter
+* delays after the other node falls.
+*
+* The stack is kept short and fed a proportionally larger current, because at
+* -40 degC the nanoamp nodes of a long stack make ngspice's sparse matrix fill
+* in densely and each time step costs ten times as much.
 *
 * dout is driven straight from the latch. sb gates a strong pull-up and rbn
 * (rb inverted by a high-threshold inverter) a strong pull-down, and each is
@@ -19,12 +24,15 @@
 
 * bias
 {% for index in range(10) %}
-XMPR{{ index }} {{ "vb" if index == 9 else "rp%d" % (index + 1) }} vss {{ "vdd" if index == 0 else "rp%d" % index }} vdd sg13_lv_pmos w={{ um(r.source.wp) }} l={{ um(r.source.l) }} ng=1
+XMPR{{ index }} {{ "vb" if index == 9 else "rp%d" % (index + 1) }} vss {{ "vdd" if index == 0 else "rp%d" % index }} vdd sg13_lv_pmos w={{ um(r.source.wp) }} l={{ um(r.source.l) }} ng={{ r.source.ng_p }}
 {% endfor %}
-{% for index in range(200) %}
-XMNR{{ index }} {{ "vb" if index == 0 else "rc%d" % index }} vb {{ "vss" if index == 199 else "rc%d" % (index + 1) }} vss sg13_lv_nmos w={{ um(r.replica.wn) }} l={{ um(r.replica.ln) }} ng=1
+{% set last = r.replica.count - 1 %}
+{% for index in range(r.replica.count) %}
+XMNR{{ index }} {{ "vb" if index == 0 else "rc%d" % index }} vb {{ "vss" if index == last else "rc%d" % (index + 1) }} vss sg13_lv_nmos w={{ um(r.replica.wn) }} l={{ um(r.replica.ln) }} ng=1
 {% endfor %}
-XMCAP vss vb vss vss sg13_lv_nmos w={{ um(r.decap.w) }} l={{ um(r.decap.l) }} ng=1
+{% for index in range(r.decap.count) %}
+XMCAP{{ index }} vss vb vss vss sg13_lv_nmos w={{ um(r.decap.w) }} l={{ um(r.decap.l) }} ng=1
+{% endfor %}
 
 * set and reset
 XMNS sb wire_in vss     vss sg13_lv_nmos w={{ um(r.set.wn) }} l={{ um(r.l) }} ng={{ r.set.ng_n }}

@@ -47,31 +47,22 @@ The figures of every corner and held level are listed below.
 
 | Corner | din | dout at end | dout held after us | Total uA | Receiver uA | DC total uA | vb DC V | vb at end V | vb settles us | Result |
 |--------|-----|-------------|--------------------|----------|-------------|-------------|---------|-------------|---------------|--------|
-| tt | high | high | 0.187 | 0.1152 | 0.0418 | 0.1152 | 0.6578 | 0.6567 | 16.517 | pass |
-| tt | low | low | 0.000 | 0.0400 | 0.0376 | 0.0400 | 0.6578 | 0.6565 | 16.838 | pass |
-| ss_cold | high | high | 0.000 | 0.0645 | 0.0371 | 0.0645 | 0.7701 | 0.7695 | 15.641 | pass |
-| ss_cold | low | low | 0.000 | 0.0373 | 0.0371 | 0.0372 | 0.7701 | 0.7694 | 15.950 | pass |
-| ss_hot | high | high | 0.318 | 0.0989 | 0.0429 | 0.1029 | 0.6571 | 0.6367 | not settled | FAIL: vb not settled |
-| ss_hot | low | low | 0.000 | 0.0479 | 0.0364 | 0.0475 | 0.6571 | 0.6341 | not settled | FAIL: vb not settled |
-| ff_cold | high | high | 0.000 | 0.1934 | 0.0549 | 0.1934 | 0.6394 | 0.6393 | 11.839 | pass |
-| ff_cold | low | low | 0.000 | 0.0570 | 0.0535 | 0.0570 | 0.6393 | 0.6393 | 12.073 | pass |
-| ff_hot | high | high | 0.000 | 0.8329 | 0.3854 | 0.8369 | 0.5146 | 0.5124 | 17.741 | pass |
-| ff_hot | low | low | 0.000 | 0.7098 | 0.3880 | 0.7097 | 0.5145 | 0.5120 | 18.091 | pass |
-| sf_cold | high | high | 0.202 | 0.1143 | 0.0450 | 0.1143 | 0.7479 | 0.7477 | 13.324 | pass |
-| sf_cold | low | low | 0.000 | 0.0456 | 0.0449 | 0.0456 | 0.7479 | 0.7477 | 13.574 | pass |
-| fs_hot | high | high | 0.000 | 0.3413 | 0.2073 | 0.3484 | 0.5375 | 0.5301 | not settled | FAIL: vb not settled |
-| fs_hot | low | low | 0.000 | 0.1944 | 0.1304 | 0.1943 | 0.5374 | 0.5290 | not settled | FAIL: vb not settled |
+| tt | high | high | 0.186 | 0.1511 | 0.0777 | 0.1511 | 0.6592 | 0.6592 | 8.891 | pass |
+| tt | low | low | 0.000 | 0.0757 | 0.0733 | 0.0757 | 0.6592 | 0.6591 | 9.053 | pass |
+| ss_cold | high | high | 0.000 | 0.1013 | 0.0739 | 0.1013 | 0.7704 | 0.7704 | 8.353 | pass |
+| ss_cold | low | low | 0.000 | 0.0741 | 0.0739 | 0.0741 | 0.7704 | 0.7704 | 8.512 | pass |
+| ss_hot | high | high | 0.317 | 0.1265 | 0.0716 | 0.1265 | 0.6581 | 0.6579 | 13.319 | pass |
+| ss_hot | low | low | 0.000 | 0.0709 | 0.0594 | 0.0709 | 0.6580 | 0.6579 | 13.551 | pass |
+| ff_cold | high | high | 0.000 | 0.2450 | 0.1065 | 0.2450 | 0.6413 | 0.6413 | 6.410 | pass |
+| ff_cold | low | low | 0.000 | 0.1085 | 0.1050 | 0.1085 | 0.6413 | 0.6413 | 6.528 | pass |
+| ff_hot | high | high | 0.000 | 0.8801 | 0.4342 | 0.8801 | 0.5194 | 0.5194 | 9.733 | pass |
+| ff_hot | low | low | 0.000 | 0.7440 | 0.4222 | 0.7440 | 0.5194 | 0.5194 | 9.905 | pass |
+| sf_cold | high | high | 0.187 | 0.1586 | 0.0893 | 0.1586 | 0.7484 | 0.7484 | 7.219 | pass |
+| sf_cold | low | low | 0.000 | 0.0899 | 0.0892 | 0.0899 | 0.7484 | 0.7484 | 7.349 | pass |
+| fs_hot | high | high | 0.000 | 0.3787 | 0.2464 | 0.3787 | 0.5406 | 0.5406 | 11.406 | pass |
+| fs_hot | low | low | 0.000 | 0.2214 | 0.1574 | 0.2214 | 0.5406 | 0.5406 | 11.616 | pass |
 
-## 4. Failures
-
-The runs that could not be read or whose vb did not settle are listed below.
-
-- ss_hot held high: never settles within 5 mV of 0.6571 V, 0.6367 V at the end of the run
-- ss_hot held low: never settles within 5 mV of 0.6571 V, 0.6341 V at the end of the run
-- fs_hot held high: never settles within 5 mV of 0.5375 V, 0.5301 V at the end of the run
-- fs_hot held low: never settles within 5 mV of 0.5374 V, 0.5290 V at the end of the run
-
-## 5. Generation
+## 4. Generation
 
 The run is listed below. The report is generated, and a change is made in
 the module and never in the report.
@@ -79,10 +70,10 @@ the module and never in the report.
 | Item | Value |
 |------|-------|
 | Command | `python -m misa_swing.rxcheck powerup --sizes design/grd_kick.toml --name grd_kick_powerup --jobs 2` |
-| Commit | 1b1dbc4, with uncommitted changes |
+| Commit | 7fe75e9, with uncommitted changes |
 | Sizes | `design/grd_kick.toml` |
-| Cells | sha256 0218a717aa19 of the rendered swing_drv, swing_rx and wire_pi3 |
+| Cells | sha256 7cbba945a0a5 of the rendered swing_drv, swing_rx and wire_pi3 |
 | Module | `misa_swing/rxcheck.py` |
 | Simulations | 14 ngspice runs, one thread each, at most 2 at once |
-| Time | 205 s elapsed, 406 s of ngspice CPU |
+| Time | 149 s elapsed, 233 s of ngspice CPU |
 | Simulator | ngspice with the kit's `.spiceinit` beside each deck, `op`, then `tran` from 0 V with `method=gear` |
