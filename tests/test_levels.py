@@ -372,3 +372,16 @@ def test_state_node_missing_from_the_template_fails(monkeypatch):
     monkeypatch.setitem(levels.STATE_NODES, "tracking", {"sb": 0, "latch": 1})
     with pytest.raises(levels.LevelsError, match="has no node latch"):
         levels.start_lines(scheme, 1.2)
+
+
+def test_simulator_option_reaches_every_deck():
+    scheme = levels.link_scheme(ROOT / "design/grd_kick.toml", "test", "wrong")
+    scheme.options = levels.simulator_options(["pivtol=1e-18"])
+    corner = levels.signoff_corners()[0]
+    assert ".option pivtol=1e-18" in levels.render_link(scheme, corner, "test").splitlines()
+
+
+@pytest.mark.parametrize("text", ["pivtol", "pivtol=small", "method=gear", "pivtol=1e-18; .end"])
+def test_garbled_simulator_option_fails(text):
+    with pytest.raises(levels.LevelsError, match="NAME=NUMBER"):
+        levels.simulator_options([text])
