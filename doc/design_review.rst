@@ -86,7 +86,11 @@ the step of the plan's order of work that will.
        non-switching candidate would stop the search.
      - high
      - Own objective for the MJ hand sizing, explicit figures for a
-       non-switching candidate.
+       non-switching candidate. A search candidate that ngspice cannot
+       solve, in its batch deck and again alone, is an unsolved candidate,
+       and the search stops only on the counts of finding 28, an unsolved
+       hand point or a failed verify deck. Verify, the screen, the studies
+       and sign-off stop on any deck error.
      - In part. ``tests/test_runner.py``: a deck that ngspice rejects, an
        unparsable printed line, a missing figure and a log with an ngspice
        error each stop the step, and a link whose dout never switches is an
@@ -98,7 +102,10 @@ the step of the plan's order of work that will.
        point at tt and holds it to every limit of that objective.
        ``tests/test_evaluate.py``: a candidate whose dout never switches is
        infeasible through the search's evaluation with its figures saying
-       so, and an ngspice error stops it. ``tests/test_search.py``: an empty
+       so, and a corner whose decks ngspice rejects makes the candidate
+       unsolved, with ngspice's message, after each deck ran once more
+       alone. The stop of the search is covered under finding 28.
+       ``tests/test_search.py``: an empty
        feasible set names the least-violating point of each topology and
        its violated rows. The MJ reproduction uses exactly the hand
        objective (run ``size_mj_reproduction``, MJ hand sizing document,
@@ -400,3 +407,86 @@ what covers it now.
      - The fault names the row the winner's swing moves out of, and no catch
        with a margin of a few mV is relied on.
      - Not yet covered: the diode fault comes with the winner (step 6).
+
+6. Findings on the search and sign-off of the chosen link
+=========================================================
+
+The plan was changed after the receiver study, and one more review worked
+cases through the change. Its findings on the receiver's bias and on
+candidates that ngspice cannot solve are kept in the table below with what
+covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - A series stack of equal devices scales like width, so a 20-device bias
+       at the present 35 nA puts vb 0.17 to 0.19 V lower and the delay at
+       ss_hot rises to 535 ps, and fed 350 nA it draws 1.138 uA of idle
+       current at ff_hot. Ten 0.15/2.6 um devices give vb of 0.40 V at tt
+       against 0.661 V.
+     - high
+     - The stack is cut from 200 to 100 devices of the hold's own size and
+       fed twice the current by a source of two parallel fingers per
+       segment, so the current density and vb stay those of the 200-device
+       stack. The cost at ss_cold came from the sparse matrix filling in
+       densely over the long stack (44,456 fill-ins against 886 at tt), not
+       from shorter time steps. A bias is taken only if vb is within 5 mV
+       of the 200-device stack's at the seven corners, the idle current at
+       ff_hot is at most 0.95 uA and the ss_cold prbs deck costs at most
+       three times the tt deck.
+     - Three recorded attempts (receiver study, section 4): the level study
+       on the present stack and on each attempt (runs ``bias_stack200``,
+       ``bias_attempt1``, ``grd_kick_levels`` for the kept second attempt,
+       ``bias_attempt3``), the CPU of one deck of each (runs
+       ``bias_cpu_stack200``, ``bias_cpu_attempt1``, ``bias_cpu_kept``,
+       ``bias_cpu_attempt3``) and ``python -m misa_swing.bias compare`` on
+       them. ``tests/test_bias.py`` holds the acceptance just inside and
+       just outside 5 mV in both senses and both held states, the idle
+       check just inside and just outside 0.95 uA, the CPU ratio around 3,
+       missing and garbled reports, and the kept bias's vb at tt against
+       a hand calculation from the kit's device currents within 20 mV.
+   * - 28
+     - A candidate that fails in its batch deck and passes alone under
+       another fallback (Gear, 10 ps) would become feasible and could be a
+       finalist whose 45-corner verify then fails with the search decks'
+       settings. One unsolvable draw in the timed batch of 8 is already
+       12.5 %, so a bare 10 % stop would end the search before its first
+       trial.
+     - medium
+     - The candidates of a failed batch deck run once more, each in a deck
+       of its own with exactly the batch deck's settings, which are those
+       of verify and sign-off. A candidate that fails again is unsolved:
+       every constraint is an infinite shortfall, it is on no Pareto front
+       and never a finalist, and the report keeps ngspice's message and
+       counts such candidates. The search stops at more than 4 unsolved
+       candidates among the first 40, at more than 10 % of those after the
+       40th, at an unsolved hand point and at a failed verify deck.
+     - In part. ``tests/test_unsolved.py``:
+       ``test_unsolved_candidates_within_the_limits_go_on`` (2 of 8, 4 of
+       40, and 4 of the first 40 with 6 of the next 60),
+       ``test_five_of_the_first_forty_stop``,
+       ``test_eleven_of_a_hundred_stop_by_the_rule_after_forty`` (4 of the
+       first 40 and 7 of the next 60),
+       ``test_search_of_a_hundred_checks_the_share_after_forty`` (both cases
+       through the search), ``test_search_goes_on_past_unsolved_candidates``,
+       ``test_search_stops_at_the_fifth_unsolved_of_the_first_forty``,
+       ``test_two_unsolved_draws_of_the_timed_batch_go_on``,
+       ``test_unsolved_hand_point_stops_the_run``,
+       ``test_failing_verify_deck_stops_the_run``,
+       ``test_unsolved_point_is_on_no_front`` (given before and after a
+       feasible point), ``test_unsolved_point_is_never_a_finalist``,
+       ``test_rerun_deck_takes_the_batch_deck_settings``,
+       ``test_garbled_or_missing_message_is_unsolved``,
+       ``test_garbled_unsolved_point_fails`` and
+       ``test_unsolvable_candidate_is_found_alone_by_ngspice``, in which
+       ngspice fails on the one candidate whose parameter places a second
+       supply in parallel with the first. The full-swing reference is not
+       yet in the search space, so its stop is not built. No search has run
+       under the rule.

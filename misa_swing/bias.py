@@ -420,6 +420,8 @@ def parser():
     cpu.add_argument("--sizes", default="design/grd_kick.toml")
     cpu.add_argument("--name", required=True)
     cpu.add_argument("--benches", default="prbs", help=f"comma-separated, of {', '.join(CPU_BENCHES)}")
+    cpu.add_argument("--corners", default=",".join(CPU_CORNERS),
+                     help="comma-separated sign-off corners, tt and ss_cold among them")
     hand = steps.add_parser("hand", help="vb by hand from the kit's device currents")
     hand.add_argument("--sizes", default="design/grd_kick.toml")
     hand.add_argument("--corners", default=HAND_CORNER, help="comma-separated sign-off corners")
@@ -450,8 +452,11 @@ def main(argv=None):
             unknown = sorted(set(names) - set(CPU_BENCHES))
             if unknown or "prbs" not in names:
                 raise BiasError(f"benches {arguments.benches}: expected prbs and any of {', '.join(CPU_BENCHES)}")
-            seconds = {(corner, bench): deck_cpu(sizes, bench, corner_named(corner), work)
-                       for bench in names for corner in CPU_CORNERS}
+            corner_list = [corner_named(name) for name in arguments.corners.split(",")]
+            if not set(CPU_CORNERS) <= {corner.name for corner in corner_list}:
+                raise BiasError(f"corners {arguments.corners}: tt and ss_cold must be among them")
+            seconds = {(corner.name, bench): deck_cpu(sizes, bench, corner, work)
+                       for bench in names for corner in corner_list}
             report = cpu_report(arguments.sizes, seconds, command)
             folder = ROOT / "runs" / arguments.name
             folder.mkdir(parents=True, exist_ok=True)

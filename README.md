@@ -57,7 +57,11 @@ of them has a layout yet. Their DC level study runs with
 transient and power-up with `python -m misa_swing.rxcheck thresholds`,
 `longhold` and `powerup`. The fixed receiver bench, the edge timing of the
 whole link and the reset trade sweep run with `python -m misa_swing.rxstudy
-bench`, `link` and `sweep`. The own driver's level study document and the
+bench`, `link` and `sweep`. The armed receiver's bias is held to the
+200-device stack it replaced with `python -m misa_swing.bias compare`, which
+takes two level study reports and the CPU report of `python -m
+misa_swing.bias cpu`, and `python -m misa_swing.bias hand` works its vb out
+from the kit's device currents. The own driver's level study document and the
 receiver study document give the studies and their results.
 
 ## 2. Tools

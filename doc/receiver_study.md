@@ -21,9 +21,9 @@ where the swing rows sample, is the clamp's knee.
 The receiver is a latch of two nodes. A 16 um wire-gated NMOS pulls sb low
 when the wire rises. A 12 um common-gate NMOS from the wire pulls rb low when
 the wire falls. Its gate vb is the driver's hold stack copied in type, size
-and body connection, 200 devices long and fed by a PMOS current source of ten
-0.15/15 um segments with the gate on vss, so vb sits above the held high
-level. Each node has a weak PMOS pull-up (0.15/2 um) gated by the other node,
+and body connection, 100 devices long and fed by a PMOS current source of ten
+15 um segments of two 0.15 um fingers with the gate on vss, so vb sits above
+the held high level. Each node has a weak PMOS pull-up (0.15/2 um) gated by the other node,
 and a PMOS pair (2 um) restores it for three inverter delays after the other
 node falls. The output is driven straight from the latch. sb gates an 8 um
 pull-up and rbn (rb through a high-threshold 0.3/3 um inverter) a 4 um
@@ -119,25 +119,106 @@ the held high level at ff_hot from 0.374 V (scheme 2) to 0.421 V (scheme 3).
 
 ## 4. Bias
 
-The bias vb is made from diode-connected devices only, fed by tens of nA from
-vdd and decoupled by an 8 x 8 um NMOS capacitor. It needs no reference and no
-second supply. The replica has the hold stack's device (sg13_lv_nmos,
-0.15/0.13 um, body on vss), and 200 in series set its density far below the
-hold's. A PMOS current source rather than a diode-connected keeper feeds it,
-because a source passes a current that changes little with temperature, so vb
-stays further above the held level at the cold corners (where the reset needs
-the drive) than at the hot ones (where its leakage counts).
+The bias vb is made from diode-connected devices only, fed from vdd by a PMOS
+current source and decoupled by an 8 x 8 um NMOS capacitor. It needs no
+reference and no second supply. The replica has the hold stack's device
+(sg13_lv_nmos, 0.15/0.13 um, body on vss), and 100 of them in series with one
+gate set its density far below the hold's. The source has ten segments of
+15 um length, each of two parallel 0.15 um fingers, with the gate on vss, and
+passes 46 to 102 nA into vb over the sign-off corners. A current source rather
+than a diode-connected keeper feeds the stack, because a source passes a
+current that changes little with temperature, so vb stays further above the
+held level at the cold corners (where the reset needs the drive) than at the
+hot ones (where its leakage counts).
 
-The power-up run ramps vdd from 0 to 1.2 V in 1 us with din held high and
-held low, then holds for 20 us (`python -m misa_swing.rxcheck powerup`, run
+### 4.1 Rebuild of the 200-device stack
+
+The study first chose a stack of 200 devices fed by ten single 0.15/15 um
+segments. One PRBS deck of the link then cost 7.8 times as much CPU at
+ss_cold as at tt (158.1 s and 1233.7 s, run `bias_cpu_stack200`). The
+time steps are not the cause. A 63 ns probe of the link (not committed) took
+3281 and 3287 time points and 8679 and 8544 iterations at ss_cold and tt, but
+ngspice's sparse matrix held 44,456 fill-ins at ss_cold against 886 at tt, and
+its factorisation took 256 s of the 309 s run. At the first ordering every
+node is near 0 V, and at -40 degC the stack's devices then pass so little
+current that their pivots fall below the solver's threshold. The ordering
+takes its pivots off the diagonal and the long chain fills in densely, so the
+cost grows with about the cube of the stack's length.
+
+A stack of N equal devices with one gate behaves as one device N times as
+long, so N devices fed 200/N times the current keep the 200-device stack's
+density and vb. The source is scaled by giving each of its segments k
+parallel fingers of the same 0.15 um width and 15 um length, which keeps its
+narrow-width and long-channel behaviour and so its trend over the corners.
+A rebuilt bias is taken only if vb stays within 5 mV of the 200-device
+stack's at the seven corners in both held states, the link's idle current at
+ff_hot is at most 0.95 uA and one ss_cold PRBS deck costs at most three times
+a tt deck (`python -m misa_swing.bias compare`). Three attempts were recorded,
+and they are listed below against the present stack. The vb shift is the
+attempt's vb less the 200-device stack's, over the seven corners and both held
+states. The level study gives vb and the idle current, and the CPU is that of
+one tool prbs deck run alone.
+
+| Attempt | Stack | Source fingers | Decap | vb shift mV | Idle at ff_hot uA | CPU tt / ss_cold s | Result |
+|---------|-------|----------------|-------|-------------|-------------------|--------------------|--------|
+| present | 200 | 1 | 8 x 8 um | 0 | 0.837 | 158.1 / 1233.7 | ss_cold 7.8 times tt |
+| 1 | 67 | 3 | 8 x 8 um | +0.7 to +7.0 (ff_hot) | 0.918 | 82.5 / 124.1 | refused, vb 7.0 mV high at ff_hot |
+| 2 | 100 | 2 | 8 x 8 um | +0.3 to +4.9 (ff_hot) | 0.880 | 104.9 / 251.9 | taken |
+| 3 | 100 | 2 | two 8 x 8 um | -0.1 to +0.3 | 0.872 | 65.2 / 193.5 | meets all three, not taken |
+
+The runs are `bias_stack200`, `bias_attempt1`, `grd_kick_levels` and
+`bias_attempt3` for the level study, `bias_cpu_stack200`, `bias_cpu_attempt1`,
+`bias_cpu_kept` and `bias_cpu_attempt3` for the CPU and
+`bias_compare_attempt1`, `bias_compare_kept` and `bias_compare_attempt3` for
+the judgement. The CPU was measured while other simulations shared the
+machine, and the same tt deck of a 100-device stack took 65.2 s in one run and
+104.9 s in another, so the ratios carry an uncertainty of that order. The
+sizes of the present stack and of attempts 1 and 3 are kept as
+`tests/cases/receiver_study/bias_stack200.toml`, `bias_attempt1.toml` and
+`bias_attempt3.toml`.
+
+Every attempt raises vb most at the hot corners, because the decap's gate
+current takes a smaller share of a larger bias current. A probe of the
+200-device stack alone (not committed) read vb 9.4 mV lower at ff_hot and
+2.8 mV lower at tt with the decap than without it. Attempt 1 passes three
+times the current past the same decap and misses at ff_hot. Attempt 2 passes
+twice the current and lies 0.1 mV inside the 5 mV at ff_hot. Attempt 3 doubles
+the decap with the current, so its leakage takes the present share and vb
+stays within 0.2 mV. Attempt 2 was taken over attempt 3, because it also
+settles at power-up. Attempt 3 charges twice the capacitance with twice the
+current, so vb settles as slowly as with the present stack, which had not
+settled 20 us after power-up at ss_hot and fs_hot. Attempt 2 charges the same
+decap with twice the current. Its costs are 4.7 mV more vb and 8 nA more idle
+current at ff_hot than attempt 3.
+
+### 4.2 vb by hand
+
+vb was worked out from the kit's device currents at each sign-off corner
+(`python -m misa_swing.bias hand`, run `bias_hand`). The source's current is a
+DC sweep of its segments into vb. The stack's current is taken as the channel
+conductance of one replica segment (5 mV across it, its source at V, gate at
+vb) integrated over V from 0 to vb and divided by 100, which is how a series
+stack with one gate adds up. vb by hand is where the two currents meet, and it
+lies within 2.3 mV of the receiver's simulated vb at every corner (0.6582 V
+against 0.6592 V at tt, with 70.3 nA from the source). A single replica device
+at 100 times the current reads about 26 mV low at tt, because at its full
+drain voltage it shows DIBL that no segment of the stack sees, so the single
+device is not used. `tests/test_bias.py` holds the hand figure at tt to the
+simulated vb within 20 mV and shows that a stack counted at half its length
+falls outside that band.
+
+### 4.3 Power-up
+
+The power-up run ramps vdd from 0 to 1.2 V in 1 us with din held high and held
+low, then holds for 20 us (`python -m misa_swing.rxcheck powerup`, run
 `grd_kick_powerup`). dout ends at the held bit at every corner, and the end
-current equals the operating point's within 4 nA. vb settles to within 5 mV
-of its DC value 11.8 to 18.1 us after vdd reaches 1.2 V at five corners. At
-ss_hot it is still about 20 mV low and at fs_hot 7 mV low at the end of the
-20 us hold, so the run fails at those two corners, because the bias passes
-only tens of nA into the decap. During that time the reset
-device has less drive than in the study's runs, which start from the
-operating point.
+current equals the operating point's within 1 nA. vb settles to within 5 mV
+of its DC value 6.4 to 13.6 us after vdd reaches 1.2 V at every corner, the
+slowest at ss_hot, where the source passes the least current. With the
+200-device stack it had not settled at ss_hot (about 20 mV low) and fs_hot
+(7 mV low) by the end of the run. During those microseconds the reset device
+has less drive than in the study's runs, which start from the operating
+point.
 
 ## 5. Fixed bench
 
@@ -199,50 +280,59 @@ the first edges after a hold and a 40-bit PRBS7 stretch is listed below.
 |--------|-------------------------|-------------------------|-------------------------|------------------------------|
 | tt | 805 / 1079 | 290 / 1017 | 268 / 274 | 113 / 98 |
 | ss_cold | 2385 / 2440, 2 edges lost | 357 / 1729, 6 edges lost | 334 / 320 | 144 / 120 |
-| ss_hot | 896 / 1325 | 368 / 1245, 2 edges lost | 344 / 340 | 150 / 124 |
-| ff_cold | 632 / 838 | 226 / 788 | 203 / 226 | 87 / 77 |
-| ff_hot | 389 / 762 | 231 / 701 | 206 / 232 | 87 / 79 |
+| ss_hot | 896 / 1325 | 368 / 1245, 2 edges lost | 344 / 339 | 150 / 124 |
+| ff_cold | 632 / 838 | 226 / 788 | 203 / 225 | 87 / 77 |
+| ff_hot | 389 / 762 | 231 / 701 | 206 / 230 | 87 / 79 |
 | sf_cold | 1044 / 1106 | 283 / 1038 | 253 / 261 | 112 / 96 |
-| fs_hot | 582 / 1029 | 297 / 966 | 282 / 294 | 115 / 101 |
+| fs_hot | 582 / 1029 | 297 / 966 | 282 / 292 | 115 / 101 |
 
 The third scheme meets the delay row at every sign-off corner, with 6 ps of
-margin at ss_hot (rise after a hold low, 343.9 ps) and 10 ps at ss_hot on the
-fall (340.0 ps after a single 1). The wire takes 144 to 150 ps of the rise and
+margin at ss_hot (rise after a hold low, 343.9 ps) and 11 ps at ss_hot on the
+fall (339.4 ps after a single 1). The scheme 3 columns are those of the kept
+bias (section 4). With the 200-device stack the rises were the same and the
+falls 0.3 to 2.7 ps slower. The wire takes 144 to 150 ps of the rise and
 120 to 124 ps of the fall at the slow corners, and the receiver the other 185
 to 220 ps. The second scheme shows that the kick alone brings the rise to
 within 18 ps of the limit at ss_hot, and that the fall is set by the tracking
 receiver's reset. The first scheme misses at every corner.
 
 The receiver's static current in the link and the wire's held levels are
-listed below for the third scheme (run `rxstudy_link_armed`).
+listed below for the third scheme with the kept bias (run
+`rxstudy_link_armed`).
 
 | Corner | Receiver, din low nA | Receiver, din high nA | Held high V |
 |--------|----------------------|-----------------------|-------------|
-| tt | 37.6 | 41.9 | 0.4939 |
-| ss_cold | 37.0 | 37.0 | 0.5715 |
-| ss_hot | 36.0 | 47.9 | 0.5002 |
-| ff_cold | 53.5 | 54.9 | 0.4819 |
-| ff_hot | 387.9 | 389.8 | 0.4211 |
-| sf_cold | 44.9 | 45.0 | 0.5683 |
-| fs_hot | 130.3 | 215.6 | 0.4187 |
+| tt | 73.3 | 77.7 | 0.4940 |
+| ss_cold | 73.8 | 73.9 | 0.5715 |
+| ss_hot | 59.4 | 71.6 | 0.5004 |
+| ff_cold | 105.0 | 106.5 | 0.4819 |
+| ff_hot | 422.2 | 434.2 | 0.4232 |
+| sf_cold | 89.2 | 89.3 | 0.5683 |
+| fs_hot | 157.4 | 246.5 | 0.4204 |
 
 ## 7. Held states and thresholds
 
 The DC level study of the third scheme (`python -m misa_swing.levels`, run
 `grd_kick_levels`) holds din high and low at the seven corners, each at vdd
-of 1.1, 1.2 and 1.3 V. The held high level lies between 0.4187 V (fs_hot)
-and 0.5715 V (ss_cold), the supply coefficient of the held level is at most
-0.289 (ss_cold), and the idle current of driver and receiver together is at
-most 0.837 uA (ff_hot, din high: driver 0.447 uA, receiver 0.390 uA). No held
-bit is lost. The same study started from `.nodeset` guesses that put each
-latch in the state of the other bit (run `grd_kick_levels_wrong`) and both
-latch nodes at vdd / 2 (run `grd_kick_levels_mid`) reaches the same result at
-every corner and supply.
+of 1.1, 1.2 and 1.3 V, with the kept bias. The held high level lies between
+0.4204 V (fs_hot) and 0.5715 V (ss_cold), the supply coefficient of the held
+level is at most 0.289 (ss_cold), and the idle current of driver and receiver
+together is at most 0.880 uA (ff_hot, din high: driver 0.446 uA, receiver
+0.434 uA). No held bit is lost. The same study started from `.nodeset` guesses
+that put both latch nodes at vdd / 2 (run `grd_kick_levels_mid`) reaches the
+same result at every corner and supply. Started from guesses that put each
+latch in the state of the other bit, ngspice found no operating point at
+ss_cold and 1.1 V with the kit's settings (gmin and source stepping both
+failed), so that study stopped there. With the pivot threshold lowered to
+1e-18 (run `grd_kick_levels_wrong`, `--option pivtol=1e-18`) it reaches the
+free start's levels at every corner and supply, within 0.1 mV and 0.05 nA. The
+pivot threshold is the same hazard as the bias's CPU cost (section 4.1), and
+the sign-off's idle decks at ss_cold may meet it too.
 
 Note that the kick driver alone holds the wire at 0.346 V at fs_hot and
 0.374 V at ff_hot with the tracking receiver (run
 `rxstudy_link_kick_tracking`, section 5). With the armed receiver the reset
-device's leakage into the wire lifts it to 0.419 and 0.421 V. The held level
+device's leakage into the wire lifts it to 0.420 and 0.423 V. The held level
 of the chosen link thus depends on the receiver's leakage at the hot
 corners.
 

@@ -23,6 +23,8 @@ The modules are listed below.
 | `misa_swing/levels.py` | DC level study of a link or of a hold-path deck, at the sign-off corners and three supplies |
 | `misa_swing/rxcheck.py` | receiver input thresholds against the held levels, the 20 us long-hold transient and the power-up check |
 | `misa_swing/rxstudy.py` | fixed receiver bench and edge timing of the whole link, with a figures file per run |
+| `misa_swing/bias.py` | the armed receiver's bias held to the stack it replaced, the CPU of one deck, and vb by hand |
+| `misa_swing/revision.py` | the commit that a run report names |
 | `misa_swing/waveplot.py` | far-end wire waveforms of verify runs, drawn as a PNG |
 
 ## 2. Corners
