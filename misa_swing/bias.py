@@ -4,9 +4,12 @@
 
 import argparse
 import math
+import os
 import re
-import resource
+import shutil
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -185,16 +188,27 @@ def read_cpu(path):
 
 
 def deck_cpu(sizes, bench, corner, work):
-    # one deck at a time, so the children's CPU is that deck's alone
+    # wait4 gives the CPU of that one ngspice process, so decks may run side by side
     folder = Path(work) / f"{bench}_{corner.name}"
     runner.prepare(bench, corner, [sizes], folder, COMMAND)
-    job = rxcheck.Job(name=folder.name, decks=[])
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = rxcheck.attempt_run(job, folder, None)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if result.error:
-        raise BiasError(f"{bench} deck at {corner.name}: {result.error}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    shutil.copy(runner.spiceinit(), folder / ".spiceinit")
+    environment = {**os.environ, "PDK": corners.KIT, "OMP_NUM_THREADS": "1"}
+    where = f"{bench} deck at {corner.name}"
+    with open(folder / "run.log", "w") as log:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", runner.DECK], cwd=folder, env=environment,
+                                       stdout=log, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise BiasError(f"{where}: ngspice is not on the PATH") from None
+        _, status, usage = os.wait4(process.pid, 0)
+    text = (folder / "run.log").read_text()
+    errors = rxcheck.log_errors(text)
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0 or errors:
+        raise BiasError(f"{where}: ngspice exited with {code}: {' | '.join(errors[:3]) or 'no error line'}")
+    if rxcheck.DONE not in text.splitlines():
+        raise BiasError(f"{where}: the deck stopped before its end mark")
+    return usage.ru_utime + usage.ru_stime
 
 
 def cpu_report(sizes_path, seconds, command):
@@ -207,8 +221,8 @@ def cpu_report(sizes_path, seconds, command):
         "",
         "Each deck is the tool's bench of one candidate in its full form (the prbs",
         "bench runs the whole PRBS7 pattern), with the benches' 20 ps maximum step,",
-        "run alone with one ngspice thread. The time is the CPU of the ngspice",
-        "process, user and system.",
+        "and one ngspice thread. The time is the CPU of that ngspice process, user",
+        "and system, as the kernel reports it when the process ends.",
         "",
         "| Corner | Bench | CPU s |",
         "|--------|-------|-------|",
@@ -420,6 +434,7 @@ def parser():
     cpu.add_argument("--sizes", default="design/grd_kick.toml")
     cpu.add_argument("--name", required=True)
     cpu.add_argument("--benches", default="prbs", help=f"comma-separated, of {', '.join(CPU_BENCHES)}")
+    cpu.add_argument("--jobs", type=int, default=1, help="decks at once, each timed on its own")
     cpu.add_argument("--corners", default=",".join(CPU_CORNERS),
                      help="comma-separated sign-off corners, tt and ss_cold among them")
     hand = steps.add_parser("hand", help="vb by hand from the kit's device currents")
@@ -455,8 +470,10 @@ def main(argv=None):
             corner_list = [corner_named(name) for name in arguments.corners.split(",")]
             if not set(CPU_CORNERS) <= {corner.name for corner in corner_list}:
                 raise BiasError(f"corners {arguments.corners}: tt and ss_cold must be among them")
-            seconds = {(corner.name, bench): deck_cpu(sizes, bench, corner, work)
-                       for bench in names for corner in corner_list}
+            pairs = [(corner, bench) for bench in names for corner in corner_list]
+            with ThreadPoolExecutor(max_workers=max(1, min(arguments.jobs, runner.cores()))) as pool:
+                found = list(pool.map(lambda pair: deck_cpu(sizes, pair[1], pair[0], work), pairs))
+            seconds = {(corner.name, bench): value for (corner, bench), value in zip(pairs, found)}
             report = cpu_report(arguments.sizes, seconds, command)
             folder = ROOT / "runs" / arguments.name
             folder.mkdir(parents=True, exist_ok=True)

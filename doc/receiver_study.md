@@ -5,7 +5,8 @@
 The chosen link is the kick-and-clamp driver `grd_kick` with the armed latch
 receiver `armed`, sized in `design/grd_kick.toml`. The receiver meets the delay
 row at the seven sign-off corners of the study's link run with 20 fF on dout,
-and its held states are fixed by DC paths from the wire.
+the link meets every measured row over the full set of 45 corners at schematic
+level (section 9), and its held states are fixed by DC paths from the wire.
 
 The driver holds the wire at 0 V while din is low, with a 20 um NMOS
 pull-down. On a rising edge a 16 um PMOS kick from vdd is on for three fast
@@ -131,6 +132,19 @@ current that changes little with temperature, so vb stays further above the
 held level at the cold corners (where the reset needs the drive) than at the
 hot ones (where its leakage counts).
 
+The kept bias's vb and its height above the wire's held high level are listed
+below at the sign-off corners (run `grd_kick_levels`, din held high).
+
+| Corner | vb mV | Held high mV | vb above held high mV |
+|--------|-------|--------------|-----------------------|
+| tt | 659.2 | 494.0 | 165.2 |
+| ss_cold | 770.4 | 571.5 | 198.9 |
+| ss_hot | 658.1 | 500.4 | 157.7 |
+| ff_cold | 641.3 | 481.9 | 159.4 |
+| ff_hot | 519.4 | 423.2 | 96.2 |
+| sf_cold | 748.4 | 568.3 | 180.1 |
+| fs_hot | 540.6 | 420.4 | 120.2 |
+
 ### 4.1 Rebuild of the 200-device stack
 
 The study first chose a stack of 200 devices fed by ten single 0.15/15 um
@@ -163,16 +177,20 @@ one tool prbs deck run alone.
 |---------|-------|----------------|-------|-------------|-------------------|--------------------|--------|
 | present | 200 | 1 | 8 x 8 um | 0 | 0.837 | 158.1 / 1233.7 | ss_cold 7.8 times tt |
 | 1 | 67 | 3 | 8 x 8 um | +0.7 to +7.0 (ff_hot) | 0.918 | 82.5 / 124.1 | refused, vb 7.0 mV high at ff_hot |
-| 2 | 100 | 2 | 8 x 8 um | +0.3 to +4.9 (ff_hot) | 0.880 | 104.9 / 251.9 | taken |
+| 2 | 100 | 2 | 8 x 8 um | +0.3 to +4.9 (ff_hot) | 0.880 | 84.7 / 223.9 | taken |
 | 3 | 100 | 2 | two 8 x 8 um | -0.1 to +0.3 | 0.872 | 65.2 / 193.5 | meets all three, not taken |
 
 The runs are `bias_stack200`, `bias_attempt1`, `grd_kick_levels` and
 `bias_attempt3` for the level study, `bias_cpu_stack200`, `bias_cpu_attempt1`,
 `bias_cpu_kept` and `bias_cpu_attempt3` for the CPU and
 `bias_compare_attempt1`, `bias_compare_kept` and `bias_compare_attempt3` for
-the judgement. The CPU was measured while other simulations shared the
-machine, and the same tt deck of a 100-device stack took 65.2 s in one run and
-104.9 s in another, so the ratios carry an uncertainty of that order. The
+the judgement. The CPU of the present stack and of attempts 1 and 3 was
+measured while other simulations shared the machine, and that of the kept
+attempt with at most four decks at once on an otherwise idle machine. The
+same tt deck of a 100-device stack took 65.2 s in one run and 84.7 s in the
+other, so each ratio carries an uncertainty of about a quarter. The kept
+bias's ratio of 2.64 thus meets the condition with less to spare than its
+figure suggests. The
 sizes of the present stack and of attempts 1 and 3 are kept as
 `tests/cases/receiver_study/bias_stack200.toml`, `bias_attempt1.toml` and
 `bias_attempt3.toml`.
@@ -227,9 +245,10 @@ ideal source in series with 250 ohm, between 0 V and the first scheme's held
 high level of each corner (0.375 to 0.572 V), with 30 ps edges and 20 fF on
 dout (`python -m misa_swing.rxstudy bench`). The source does not overshoot,
 so this bench shows each receiver at the own driver's plain levels. The
-schemes 1 and 2 share the tracking receiver and so one bench run. The delays
-from the wire's mid-swing to dout at 50 % are listed below (runs
-`rxstudy_bench_tracking` and `rxstudy_bench_armed`).
+schemes 1 and 2 share the tracking receiver and so one bench run. The armed
+receiver ran with the 200-device stack, and the bench was not run again with
+the kept bias. The delays from the wire's mid-swing to dout at 50 % are listed
+below (runs `rxstudy_bench_tracking` and `rxstudy_bench_armed`).
 
 | Corner | Tracking rise / fall after a hold ps | Tracking worst PRBS rise / fall ps | Armed rise / fall after a hold ps | Armed worst PRBS rise / fall ps |
 |--------|------------------------------|-----------------------------|----------------------------|--------------------------|
@@ -337,8 +356,9 @@ of the chosen link thus depends on the receiver's leakage at the hot
 corners.
 
 The receiver's thresholds were taken from slow ramps of the wire
-(`python -m misa_swing.rxcheck thresholds`, run `grd_kick_rx_thresholds`) and
-are listed below against the link's held levels.
+(`python -m misa_swing.rxcheck thresholds`, run `grd_kick_rx_thresholds`) with
+the 200-device stack, and are listed below against the link's held levels of
+that run. They were not taken again with the kept bias.
 
 | Corner | Rising V | Falling V | Held high V | Margin to held low V | Margin to held high V |
 |--------|----------|-----------|-------------|----------------------|-----------------------|
@@ -359,7 +379,9 @@ not run at six corners and because of those oscillation bands.
 ## 8. Reset trade
 
 The reset device's width and its bias were swept on the fixed bench
-(`python -m misa_swing.rxstudy sweep`, run `reset_sweep_armed`). A longer
+(`python -m misa_swing.rxstudy sweep`, run `reset_sweep_armed`), with the
+200-device stack fed by single-finger segments, before the bias was rebuilt.
+The sweep was not run again. A longer
 source segment passes less current and lowers vb. The fall at ss_hot is the
 slower of the fall after a hold high and the worst PRBS fall. The current is
 the receiver's with the wire held high at the bench's level, which at ff_hot
@@ -388,57 +410,72 @@ the bench, but 0.390 uA in the link (section 6). The best point was not
 taken into the link in this release, so its link delay is not known.
 ## 9. Verify run
 
-`misa-swing verify --sizes design/grd_kick.toml --corners signoff --benches
-prbs,hold,idle,psrr --name verify_grd_kick --jobs 4` was started at commit
-1d950fe and stopped after 8 of its 28 decks, 50 minutes in, because the PRBS,
-hold and psrr decks at ss_cold had not finished and the rest would not have
-finished within this release. A run over the full set of 45 corners was
-started before it and stopped after 2 of 180 decks. No verify report was
-written. The figures of the decks that finished were read from their raw
-files with the tool's own post-processing and are listed below.
+The chosen link with the kept bias was run over the full set of 45 corners on
+the prbs, hold, idle and psrr benches (`misa-swing verify --sizes
+design/grd_kick.toml --corners full --benches prbs,hold,idle,psrr --jobs 7`,
+run `verify_grd_kick_full`, 180 decks, 16,289 s of CPU). Every measured row
+passes at every point of the set. The worst case of each row is listed below
+with the point that set it and its margin.
 
-| Corner | Bench | Figures |
-|--------|-------|---------|
-| tt | prbs | 0 of 254 bits lost, swing 0.502 to 0.531 V, delay 267.8 ps, wire delay 112.6 ps, 0.232 pJ per bit |
-| ss_hot | prbs | 0 of 254 bits lost, swing 0.490 to 0.587 V, delay 343.4 ps, wire delay 149.3 ps, 0.236 pJ per bit |
-| tt | psrr | step coefficient 0.144, ripple coefficient 0.120 |
-| tt | hold | first delay 269.8 ps, pulse return 265.8 ps, no bit lost |
-| ss_hot | hold | first delay 343.4 ps, pulse return 330.7 ps, no bit lost |
-| tt, ss_cold, ss_hot | idle | 0.115, 0.064 and 0.103 uA, no held bit lost |
+| Row | Worst | Point | Margin | Margin as share of the limit |
+|-----|-------|-------|--------|------------------------------|
+| bit_errors | 0 bits | every point | 0 | - |
+| bits_checked | 254 bits | every point | 0 | - |
+| data_rate | 1 Gb/s | every point | 0 | - |
+| swing_min | 0.383 V | ff_125_lo | 33.0 mV | 9.4 % |
+| swing_max | 0.6394 V | ss_m40_hi | 10.6 mV | 1.6 % |
+| delay | 344.3 ps | ss_125_hi | 5.7 ps | 1.6 % |
+| energy | 0.2495 pJ | ff_125_hi | 0.0505 pJ | 16.8 % |
+| psrr_step | 0.2777 | ss_m40_lo | 0.0223 | 7.4 % |
+| psrr_ripple | 0.2005 | ss_m40_lo | 0.0995 | 33.2 % |
+| idle_current | 0.880 uA | ff_125_lo | 0.120 uA | 12.0 % |
+| hold_errors | 0 | every point | 0 | - |
+| hold_first_errors | 0 | every point | 0 | - |
+| hold_first_delay | 344.3 ps | ss_125_hi | 5.7 ps | 1.6 % |
 
-The supply coefficients at tt (0.144 and 0.120) are less than half those of
-the first scheme (0.346 and 0.327), because the bit-end level is now the
-clamp's knee and not a boost stopped as a follower. The energy is 2.3 times
-the first scheme's, because the kick charges the wire past 1 V on every
-rising edge, and stays within the 0.3 pJ row.
+The delay and the high end of the swing window are the rows that bind. The
+delay is 344 ps at ss with the high-RC wire at both 27 and 125 degC, and the
+next point (ss_m40_hi) is at 333 ps, so ss with the high-RC wire sets it over
+the whole temperature range. The swing window holds 33 mV at its low end and
+10.6 mV at its high end, more than the 5 to 7 mV that the probes which chose
+the clamp had left. Both the delay and swing_max lie inside the search's 5 %
+margin, so the link as sized would not count as a winner of the search.
+
+The energy is 0.223 to 0.250 pJ per bit over the set, inside the 0.3 pJ row
+but two to three times what a plain full-swing driver on the same wire spends
+(0.087 to 0.107 pJ per bit in the measurement the plan quotes in its section
+on receivers; no run of the project holds a full-swing reference yet). The
+link thus does not yet do what it exists for.
 
 ## 10. Misses and weaknesses
 
-The third scheme meets the delay row at the seven sign-off corners in the
-study's link run. It is not yet verified, and the following stand open.
+The third scheme with the kept bias meets every measured row over the full set
+of 45 corners at schematic level. The following stand open.
 
-- The delay margin is 6 ps at ss_hot (343.9 ps in run `rxstudy_link_armed`,
-  343.4 ps in the PRBS and hold decks of `verify_grd_kick`). The full set of
-  45 corners was not run, so slower points of the set (for example ss at
-  27 degC with the high-RC wire) are not known.
-- The PRBS, hold and psrr decks at ss_cold did not finish in 50 minutes in
-  `misa-swing verify`. A transient of this link at ss_cold stalled in the
-  same way in a probe without a maximum time step and ran with one of 20 ps.
-  The benches set no maximum step, so no bench figure of ss_cold exists.
+- The delay margin is 5.7 ps at ss_125_hi and about the same at ss_27_hi,
+  and swing_max has 10.6 mV at ss_m40_hi, both under 5 % of the limit.
+- The energy per bit is two to three times that of a full-swing driver on the
+  same wire, because the kick drives the far end past 1 V on every rising
+  edge.
 - The rise relies on the driver's kick. On the fixed bench, whose source
   stops at the held level, the armed receiver's rise takes 389 to 755 ps from
   the wire's mid-swing.
 - The held high level at fs_hot and ff_hot rests on the receiver's reset
   leakage. The kick driver alone holds 0.346 V at fs_hot, under the swing
   window.
-- The bit-end levels were 0.355 to 0.643 V over the seven corners in the
-  probes that chose the clamp, so both swing rows hold with 5 to 7 mV of
-  margin there, and the 45-corner set may leave the window.
-- The thresholds cross at ss_hot, ff_hot and fs_hot (section 7), and vb has
-  not settled 20 us after power-up at ss_hot and fs_hot (section 4).
+- The kept bias lies 4.9 mV above the 200-device stack at ff_hot, 0.1 mV
+  inside the acceptance of section 4.1.
+- The thresholds cross at ss_hot, ff_hot and fs_hot (section 7), and were not
+  taken again with the kept bias. The fixed bench and the reset sweep were not
+  run again either.
+- From a wrong latch state ngspice finds no operating point at ss_cold and
+  1.1 V with the kit's settings (section 7). The sign-off's idle decks at
+  ss_cold have not been run on this link.
+- The CPU ratio of ss_cold to tt (2.64) meets the condition of at most 3,
+  but repeated measurements of one deck differed by about a quarter (section
+  4.1).
 - The armed output disarms its driver two slow inverters after dout
   switches. If the latch's restore took longer, dout would be driven back.
   That race was not measured apart.
-- The reset sweep's best point (section 8) was not tried in the link. No mismatch, crossings,
-  layout or extracted run exists for the new cells, and the signed-off link
-  is still the first link.
+- No mismatch, crossings, layout or extracted run exists for the new cells,
+  and the signed-off link is still the first link.

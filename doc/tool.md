@@ -92,6 +92,46 @@ The sign-off passed the same 9 of 23 spec items in both runs, and the worst
 delay went from 1125.8 ps to 1124.6 ps at ss_cold. A transient now holds about
 a tenth of the time points (14,603 against 138,800 in the prbs deck at tt).
 
+### 3.1 CPU of the chosen link
+
+The CPU of one deck of the chosen link (`design/grd_kick.toml`, with the
+rebuilt bias of the receiver study's section 4) was measured at the seven
+sign-off corners with `python -m misa_swing.bias cpu --benches
+prbs,hold,idle,psrr --corners tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,fs_hot
+--jobs 4` (run `bias_cpu_kept`). Each deck is the tool's full bench of one
+candidate and is timed by the kernel's account of its own ngspice process,
+with at most four decks at once on an otherwise idle machine. The figures are
+listed below.
+
+| Bench | tt s | ss_cold s | Other five corners s |
+|-------|------|-----------|----------------------|
+| prbs | 84.7 | 223.9 | 77.4 to 83.9 |
+| hold | 41.9 | 143.1 | 41.5 to 95.2 (sf_cold) |
+| idle | 2.5 | 9.6 | 2.2 to 6.0 |
+| psrr | 146.8 | 350.2 | 111.5 to 206.4 (sf_cold) |
+
+One prbs deck costs 84.7 s at tt and 223.9 s at ss_cold, 2.64 times as much.
+Repeated measurements of the same deck differed by about a quarter.
+
+A sign-off of this link with the benches and mismatch samples of the present
+configuration runs 142 decks: prbs, hold, idle and psrr at the seven corners,
+prbs_drawn at the seven corners, psrr_drawn at tt, sf_cold and ff_hot, and 6
+prbs and 20 idle mismatch samples at each of ss_cold, ff_hot, sf_cold and
+fs_hot. Each deck is costed at the figure of its bench and corner above, a
+drawn deck as its pi3 bench and a mismatch sample as its corner's deck. The
+sum is 6,766 s of CPU, of which the prbs mismatch samples take 2,771 s and the
+psrr decks 1,176 s. With every core kept busy the spec stage then takes about
+850 s (14 min) on 8 cores and about 3,380 s (56 min) on 2, and no deck is
+longer than 350 s (psrr at ss_cold). The rest of CI took about 6 min in the
+last run on 8 cores (pytest 300 s, plus installs from a warm cache, build,
+pi3check, DRC, LVS and extraction), so a CI run of this link is expected to
+take about 20 min on 8 cores and over 60 min on 2. These are lower figures,
+because the sign-off decks run on extracted cells, which hold more nodes than
+the schematic decks measured here, and they assume that signoff runs as many
+decks at once as there are cores. On 2 cores the run would exceed CI's hour,
+so a sign-off of this link there needs fewer mismatch samples, and any such
+cut goes on the pending list with its reason.
+
 ## 4. Figures and failures
 
 Each candidate's figures are printed as `misa: NAME = VALUE` lines between a

@@ -23,6 +23,6 @@ one at tt, from `runs/bias_cpu_kept/report.md`.
 | vb shift mV | sf_cold, din low | +0.513 | 5 | pass |
 | vb shift mV | fs_hot, din low | +3.195 | 5 | pass |
 | idle uA | ff_hot | +0.880 | 0.95 | pass |
-| CPU ss_cold / tt | prbs deck | +2.401 | 3 | pass |
+| CPU ss_cold / tt | prbs deck | +2.643 | 3 | pass |
 
 bias taken
