@@ -71,12 +71,12 @@ PDK_ROOT was set in the environment. The step was applied to the second clone
 as the working-tree diff of its files in the project (`max_step.patch`).
 
 ```sh
-git clone -q /work/main /work/step_before
-cd /work/step_before && make install && make netlists layout && signoff run signoff/swing_link.toml
-git clone -q /work/main /work/step_after
-cd /work/step_after && git apply max_step.patch
+git clone -q . ../step_before
+(cd ../step_before && make install && make netlists layout && signoff run signoff/swing_link.toml)
+git clone -q . ../step_after
+cd ../step_after && git apply max_step.patch
 make install && make netlists layout && signoff run signoff/swing_link.toml
-python3 compare.py /work/step_before /work/step_after
+python3 compare.py ../step_before ../step_after
 ```
 
 The comparison script `compare.py` is listed below.
