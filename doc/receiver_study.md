@@ -204,9 +204,10 @@ twice the current and lies 0.1 mV inside the 5 mV at ff_hot. Attempt 3 doubles
 the decap with the current, so its leakage takes the present share and vb
 stays within 0.2 mV. Attempt 2 was taken over attempt 3, because it also
 settles at power-up. Attempt 3 charges twice the capacitance with twice the
-current, so vb settles as slowly as with the present stack, which had not
-settled 20 us after power-up at ss_hot and fs_hot. Attempt 2 charges the same
-decap with twice the current. Its costs are 4.7 mV more vb and 8 nA more idle
+current, so vb settles as slowly as with the present stack. Its vb is still
+17 mV low at ss_hot and 6 mV low at fs_hot 20 us after power-up (run
+`bias_attempt3_powerup`). Attempt 2 charges the same decap with twice the
+current. Its costs are 4.7 mV more vb and 8 nA more idle
 current at ff_hot than attempt 3.
 
 ### 4.2 vb by hand
