@@ -157,7 +157,7 @@ its factorisation took 256 s of the 309 s run. At the first ordering every
 node is near 0 V, and at -40 degC the stack's devices then pass so little
 current that their pivots fall below the solver's threshold. The ordering
 takes its pivots off the diagonal and the long chain fills in densely, so the
-cost grows with about the cube of the stack's length.
+cost grows steeply with the stack's length.
 
 A stack of N equal devices with one gate behaves as one device N times as
 long, so N devices fed 200/N times the current keep the 200-device stack's
