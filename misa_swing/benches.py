@@ -33,7 +33,6 @@ MAX_STEP_PS = 20
 
 # Benches with a shorter search form, which takes the same step
 SEARCH_BENCHES = ("prbs", "psrr")
-SEARCH_MAX_STEP_PS = MAX_STEP_PS
 
 # Receiver end of the drawn wire in the extracted swing_link, the gate node
 # of the receiver's input pair. Magic names the pieces of net wire by layout

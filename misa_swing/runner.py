@@ -186,21 +186,16 @@ def stepped_wire(command):
 # ------------------------------------------------------------------------------
 
 def prepare(bench, corner, candidates, folder, command, mismatch=False, seed=None,
-            scale=wire.NOMINAL, search=False, stepped_wire_model=False,
-            max_step_ps=benches.MAX_STEP_PS):
+            scale=wire.NOMINAL, search=False, stepped_wire_model=False):
     """Write one deck that loads the corner once and steps through candidates.
 
     seed fixes ngspice's random numbers, so that a mismatch section draws the
     same sample in every deck; scale changes the wire's drawn sizes. search
     renders the bench's search form. stepped_wire_model lets the candidates
     differ in wire, each stepping the pi3's totals with its sizes.
-    max_step_ps may only restate the benches' fixed maximum step.
     """
     if not candidates:
         raise RunError(f"{bench} deck at corner {corner.name}: no candidate")
-    if max_step_ps != benches.MAX_STEP_PS:
-        raise RunError(f"{bench} deck at corner {corner.name}: maximum step {max_step_ps!r} ps "
-                       f"asked, and every bench runs at {benches.MAX_STEP_PS} ps")
     folder = Path(folder)
     if folder.exists():
         # only an earlier run folder is cleared, never a folder of other files

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from tqdm import tqdm
 
-from misa_swing import aggregate, benches, corners, netlist, runner, search
+from misa_swing import aggregate, corners, netlist, runner, search
 from misa_swing import evaluate as evaluating
 from misa_swing.space import SpaceError, load_space
 
@@ -189,14 +189,9 @@ BENCHES = ("prbs", "idle", "hold", "psrr")
 
 
 def full_verify(sizes, folder, command, rows, jobs=None):
-    """Every bench over the 45 corners; passed when every binding row passes.
-
-    The transients take the search decks' maximum step, because grd_kick
-    stalls ngspice at ss_cold without one.
-    """
+    """Every bench over the 45 corners; passed when every binding row passes."""
     points = corners.full_set()
-    decks = [runner.prepare(bench, corner, [sizes], Path(folder) / f"{bench}_{corner.name}", command,
-                            max_step_ps=benches.SEARCH_MAX_STEP_PS)
+    decks = [runner.prepare(bench, corner, [sizes], Path(folder) / f"{bench}_{corner.name}", command)
              for corner in points for bench in BENCHES]
     batch = runner.run(decks, parallel=jobs)
     summary = aggregate.aggregate(rows, aggregate.corner_results(points, batch))

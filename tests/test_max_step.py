@@ -45,8 +45,8 @@ def test_every_tran_line_has_the_step(bench, form):
     assert (count > 0) == transient
 
 
-def test_search_forms_take_the_same_step():
-    assert benches.SEARCH_MAX_STEP_PS == benches.MAX_STEP_PS == 20
+def test_one_step_for_every_bench():
+    assert benches.MAX_STEP_PS == 20
 
 
 @pytest.mark.parametrize("bench", benches.BENCHES + benches.DRAWN_BENCHES)
@@ -66,11 +66,11 @@ def test_runner_deck_has_the_step(tmp_path, bench, search):
     assert tran_lines(text)[0].endswith(STEP)
 
 
-def test_runner_refuses_another_step(tmp_path):
+def test_runner_takes_no_other_step(tmp_path):
     tt = next(corner for corner in corners.signoff_set() if corner.name == "tt")
-    with pytest.raises(runner.RunError, match="every bench runs at 20 ps"):
+    with pytest.raises(TypeError, match="max_step_ps"):
         runner.prepare("prbs", tt, [design()], tmp_path / "prbs", "test", max_step_ps=25)
-    with pytest.raises(runner.RunError, match="every bench runs at 20 ps"):
+    with pytest.raises(TypeError, match="max_step_ps"):
         runner.prepare("prbs", tt, [design()], tmp_path / "prbs", "test", max_step_ps=None)
     assert not (tmp_path / "prbs").exists()
 

@@ -132,4 +132,4 @@ def test_verify_decks_take_the_maximum_step(bench):
     from misa_swing import benches
     deck = benches.render(bench, "test", benches.ToolForm(setup=[]))
     tran = [line for line in deck.splitlines() if line.startswith("tran ")]
-    assert tran and all(line.endswith(f"n 0 {benches.SEARCH_MAX_STEP_PS}p") for line in tran)
+    assert tran and all(line.endswith(f"n 0 {benches.MAX_STEP_PS}p") for line in tran)

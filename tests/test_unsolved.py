@@ -370,7 +370,7 @@ def test_rerun_deck_takes_the_batch_deck_settings(tmp_path, monkeypatch):
         assert setting_lines(deck.folder / runner.DECK) == setting_lines(batch.folder / runner.DECK)
         assert deck_lines(deck.folder / runner.DECK) == deck_lines(batch.folder / runner.DECK)
     tran = [line for line in setting_lines(alone[1].folder / runner.DECK) if line.startswith("tran")]
-    assert tran and all(line.endswith(f" 0 {benches.SEARCH_MAX_STEP_PS}p") for line in tran)
+    assert tran and all(line.endswith(f" 0 {benches.MAX_STEP_PS}p") for line in tran)
     assert "alterparam" not in (alone[1].folder / runner.DECK).read_text()
 
 
