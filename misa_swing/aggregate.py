@@ -14,13 +14,13 @@ from typing import Sequence
 # worse(new, old) is true where new replaces old as the worst value
 WORSE = {"max": operator.gt, "min": operator.lt}
 
+FIGURE = re.compile(r"[A-Za-z_]\w*\.[A-Za-z_]\w*")
+
 # specification files of the link, and the benches the tool can run
 ROOT         = Path(__file__).resolve().parent.parent
 LIMITS       = ROOT / "signoff/swing_link.limits.toml"
 PROJECT_ROWS = ROOT / "signoff/swing_link.toml"
 TOOL_BENCHES = ("prbs", "idle", "hold", "psrr")
-
-FIGURE = re.compile(r"[A-Za-z_]\w*\.[A-Za-z_]\w*")
 
 
 class AggregateError(Exception):
