@@ -34,6 +34,7 @@ CORNER_COLUMNS = (
     ("prbs.bit_errors", "bit errors", "{:.0f}"),
     ("prbs.swing_min_v", "swing min V", "{:.3f}"),
     ("prbs.swing_max_v", "swing max V", "{:.3f}"),
+    ("prbs.peak_v", "peak V", "{:.3f}"),
     ("prbs.delay_ps", "delay ps", "{:.0f}"),
     ("prbs.wire_delay_ps", "wire delay ps", "{:.0f}"),
     ("prbs.energy_pj", "energy pJ", "{:.3f}"),
@@ -47,6 +48,9 @@ CORNER_COLUMNS = (
     ("hold.first_delay_ps", "first delay ps", "{:.0f}"),
     ("hold.pulse_return_delay_ps", "pulse return ps", "{:.0f}"),
 )
+
+# wire peak at the receiver's input, which no row limits
+PEAK = "prbs.peak_v"
 
 
 # ------------------------------------------------------------------------------
@@ -75,6 +79,25 @@ def worst_table(summary):
         lines.append(f"| {row.name} | {row.figure} | {limit} | {show(worst.value)} | "
                      f"{worst.corner} | {show(worst.margin)} | {result} |")
     return lines
+
+
+def peak_line(results):
+    peaks = []
+    for result in results:
+        value = result.values.get(PEAK)
+        if value is None:
+            # as in the worst case, a corner that did not switch may lack it
+            if result.feasible:
+                raise AggregateError(f"figure {PEAK} missing at corner {result.corner}")
+            continue
+        if not math.isfinite(value):
+            raise AggregateError(f"figure {PEAK} at corner {result.corner} is {value!r}")
+        peaks.append((value, result.corner))
+    if not peaks:
+        raise AggregateError(f"figure {PEAK} is held by no corner")
+    value, corner = max(peaks, key=lambda peak: peak[0])
+    return (f"The wire's greatest peak at the receiver's input is {value:.3f} V (peak_v), at {corner}. "
+            f"No row limits it, because the swing rows sample the wire only at bit ends.")
 
 
 def corner_table(results):
@@ -115,7 +138,8 @@ def verify(arguments, command):
     summary = aggregate.aggregate(rows, results)
 
     table = worst_table(summary)
-    print("\n".join(table))
+    peak = [peak_line(results), ""] if "prbs" in bench_names else []
+    print("\n".join(table + peak[:1]))
     verdict = "every measured row passes" if summary.passed else "rows fail"
     print(f"verify: {verdict}; report in {folder / 'report.md'}")
 
@@ -140,6 +164,7 @@ def verify(arguments, command):
         "",
         *table,
         "",
+        *peak,
     ]
     if not summary.feasible:
         report += ["Corners where the link did not switch are listed below.", ""]
@@ -206,8 +231,6 @@ def parser():
                         help="sizes file whose [objective] the MJ reproduction searches for")
     sizing.add_argument("--finalists", type=int, default=5,
                         help="points that must pass the 45-corner verify (0: no verify)")
-    sizing.add_argument("--write-sizes", action="store_true",
-                        help="write the winner to design/sizes.toml as well")
     sizing.add_argument("--jobs", type=int, default=None, help="decks at once (default: cores)")
 
     plot = steps.add_parser("screen-plot", help="effects chart of a screen run's figures")

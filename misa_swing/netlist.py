@@ -11,7 +11,7 @@ import jinja2
 CELLS = ("swing_drv", "swing_rx", "swing_link")
 SIZED = ("driver", "receiver")
 TEMPLATES = Path(__file__).parent / "templates"
-TOPOLOGIES = ("ddc", "mj", "grd", "grd_kick")
+TOPOLOGIES = ("ddc", "mj", "grd", "grd_kick", "fullswing")
 RECEIVERS = ("inverter", "tracking", "armed")
 
 # Keys that give how many times a device is repeated. They shape the netlist,

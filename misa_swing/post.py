@@ -144,6 +144,9 @@ class PrbsFigures:
     edges_lost: int
     wire_delay_ps: float
     wire_edges_lost: int
+    peak_v: float
+    long_high_v: float
+    long_low_v: float
 
     @property
     def switching(self):
@@ -160,7 +163,23 @@ class PrbsFigures:
             f"energy_pj = {self.energy_pj:.6g}",
             f"latency_ps = {self.latency_ps:.6g}",
             f"edges_lost = {self.edges_lost}",
+            f"peak_v = {self.peak_v:.6g}",
+            f"long_high_v = {self.long_high_v:.6g}",
+            f"long_low_v = {self.long_low_v:.6g}",
         ]
+
+
+def longest_runs(bits, first, stop):
+    """Last bit of the longest run of each level that ends among bits first..stop-1."""
+    found, length = {}, 0
+    for index, bit in enumerate(bits[:stop]):
+        length = length + 1 if index and bits[index - 1] == bit else 1
+        ends = index + 1 == len(bits) or bits[index + 1] != bit
+        if ends and index >= first and length > found.get(bit, (0, -1))[0]:
+            found[bit] = (length, index)
+    if set(found) != {0, 1}:
+        raise PostError("compared bits hold only one level")
+    return found[1][1], found[0][1]
 
 
 def analyse_prbs(waves, bits=None, preamble=prbs.PREAMBLE, compared=prbs.COMPARED,
@@ -168,6 +187,9 @@ def analyse_prbs(waves, bits=None, preamble=prbs.PREAMBLE, compared=prbs.COMPARE
     bits = prbs.pattern() if bits is None else bits
     if len(bits) < preamble + compared:
         raise PostError("pattern shorter than preamble and compared bits")
+    missing = [name for name in COLUMNS if name not in waves]
+    if missing:
+        raise PostError(f"waveforms have no {', '.join(missing)}")
     time = waves["time"]
     vdd = float(np.median(waves["vdd"]))
     if vdd <= 0:
@@ -212,6 +234,12 @@ def analyse_prbs(waves, bits=None, preamble=prbs.PREAMBLE, compared=prbs.COMPARE
     power = -np.interp(grid, time, waves["i_vdd"]) * np.interp(grid, time, waves["vdd"])
     energy = float(np.trapezoid(power, grid)) / compared
 
+    # wire peak over the compared bits, and its levels at the end of the longest runs
+    peak = float(np.max(np.interp(grid, time, waves["wire_in"])))
+    long_high, long_low = (
+        sample(time, waves["wire_in"], start_ns * 1e-9 + (index + 1) * period + offset)
+        for index in longest_runs(bits, preamble, preamble + compared))
+
     return PrbsFigures(
         bit_errors=errors,
         bits_checked=compared,
@@ -225,6 +253,9 @@ def analyse_prbs(waves, bits=None, preamble=prbs.PREAMBLE, compared=prbs.COMPARE
         edges_lost=sum(1 for _, found in delays if not found),
         wire_delay_ps=max(wire) * 1e12,
         wire_edges_lost=sum(1 for delay in wire if math.isinf(delay)),
+        peak_v=peak,
+        long_high_v=float(long_high),
+        long_low_v=float(long_low),
     )
 
 

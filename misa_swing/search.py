@@ -41,6 +41,10 @@ LATE_PERCENT     = 10
 # construction; it is met exactly rather than by a share of its limit.
 EXACT_ROWS = ("data_rate",)
 
+# A full-swing reference is held only to these rows. Its wire swings 1.2 V and
+# follows vdd, so the swing and supply rows are reported for it, never held.
+REFERENCE_ROWS = ("bit_errors", "data_rate", "delay", "idle_current", "hold_errors")
+
 
 class SearchError(Exception):
     pass
@@ -60,6 +64,19 @@ class Outcome:
     reason:     str = ""
     worst:      dict = field(default_factory=dict)   # row name to (value, corner)
     solved:     bool = True       # False: ngspice failed on it in its batch and alone
+    reference:  bool = False      # a full-swing reference, never a winner
+    free:       tuple = ()        # rows reported but not held
+    reported:   dict = field(default_factory=dict)   # figure name to (worst value, corner), no row
+
+    def held(self):
+        return {row: margin for row, margin in self.margins.items() if row not in self.free}
+
+
+def reference_outcome(outcome):
+    """The same outcome judged as the full-swing reference's."""
+    free = tuple(row for row in outcome.margins if row not in REFERENCE_ROWS)
+    return Outcome(outcome.objectives, outcome.margins, outcome.limits, outcome.feasible,
+                   outcome.reason, outcome.worst, outcome.solved, True, free, outcome.reported)
 
 
 def unsolvable(limits, message):
@@ -86,10 +103,14 @@ class Point:
     def delay(self):
         return self.outcome.objectives[1]
 
+    @property
+    def reference(self):
+        return self.outcome.reference
+
     def violation(self):
-        """Sum of the shortfalls against each limit, as shares of the limit."""
+        """Sum of the shortfalls against each held limit, as shares of the limit."""
         total = 0.0 if self.outcome.feasible else 1.0
-        for row, margin in self.outcome.margins.items():
+        for row, margin in self.outcome.held().items():
             if margin < 0:
                 limit = self.outcome.limits[row]
                 total += -margin / abs(limit) if limit else -margin
@@ -98,7 +119,7 @@ class Point:
     def violated(self):
         if not self.outcome.solved:
             return [UNSOLVED]
-        rows = [row for row, margin in self.outcome.margins.items() if margin < 0]
+        rows = [row for row, margin in self.outcome.held().items() if margin < 0]
         return rows if self.outcome.feasible else [SWITCHING, *rows]
 
     @property
@@ -111,7 +132,9 @@ class Point:
                 "values": self.values, "objectives": list(self.outcome.objectives),
                 "margins": self.outcome.margins, "limits": self.outcome.limits,
                 "feasible": self.outcome.feasible, "reason": self.outcome.reason,
-                "worst": self.outcome.worst, "solved": self.outcome.solved}
+                "worst": self.outcome.worst, "solved": self.outcome.solved,
+                "reference": self.outcome.reference, "free": list(self.outcome.free),
+                "reported": self.outcome.reported}
 
     @classmethod
     def from_json(cls, data):
@@ -121,10 +144,17 @@ class Point:
             raise ValueError(f"solved is {solved!r}")
         if not solved and (data["feasible"] is not False or not str(data["reason"]).strip()):
             raise ValueError("an unsolved point must be infeasible and carry ngspice's message")
+        reference, free = data.get("reference", False), data.get("free", [])
+        if not isinstance(reference, bool) or not isinstance(free, list):
+            raise ValueError("reference or free is garbled")
+        unknown = [row for row in free if row not in data["margins"]]
+        if unknown or (free and not reference):
+            raise ValueError(f"free rows {free} do not belong to a reference point")
         outcome = Outcome(tuple(data["objectives"]), data["margins"], data["limits"],
                           data["feasible"], data["reason"],
                           {row: tuple(entry) for row, entry in data.get("worst", {}).items()},
-                          solved)
+                          solved, reference, tuple(free),
+                          {name: tuple(entry) for name, entry in data.get("reported", {}).items()})
         return cls(data["label"], data["phase"], data["topology"], data["values"], outcome)
 
 
@@ -132,7 +162,7 @@ def comfortable(point, share=MARGIN_SHARE):
     """Every margin at least the share of its limit; a zero limit met exactly."""
     if not point.outcome.feasible:
         return False
-    for row, margin in point.outcome.margins.items():
+    for row, margin in point.outcome.held().items():
         limit = point.outcome.limits[row]
         if margin < (share * abs(limit) if limit and row not in EXACT_ROWS else 0.0):
             return False
@@ -141,7 +171,7 @@ def comfortable(point, share=MARGIN_SHARE):
 
 def tight(point, share=MARGIN_SHARE):
     """Rows met with less than the share of their limit to spare."""
-    return [row for row, margin in point.outcome.margins.items()
+    return [row for row, margin in point.outcome.held().items()
             if 0 <= margin < share * abs(point.outcome.limits[row])
             and point.outcome.limits[row] and row not in EXACT_ROWS]
 
@@ -159,10 +189,10 @@ def pareto(points):
 
 
 def winner(points, share=MARGIN_SHARE):
-    """The least-energy point whose margins are all comfortable; the first on a tie."""
+    """The least-energy point whose margins are all comfortable, never a reference; the first on a tie."""
     chosen = None
     for point in points:
-        if point.verified is False or not comfortable(point, share):
+        if point.reference or point.verified is False or not comfortable(point, share):
             continue
         if chosen is None or point.energy < chosen.energy:
             chosen = point
@@ -243,6 +273,9 @@ def constraint_vector(outcome, rows):
         return [math.inf] * (len(rows) + 1)
     vector = [0.0 if outcome.feasible else 1.0]
     for row in rows:
+        if row in outcome.free:
+            vector.append(0.0)
+            continue
         margin, limit = outcome.margins[row], outcome.limits[row]
         vector.append(-margin / abs(limit) if limit else -margin)
     return vector
@@ -423,7 +456,11 @@ def explore(state, space, evaluate, topologies, trials, seed, batch, progress=No
 # ------------------------------------------------------------------------------
 
 def leading(points):
-    """The topology of the least-energy comfortable point, else of the least-violating point."""
+    """The topology of the least-energy comfortable point, else of the least-violating point.
+
+    The reference is never refined, as it is never the winner.
+    """
+    points = [point for point in points if not point.reference]
     chosen = winner(points)
     if chosen is not None:
         return chosen.topology
@@ -527,7 +564,8 @@ def finish(points, verify=None, finalists=FINALISTS, share=MARGIN_SHARE):
     """Full verify of the leading comfortable Pareto points, and the winner among those passing."""
     verified = []
     while verify is not None:
-        pool = [point for point in points if comfortable(point, share) and point.verified is None]
+        pool = [point for point in points if comfortable(point, share) and point.verified is None
+                and not point.reference]
         passing = [point for point in verified if point.verified]
         if not pool or len(passing) >= finalists:
             break
@@ -544,7 +582,7 @@ def search(space, evaluate, folder, topologies, trials, generations, population,
            batch=8, verify=None, progress=None, share=MARGIN_SHARE, finalists=FINALISTS):
     state = State.open(folder)
     explore(state, space, evaluate, topologies, trials, seed, batch, progress)
-    lead = leading([point for point in state.points if point.phase == "optuna"])
+    lead = leading(state.points)
     if generations > 0:
         refine(state, space, evaluate, lead, generations, population, seed, progress)
     chosen, verified = finish(state.points, verify if finalists else None, finalists, share)
@@ -589,29 +627,91 @@ def reproduction(hand, found, tolerance):
 # Pareto plot
 # ------------------------------------------------------------------------------
 
+@dataclass(frozen=True)
+class Guides:
+    points:     list              # solved points with a finite, positive delay
+    limits:     dict              # delay and energy limits the points carry
+    fronts:     dict              # topology to (delays, energies) of its front, by delay
+    references: frozenset         # topologies of the full-swing reference
+
+
+def plot_guides(points):
+    """The points a Pareto plot draws, its limit lines and each topology's front."""
+    drawn = [point for point in points if point.outcome.solved and math.isfinite(point.energy)
+             and math.isfinite(point.delay) and point.delay > 0]
+    limits = {}
+    for name in ("delay", "energy"):
+        values = {point.outcome.limits[name] for point in drawn if name in point.outcome.limits}
+        if len(values) > 1:
+            raise SearchError(f"the points carry different {name} limits: "
+                              f"{', '.join(f'{value:g}' for value in sorted(values))}")
+        if values:
+            limits[name] = values.pop()
+    fronts = {}
+    for topology in sorted({point.topology for point in drawn}):
+        front = sorted(pareto([point for point in drawn if point.topology == topology]),
+                       key=lambda point: (point.delay, point.energy))
+        fronts[topology] = ([point.delay for point in front], [point.energy for point in front])
+    references = frozenset(point.topology for point in drawn if point.reference)
+    return Guides(drawn, limits, fronts, references)
+
+
 def plot(points, output, title):
-    """Energy against delay, a colour a topology, points that fail a row hollow."""
+    """Energy against delay on a log delay axis, with the limits and each topology's front.
+
+    Points that fail a held row are hollow. The axes are returned, so that a
+    caller can check the scales of the saved chart.
+    """
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.ticker import FuncFormatter, LogLocator, NullFormatter
 
-    chart, axis = plt.subplots(figsize=(7, 5))
+    guides = plot_guides(points)
+    chart, axis = plt.subplots(figsize=(9, 5.5))
     colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
-    for index, topology in enumerate(sorted({point.topology for point in points})):
-        colour = colours[index % len(colours)]
-        own = [point for point in points if point.topology == topology
-               and math.isfinite(point.delay)]
+    topologies = sorted(guides.fronts, key=lambda name: (name in guides.references, name))
+
+    # topologies and their fronts
+    for index, topology in enumerate(topologies):
+        reference = topology in guides.references
+        colour = "black" if reference else colours[index % len(colours)]
+        own = [point for point in guides.points if point.topology == topology]
+        name = f"{topology} (full-swing reference)" if reference else topology
+        meets = "meets every held row" if reference else "meets every row"
         for passing in (True, False):
             chosen = [point for point in own if point.passes == passing]
             if not chosen:
                 continue
             axis.scatter([point.delay for point in chosen], [point.energy for point in chosen],
-                         s=22, edgecolors=colour, facecolors=colour if passing else "none",
-                         label=f"{topology}, {'meets every row' if passing else 'fails a row'}")
-    axis.set_xlabel("worst-case delay, ps")
+                         s=22, marker="s" if reference else "o", edgecolors=colour,
+                         facecolors=colour if passing else "none",
+                         label=f"{name}, {meets if passing else 'fails a row'}")
+        delays, energies = guides.fronts[topology]
+        axis.step(delays, energies, where="post", color=colour,
+                  linestyle="--" if reference else "-", linewidth=1.4 if reference else 1.0,
+                  label=f"{name} front")
+
+    # limits
+    if "delay" in guides.limits:
+        axis.axvline(guides.limits["delay"], color="dimgrey", linestyle=":",
+                     label=f"delay limit {guides.limits['delay']:g} ps")
+    if "energy" in guides.limits:
+        axis.axhline(guides.limits["energy"], color="dimgrey", linestyle="-.",
+                     label=f"energy limit {guides.limits['energy']:g} pJ")
+
+    # A log axis keeps the points near the delay limit apart when a few
+    # candidates reach tens of ns. Ticks at 1, 2, 3 and 5 a decade read as ps.
+    axis.set_xscale("log")
+    axis.xaxis.set_major_locator(LogLocator(base=10, subs=(1.0, 2.0, 3.0, 5.0)))
+    axis.xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    axis.xaxis.set_minor_formatter(NullFormatter())
+    axis.set_xlabel("worst-case delay, ps (log scale)")
     axis.set_ylabel("worst-case energy per bit, pJ")
     axis.set_title(title, fontsize=9)
-    axis.legend(fontsize=8)
-    chart.tight_layout()
-    chart.savefig(output, dpi=100)
+    axis.grid(True, which="major", linewidth=0.3)
+    if axis.get_legend_handles_labels()[0]:
+        axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    chart.savefig(output, dpi=100, bbox_inches="tight")
     plt.close(chart)
+    return axis

@@ -18,6 +18,8 @@ from misa_swing import evaluate as evaluating
 from misa_swing.space import SpaceError, load_space
 
 ROOT = corners.ROOT
+DESIGN_WINNER = ROOT / "design/winner.toml"
+VERIFIED = "verified.jsonl"
 
 # MJ hand point: the widths a reproduction searches
 REPRODUCED = ("driver.boost.wn", "driver.boost.wp", "driver.out.wn", "driver.out.wp")
@@ -249,22 +251,190 @@ def values_text(values):
                      for name, value in values.items())
 
 
+def reported_names(point):
+    return [*REPORTED, *(name for name in point.outcome.reported if name not in REPORTED)]
+
+
+def peak(point):
+    """Worst peak level at the receiver input, None for points written before it was kept."""
+    value, _ = point.outcome.reported.get("peak_v", (None, None))
+    return value
+
+
 def point_rows(point):
     lines = ["| Row | Worst | Corner | Limit | Margin |", "|-----|-------|--------|-------|--------|"]
     for row, margin in point.outcome.margins.items():
         value, corner = point.outcome.worst.get(row, (None, "-"))
-        shown = f"{number(margin)}{'' if margin >= 0 else ' (violated)'}" if point.outcome.solved \
-            else "unsolved"
+        if not point.outcome.solved:
+            shown = "unsolved"
+        elif row in point.outcome.free:
+            shown = f"{number(margin)} (not held)"
+        else:
+            shown = f"{number(margin)}{'' if margin >= 0 else ' (violated)'}"
         lines.append(f"| {row} | {number(value)} | {corner} | {point.outcome.limits[row]:g} | {shown} |")
+    for name in reported_names(point):
+        value, corner = point.outcome.reported.get(name, (None, "-"))
+        lines.append(f"| {name} | {number(value)} | {corner} | - | reported only |")
     return lines
 
 
 def pareto_table(points):
-    lines = ["| Point | Energy pJ | Delay ps | Meets every row | Violated rows |",
-             "|-------|-----------|----------|-----------------|---------------|"]
+    lines = ["| Point | Energy pJ | Delay ps | Peak V | Meets every row | Violated rows |",
+             "|-------|-----------|----------|--------|-----------------|---------------|"]
     for point in search.pareto(points):
         lines.append(f"| {point.label} | {number(point.energy)} | {number(point.delay, '{:.1f}')} | "
-                     f"{'yes' if point.passes else 'no'} | {', '.join(point.violated()) or '-'} |")
+                     f"{number(peak(point))} | {'yes' if point.passes else 'no'} | "
+                     f"{', '.join(point.violated()) or '-'} |")
+    return lines
+
+
+def left_out_rows(left_out):
+    """Rows left out of the search as table lines, each row once."""
+    senses = {"max": "at most", "min": "at least"}
+    lines = ["| Row | Limit | Reason |", "|-----|-------|--------|"]
+    seen = set()
+    for row, reason in left_out:
+        name = row if isinstance(row, str) else getattr(row, "name", None)
+        if not isinstance(name, str) or not name:
+            raise SizeError(f"a row left out of the search has no name ({type(row).__name__})")
+        if name in seen:
+            raise SizeError(f"row {name} is given twice among the rows left out of the search")
+        seen.add(name)
+        limit = (f"{senses.get(row.sense, row.sense)} {row.limit:g} {getattr(row, 'unit', '')}".strip()
+                 if hasattr(row, "limit") else "-")
+        lines.append(f"| {name} | {limit} | {cell(str(reason))} |")
+    return lines
+
+
+def held_rows(point):
+    return [row for row in point.outcome.margins if row not in point.outcome.free]
+
+
+def best_point(points):
+    """The least-energy comfortable point, else the least-violating one, and whether comfortable."""
+    pool = [point for point in points if point.verified is not False and search.comfortable(point)]
+    if pool:
+        return min(pool, key=lambda point: point.energy), True
+    return min(points, key=lambda point: point.violation()), False
+
+
+def delay_limit(points):
+    limits = {point.outcome.limits.get("delay") for point in points}
+    if None in limits:
+        raise SizeError("a point carries no delay limit, so it cannot be set against the "
+                        "full-swing reference at the limit")
+    if len(limits) != 1:
+        shown = ", ".join(f"{limit:g}" for limit in sorted(limits))
+        raise SizeError(f"the points carry different delay limits ({shown} ps)")
+    return limits.pop()
+
+
+def energy_at_limit(points, limit):
+    """Least energy among the comfortable points with a delay at or under the limit."""
+    energies = [point.energy for point in points if point.verified is not False
+                and search.comfortable(point) and point.delay <= limit]
+    return min(energies, default=None)
+
+
+def ratio(value, base):
+    if not (math.isfinite(value) and math.isfinite(base)) or base <= 0:
+        return "-"
+    return f"{value / base:.2f}"
+
+
+def spoken(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def below_reference(points):
+    """One sentence on whether a diode topology lies below the reference's front at the delay limit."""
+    limit = delay_limit(points)
+    reference = energy_at_limit([point for point in points if point.reference], limit)
+    diodes = sorted({point.topology for point in points if not point.reference})
+    reached = {}
+    for topology in diodes:
+        energy = energy_at_limit([point for point in points if point.topology == topology], limit)
+        if energy is not None:
+            reached[topology] = energy
+    below = [topology for topology, energy in reached.items()
+             if reference is None or energy < reference]
+    at = f"the full-swing reference's front at the {limit:g} ps delay limit"
+
+    if below and reference is not None:
+        verb = "lies" if len(below) == 1 else "lie"
+        energies = spoken([f"{reached[topology]:.4g}" for topology in below])
+        return (f"{spoken(below)} {verb} below {at}, with {energies} pJ against the "
+                f"reference's {reference:.4g} pJ.")
+    if below:
+        verb = "lies" if len(below) == 1 else "lie"
+        return (f"{spoken(below)} {verb} below {at}, because the reference has no comfortable "
+                f"point at or under the limit.")
+    if not diodes:
+        return f"No diode topology was searched, so none lies below {at}."
+    if reached:
+        least = min(reached, key=reached.get)
+        return (f"No diode topology lies below {at}, as the reference takes {reference:.4g} pJ "
+                f"there and the best diode topology, {least}, takes {reached[least]:.4g} pJ.")
+    if reference is not None:
+        return (f"No diode topology lies below {at}, because none has a comfortable point at or "
+                f"under the limit, while the reference takes {reference:.4g} pJ there.")
+    return (f"Neither the full-swing reference nor any diode topology has a comfortable point at "
+            f"or under the {limit:g} ps delay limit, so no diode topology lies below the "
+            f"reference's front there.")
+
+
+def reference_figures(points):
+    """The reference's held rows, and its best point's worst case of each row it is not held to."""
+    best, comfortable = best_point([point for point in points if point.reference])
+    free = list(best.outcome.free)
+    topologies = spoken(sorted({point.topology for point in points if point.reference}))
+    others = spoken(free) if free else "any other row"
+    how = ("the least-energy point among those comfortable on every held row" if comfortable else
+           "its least-violating point, as none is comfortable on every held row")
+    lines = [f"The full-swing reference ({topologies}) is searched beside the diode topologies but "
+             f"is never the winner. Its wire swings 1.2 V and follows vdd, so it is held only to "
+             f"{spoken(held_rows(best))} and is not held to {others}.",
+             "",
+             f"Its best point is {best.label}, {how}. Its worst case of each row it is not held to "
+             f"is listed below against the limit the diode topologies must meet. A negative margin "
+             f"there is not a violation.", "",
+             "| Row | Worst | Corner | Limit | Margin |", "|-----|-------|--------|-------|--------|"]
+    for row in free:
+        value, corner = best.outcome.worst.get(row, (None, "-"))
+        margin = number(best.outcome.margins[row]) if best.outcome.solved else "unsolved"
+        lines.append(f"| {row} | {number(value)} | {corner} | {best.outcome.limits[row]:g} | {margin} |")
+    for name in reported_names(best):
+        value, corner = best.outcome.reported.get(name, (None, "-"))
+        lines.append(f"| {name} | {number(value)} | {corner} | - | reported only |")
+    return lines
+
+
+def reference_table(points, chosen=None):
+    """The winner and each topology's best point, against the reference's best point."""
+    reference, _ = best_point([point for point in points if point.reference])
+    entries = [(chosen, "winner")] if chosen is not None else []
+    topologies = sorted({point.topology for point in points},
+                        key=lambda name: (any(point.reference for point in points
+                                              if point.topology == name), name))
+    for topology in topologies:
+        point, comfortable = best_point([point for point in points if point.topology == topology])
+        if point is chosen:
+            continue
+        entries.append((point, "least energy, comfortable" if comfortable else "least violating"))
+
+    lines = ["| Point | Topology | Chosen as | Energy pJ | Delay ps | Peak V | Energy to reference "
+             "| Delay to reference |",
+             "|-------|----------|-----------|-----------|----------|--------|--------------------"
+             "|--------------------|"]
+    for point, how in entries:
+        topology = f"{point.topology} (reference)" if point.reference else point.topology
+        if point.outcome.solved:
+            energy, delay = number(point.energy), number(point.delay, "{:.1f}")
+        else:
+            energy = delay = "unsolved"
+        lines.append(f"| {point.label} | {topology} | {how} | {energy} | {delay} | "
+                     f"{number(peak(point))} | {ratio(point.energy, reference.energy)} | "
+                     f"{ratio(point.delay, reference.delay)} |")
     return lines
 
 
@@ -290,17 +460,25 @@ def report(header, result, timing=None, left_out=(), verified=(), plot_name=None
         section += 1
     if left_out:
         lines += [f"## {section}. Rows not judged in the search", "",
-                  "The binding rows below are not constraints of the search.", ""]
-        lines += [f"- {getattr(row, 'name', row)}: {reason}" for row, reason in left_out]
-        lines.append("")
+                  "The binding rows below are not constraints of the search, each for the reason "
+                  "given.", "", *left_out_rows(left_out), ""]
         section += 1
 
+    references = [point for point in result.points if point.reference]
     lines += [f"## {section}. Pareto points of each topology", "",
               "The points that no other point of the same topology beats on both energy and "
-              "delay are listed below, with the rows each violates.", ""]
-    for topology in sorted({point.topology for point in result.points}):
+              "delay are listed below, with the rows each violates. Peak V is the worst peak "
+              "level of the wire at the receiver input over the search corners.", ""]
+    topologies = sorted({point.topology for point in result.points},
+                        key=lambda name: (any(point.topology == name for point in references), name))
+    for topology in topologies:
         own = [point for point in result.points if point.topology == topology]
-        lines += [f"### {topology} ({len(own)} points)", "", *pareto_table(own), ""]
+        if own[0].reference:
+            lines += [f"### {topology}, full-swing reference ({len(own)} points)", "",
+                      f"The reference is held only to {spoken(held_rows(own[0]))}, so its "
+                      f"columns below judge those rows alone.", "", *pareto_table(own), ""]
+        else:
+            lines += [f"### {topology} ({len(own)} points)", "", *pareto_table(own), ""]
     failed = [point for point in result.points if not point.outcome.solved]
     if failed:
         lines += ["The candidates below could not be solved by ngspice, in their batch deck or "
@@ -312,6 +490,18 @@ def report(header, result, timing=None, left_out=(), verified=(), plot_name=None
     if plot_name:
         lines += [f"![Energy against delay]({plot_name})", ""]
     section += 1
+
+    if references:
+        lines += [f"## {section}. Full-swing reference", "", *reference_figures(result.points), ""]
+        section += 1
+        lines += [f"## {section}. Energy against the full-swing reference", "",
+                  f"The winner and the best point of each topology are set against the best point "
+                  f"of the reference below. A best point is the least-energy point that meets every "
+                  f"held row with {search.MARGIN_SHARE:.0%} of its limit to spare (comfortable), "
+                  f"else the least-violating point. Energy and delay are worst cases over the "
+                  f"search corners.", "", *reference_table(result.points, result.chosen), "",
+                  below_reference(result.points), ""]
+        section += 1
 
     if verified:
         lines += [f"## {section}. Full verify of the final points", "",
@@ -325,11 +515,18 @@ def report(header, result, timing=None, left_out=(), verified=(), plot_name=None
         point = result.chosen
         lines += [f"## {section}. Winner", "",
                   f"Point {point.label} ({point.topology}): {values_text(point.values)}. Its worst "
-                  "case of every row judged in the search is listed below.", "", *point_rows(point), ""]
+                  "case of every row judged in the search, and of each figure reported beside "
+                  "them, is listed below.", "", *point_rows(point), ""]
     else:
+        failures = {topology: point for topology, point in result.failures.items()
+                    if not point.reference}
         lines += [f"## {section}. No point meets every row", "",
-                  "The least-violating point of each topology and the rows it violates are listed below.", ""]
-        for topology, point in sorted(result.failures.items()):
+                  "The least-violating point of each topology and the rows it violates are listed below."]
+        if references:
+            lines[-1] += (" The full-swing reference is never the winner, so it is left out here "
+                          "and its best point is given with the reference above.")
+        lines.append("")
+        for topology, point in sorted(failures.items()):
             lines += [f"### {topology}: point {point.label}", "",
                       f"{values_text(point.values)}; it {shortfall(point)}.", "",
                       *point_rows(point), ""]
@@ -360,8 +557,12 @@ def shortfall(point):
 
 
 def failure_message(failures):
+    """Least-violating point of each diode topology; the reference is never the winner."""
+    diodes = {topology: point for topology, point in failures.items() if not point.reference}
+    if failures and not diodes:
+        return "only the full-swing reference was searched, and it is never the winner"
     return "; ".join(f"{topology}: point {point.label} {shortfall(point)}"
-                     for topology, point in sorted(failures.items()))
+                     for topology, point in sorted(diodes.items()))
 
 
 # ------------------------------------------------------------------------------
@@ -384,14 +585,33 @@ class Ledger:
                                          "cpu_seconds": self.cpu_seconds}) + "\n")
 
 
-def outcome_of(evaluation):
+# figures reported beside the rows and never held: name to (figure, sense of worst)
+REPORTED = {"peak_v": ("prbs.peak_v", "max")}
+
+
+def reported_figures(figures):
+    """Worst case and corner of each reported figure over the corners that give it."""
+    found = {}
+    for name, (figure, sense) in REPORTED.items():
+        values = [(corner_figures[figure], corner) for corner, corner_figures in figures.items()
+                  if figure in corner_figures]
+        if values:
+            found[name] = (max if sense == "max" else min)(values, key=lambda item: item[0])
+    return found
+
+
+def outcome_of(evaluation, reference=False):
     names = list(evaluation.margins)
     limits = {name: worst.row.limit for name, worst in zip(names, evaluation.summary.worst)}
     if not evaluation.solved:
-        return search.unsolvable(limits, evaluation.reason)
-    worst = {name: (worst.value, worst.corner) for name, worst in zip(names, evaluation.summary.worst)}
-    return search.Outcome(tuple(evaluation.objectives), dict(evaluation.margins), limits,
-                          evaluation.feasible, evaluation.reason, worst)
+        outcome = search.unsolvable(limits, evaluation.reason)
+    else:
+        worst = {name: (worst.value, worst.corner)
+                 for name, worst in zip(names, evaluation.summary.worst)}
+        outcome = search.Outcome(tuple(evaluation.objectives), dict(evaluation.margins), limits,
+                                 evaluation.feasible, evaluation.reason, worst,
+                                 reported=reported_figures(evaluation.figures))
+    return search.reference_outcome(outcome) if reference else outcome
 
 
 def search_evaluator(space, folder, command, psrr_corners, ledger, jobs=None, costs=None):
@@ -407,8 +627,47 @@ def search_evaluator(space, folder, command, psrr_corners, ledger, jobs=None, co
             costs.append((len(candidates), cost))
         # figures are kept in the points file, so the waveforms go
         shutil.rmtree(work, ignore_errors=True)
-        return [outcome_of(evaluation) for evaluation in evaluations]
+        return [outcome_of(evaluation, space.topology(topology).reference)
+                for (topology, _), evaluation in zip(chosen, evaluations)]
     return evaluate
+
+
+def verified_points(folder):
+    """Full-verify results of a run folder, so that a resumed run does not verify again."""
+    path = Path(folder) / VERIFIED
+    found = {}
+    if not path.is_file():
+        return found
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        try:
+            data = json.loads(line)
+            label, passed, note = data["label"], data["passed"], data["note"]
+        except (json.JSONDecodeError, KeyError, TypeError):
+            raise SizeError(f"{path}:{number}: garbled line") from None
+        if not isinstance(passed, bool) or not isinstance(note, str):
+            raise SizeError(f"{path}:{number}: garbled line")
+        found[label] = (passed, note)
+    return found
+
+
+def keep_verified(folder, label, passed, note):
+    with (Path(folder) / VERIFIED).open("a") as handle:
+        handle.write(json.dumps({"label": label, "passed": passed, "note": note}) + "\n")
+
+
+def full_run(space, topologies):
+    """A run over every topology of the space; only such a run may publish its winner."""
+    return set(topologies) == set(space.topologies)
+
+
+def publish(sizes, folder, chosen_by, full):
+    """The winner in the run folder, and in design/ only from a full run."""
+    written = [Path(folder) / "winner.toml"]
+    write_sizes(sizes, written[0], chosen_by)
+    if full:
+        write_sizes(sizes, DESIGN_WINNER, chosen_by)
+        written.append(DESIGN_WINNER)
+    return written
 
 
 def timing_draws(space, topologies, count, seed):
@@ -486,11 +745,16 @@ def main(arguments, command, revision):
     timing = timed_batch(folder, space, topologies, evaluate, costs, budget, arguments.batch, seed)
     rows = aggregate.link_rows()
 
+    done = verified_points(folder)
+
     def verify(point):
+        if point.label in done:
+            return done[point.label]
         sizes = space.candidate(point.topology, point.values)
         passed, note, batch = full_verify(sizes, folder / "verify" / point.label.replace(" ", "_"),
                                           command, rows, arguments.jobs)
         ledger.add(batch.simulations, batch.cpu_seconds)
+        keep_verified(folder, point.label, passed, note)
         return passed, note
 
     with tqdm(total=budget, desc="size", unit="candidate", file=sys.stderr) as bar:
@@ -516,11 +780,10 @@ def main(arguments, command, revision):
     extra = []
     if result.chosen is not None:
         sizes = space.candidate(result.chosen.topology, result.chosen.values)
-        write_sizes(sizes, folder / "winner.toml", f"misa-swing size, run {arguments.name}, "
-                                                   f"point {result.chosen.label}")
-        if arguments.write_sizes:
-            write_sizes(sizes, ROOT / "design/sizes.toml", f"misa-swing size, run {arguments.name}, "
-                                                           f"point {result.chosen.label}")
+        published = publish(sizes, folder, f"misa-swing size, run {arguments.name} at {revision}, "
+                                           f"point {result.chosen.label}",
+                            full_run(space, topologies))
+        items.append(("Winner", ", ".join(f"`{path}`" for path in published)))
     header = {"name": arguments.name, "items": items}
     (folder / "report.md").write_text(report(header, result, timing, evaluating.left_out(psrr_corners),
                                              result.verified, "pareto.png", extra))

@@ -63,6 +63,7 @@ class Topology:
     variables:   tuple[Variable, ...]
     psrr_corner: str
     sizes:       dict = field(repr=False, compare=False, default_factory=dict)
+    reference:   bool = False
 
 
 @dataclass
@@ -282,9 +283,13 @@ def read_topology(name, spec, path, corner_names):
         if held != wanted:
             raise SpaceError(f"{where}]: base {base} holds the '{held}' {part}, not '{wanted}'")
 
+    reference = spec.get("reference", False)
+    if not isinstance(reference, bool):
+        raise SpaceError(f"{where}]: reference must be true or false")
+
     variables = (sized_variables(driver, sizes, "driver", where, complete=True)
                  + sized_variables(receiver, sizes, "receiver", where, complete=False))
-    return Topology(name, base, receiver_name, tuple(variables), corner, sizes)
+    return Topology(name, base, receiver_name, tuple(variables), corner, sizes, reference)
 
 
 def read_wire(spec, path):
@@ -351,6 +356,8 @@ def load_space(path=SPACE):
     corner_names = sign_off_corners()
     topologies = {name: read_topology(name, topology_spec, path, corner_names)
                   for name, topology_spec in specs.items()}
+    if all(topology.reference for topology in topologies.values()):
+        raise SpaceError(f"{path}: every topology is a reference, so none can win")
     space = Space(path, topologies, wire, defaults, minimum)
 
     # the base point must lie in the space, or it cannot seed the search

@@ -13,7 +13,7 @@ from misa_swing import corners, netlist, runner
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = {"ddc": "design/sizes.toml", "mj": "design/mj_hand.toml", "grd": "design/grd.toml",
-         "grd_kick": "design/grd_kick.toml"}
+         "grd_kick": "design/grd_kick.toml", "fullswing": "design/fullswing.toml"}
 
 
 def sizes_of(topology):

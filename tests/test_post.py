@@ -458,3 +458,61 @@ def test_sampling_latency_is_held_to_three_bits():
     figures = post.analyse_prbs(waves)
     assert figures.latency_ps == pytest.approx(3000)
     assert figures.bit_errors > 0
+
+
+# ------------------------------------------------------------------------------
+# Wire peak and long-run levels
+# ------------------------------------------------------------------------------
+
+def test_peak_is_the_one_overshoot():
+    waves = prbs_waves()
+    # a 1.05 V spike of 40 ps inside compared bit 100
+    centre = bit_time(100) + 300e-12
+    spike = np.maximum(0.0, 1.0 - np.abs(waves["time"] - centre) / 20e-12)
+    waves["wire_in"] = np.maximum(waves["wire_in"], 1.05 * spike)
+    figures = post.analyse_prbs(waves)
+    assert figures.peak_v == pytest.approx(1.05, abs=2e-3)
+    assert figures.swing_max_v == pytest.approx(0.4, abs=1e-3)
+
+
+def test_peak_of_a_clean_wire_is_its_high_level():
+    assert post.analyse_prbs(prbs_waves()).peak_v == pytest.approx(0.8, abs=1e-3)
+
+
+def test_peak_outside_the_compared_bits_is_not_counted():
+    waves = prbs_waves()
+    centre = bit_time(5) + 300e-12
+    spike = np.maximum(0.0, 1.0 - np.abs(waves["time"] - centre) / 20e-12)
+    waves["wire_in"] = np.maximum(waves["wire_in"], 1.05 * spike)
+    assert post.analyse_prbs(waves).peak_v == pytest.approx(0.8, abs=1e-3)
+
+
+def test_waves_without_the_wire_fail():
+    waves = prbs_waves()
+    del waves["wire_in"]
+    with pytest.raises(post.PostError, match="wire_in"):
+        post.analyse_prbs(waves)
+
+
+def test_long_run_levels_read_at_the_run_ends():
+    # seven ones end at bit 126, six zeros at bit 132
+    assert post.longest_runs(prbs.pattern(), prbs.PREAMBLE, len(prbs.pattern())) == (126, 132)
+    waves = prbs_waves()
+    after_ones, after_zeros = bit_time(127) - 30e-12, bit_time(133) - 30e-12
+    bump = 0.05 * (np.abs(waves["time"] - after_ones) < 60e-12)
+    dip = 0.03 * (np.abs(waves["time"] - after_zeros) < 60e-12)
+    waves["wire_in"] = waves["wire_in"] + bump - dip
+    figures = post.analyse_prbs(waves)
+    assert figures.long_high_v == pytest.approx(0.85, abs=1e-3)
+    assert figures.long_low_v == pytest.approx(0.37, abs=1e-3)
+
+
+def test_longest_runs_take_the_first_of_equal_runs():
+    bits = [0, 1, 1, 0, 0, 1, 1, 0, 0]
+    assert post.longest_runs(bits, 0, len(bits)) == (2, 4)
+    assert post.longest_runs(bits[::-1], 0, len(bits)) == (3, 1)
+
+
+def test_longest_runs_of_one_level_fail():
+    with pytest.raises(post.PostError, match="one level"):
+        post.longest_runs([1, 1, 1, 1], 0, 4)

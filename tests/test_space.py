@@ -12,8 +12,8 @@ from misa_swing.space import SpaceError, load_space
 
 ROOT = Path(__file__).resolve().parents[1]
 SPACE = ROOT / "design/search.toml"
-BASES = ("sizes.toml", "mj_hand.toml", "grd_kick.toml")
-TOPOLOGIES = ("ddc", "mj", "grd_kick")
+BASES = ("sizes.toml", "mj_hand.toml", "grd_kick.toml", "fullswing.toml")
+TOPOLOGIES = ("ddc", "mj", "grd_kick", "fullswing")
 
 
 @pytest.fixture(scope="module")
@@ -60,9 +60,10 @@ def test_committed_space_loads(space):
     assert sorted(space.topologies) == sorted(TOPOLOGIES)
     assert space.defaults == {"trials": 120, "generations": 8, "population": 24, "seed": 1}
     corners = {name: topology.psrr_corner for name, topology in space.topologies.items()}
-    assert corners == {"ddc": "sf_cold", "mj": "ff_hot", "grd_kick": "ss_hot"}
+    assert corners == {"ddc": "sf_cold", "mj": "ff_hot", "grd_kick": "ss_hot", "fullswing": "tt"}
     receivers = {name: topology.receiver for name, topology in space.topologies.items()}
-    assert receivers == {"ddc": "inverter", "mj": "inverter", "grd_kick": "armed"}
+    assert receivers == {"ddc": "inverter", "mj": "inverter", "grd_kick": "armed",
+                         "fullswing": "inverter"}
 
 
 @pytest.mark.parametrize("topology", TOPOLOGIES)
@@ -90,9 +91,9 @@ def test_every_driver_width_is_searched(space, topology):
         assert variable.step == 0.01
 
 
-def test_armed_receiver_is_not_searched(space):
+def test_armed_receiver_is_searched_in_its_wire_side_pair(space):
     names = [variable.name for variable in space.variables("grd_kick")]
-    assert not any(name.startswith("receiver.") for name in names)
+    assert {"receiver.set.wn", "receiver.reset.wn"} <= set(names)
 
 
 # ------------------------------------------------------------------------------

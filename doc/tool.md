@@ -26,6 +26,7 @@ The modules are listed below.
 | `misa_swing/bias.py` | the armed receiver's bias held to the stack it replaced, the CPU of one deck, and vb by hand |
 | `misa_swing/revision.py` | the commit that a run report names |
 | `misa_swing/waveplot.py` | far-end wire waveforms of verify runs, drawn as a PNG |
+| `misa_swing/branches.py` | energy per bit of each supply branch of the link, against the prbs bench |
 
 ## 2. Corners
 
@@ -223,6 +224,11 @@ The driver of the sizes file is rendered from the template its `topology`
 names (`ddc` or `mj`, under `misa_swing/templates/drivers/`), so a baseline
 runs through `misa-swing verify` as the first link does. The per-corner table of the report gives the
 wire's held levels at the idle bench's operating point beside the prbs figures.
+
+The prbs bench also gives `peak_v`, the highest level of `wire_in` over the
+compared bits. The per-corner table lists it, and a line under the worst-case
+table gives its greatest value and that corner. No row limits it, because the
+swing rows sample the wire only at bit ends.
 
 The command exits with 0 when every measured binding row passes, 1 when one
 fails and 2 when the step stops with an error.
@@ -446,3 +452,36 @@ screen stops with an error. Its options are listed below.
 `misa-swing screen-plot FIGURES PNG` draws the effects of every column of
 both responses from a run's `screen.json` as bars, with the margin of error
 and the simultaneous margin as lines.
+
+## 13. Energy by supply branch
+
+`python -m misa_swing.branches SIZES --name NAME` splits the energy per bit of
+the prbs bench by supply branch at one sign-off corner. The driver and receiver
+are rendered with literal sizes, and the driver's named devices are moved to
+a net of their own. Every terminal of such a device on `vdd` moves, the bulk
+included, so each branch also carries its devices' junction and well currents.
+The other driver devices on `vdd` are the driver logic. The branch deck is the
+prbs deck of the tool with one source at `vdd` per branch, and the input
+buffer keeps its own supply. The branches of each driver topology are listed
+below.
+
+| Topology | Branches apart from the driver logic |
+|----------|--------------------------------------|
+| `grd_kick` | kick (`XMPKK`), hold (`XMPS`, `XMPK`) |
+| `ddc` | output (`XMNU`) |
+| `mj` | output (`XMNU`, `XMPB`) |
+| `fullswing` | output (`XMP2`) |
+
+The whole receiver is one branch. A topology with no entry, a named device that
+is missing from the cell or has no terminal on `vdd`, or a cell line that is not
+a kit device stops the command. Each branch's energy is taken over the compared
+bits of the prbs figures, and the report holds the sum against `energy_pj` of
+the normal prbs deck, run beside it at the same corner. The options are listed
+below.
+
+| Option | Default | Use |
+|--------|---------|-----|
+| `--corner` | `tt` | a sign-off corner |
+| `--name` | none | the run folder under `runs/` |
+| `--search` | off | both decks in the 48-bit search form of the prbs bench |
+| `--jobs` | 2 | decks at once |
