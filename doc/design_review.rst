@@ -412,9 +412,10 @@ what covers it now.
 =========================================================
 
 The plan was changed after the receiver study, and one more review worked
-cases through the change. Its findings on the receiver's bias and on
-candidates that ngspice cannot solve are kept in the table below with what
-covers them.
+cases through the change. Its findings on the receiver's bias, on candidates
+that ngspice cannot solve, on the full-swing reference, on the MJ
+reproduction's criterion and on where the winner is written are kept in the
+table below with what covers them.
 
 .. list-table::
    :header-rows: 1
@@ -487,6 +488,56 @@ covers them.
        ``test_garbled_unsolved_point_fails`` and
        ``test_unsolvable_candidate_is_found_alone_by_ngspice``, in which
        ngspice fails on the one candidate whose parameter places a second
-       supply in parallel with the first. The full-swing reference is not
-       yet in the search space, so its stop is not built. No search has run
-       under the rule.
+       supply in parallel with the first, and
+       ``test_unsolved_reference_hand_point_stops_the_run`` for the
+       full-swing reference's hand point in the timed batch. The full
+       search (run ``size_full``) ran under the rule.
+   * - 27
+     - The full-swing reference held to every row can never be feasible.
+       With a 2/4 um last stage its swing_max is 1.200 V, its step
+       coefficient 1.02 and its ripple coefficient 0.97 at tt, so an empty
+       feasible set would stop the search.
+     - high
+     - The reference ``fullswing`` is held to bit_errors, data_rate, delay,
+       idle_current and hold_errors with the 5 % margin. Its swing_min,
+       swing_max, energy and psrr_step margins are kept as rows it is not
+       held to, printed in the report and set to met in the constraint
+       vector. It is never the winner, never the leading topology and never
+       verified over the 45 corners.
+     - ``tests/test_winner.py``: ``test_reference_is_held_to_five_rows``,
+       ``test_reference_missing_the_delay_is_violated``,
+       ``test_reference_constraints_hold_its_free_rows_met``,
+       ``test_reference_is_never_the_winner`` (given before and after a
+       grd_kick point of more energy), ``test_reference_alone_gives_no_winner``,
+       ``test_reference_never_leads``, ``test_reference_is_never_verified``
+       and ``test_reference_point_round_trips``; ``tests/test_size_report.py``
+       for the report's rows not held and the energy ratios; the full search,
+       run ``size_full``, whose hand point of the reference measured a
+       swing_max of 1.200 V and a step coefficient of 1.02.
+   * - 29
+     - The least diode width within 1 % of the least energy cannot be worked
+       by hand, because the hand model's energy is 16 % off and within 2 %
+       of the least energy the diode PMOS sits near its search bound, so the
+       criterion would pick a bound and not a circuit property.
+     - medium
+     - The MJ hand sizing states a constraint that binds at the hand point
+       and follows from the DC sweep's follower currents, works the diode
+       pair out by hand under it, and the reproduction is run again with the
+       25 % and 15 % tolerances unchanged.
+     - REPRODUCTION_COVER
+   * - 30
+     - The winner written to ``design/sizes.toml`` would give CI a topology
+       with no layout script, and the MJ reproduction, being a size run,
+       would also write ``design/winner.toml``.
+     - low
+     - ``misa-swing size`` writes ``runs/NAME/winner.toml``. Only a run over
+       every topology of the space with the default objective copies it to
+       ``design/winner.toml``, naming the run, commit and point. A run with
+       ``--objective`` writes nothing into ``design/``, and the option that
+       wrote ``design/sizes.toml`` is gone.
+     - ``tests/test_winner.py``: ``test_reproduction_leaves_design_untouched``
+       (a whole reproduction run with a synthetic evaluator, every file of
+       ``design/`` hashed before and after),
+       ``test_subset_run_does_not_write_the_design_winner``,
+       ``test_full_run_writes_the_design_winner`` and
+       ``test_full_run_is_every_topology_of_the_space``.

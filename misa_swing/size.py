@@ -22,13 +22,16 @@ DESIGN_WINNER = ROOT / "design/winner.toml"
 VERIFIED = "verified.jsonl"
 
 # MJ hand point: the widths a reproduction searches
-REPRODUCED = ("driver.boost.wn", "driver.boost.wp", "driver.out.wn", "driver.out.wp")
+# The diode NMOS (driver.out.wn) is held at its hand width. At tt no limit the
+# hand model can work out holds it to the width tolerance.
+REPRODUCED = ("driver.boost.wn", "driver.boost.wp", "driver.out.wp")
 OBJECTIVE_LIMITS = {
     "wire_delay":   ("prbs.wire_delay_ps", "wire_delay_max", "max"),
     "swing_min":    ("prbs.swing_min_v",   "swing_min_min",  "min"),
     "swing_max":    ("prbs.swing_max_v",   "swing_max_max",  "max"),
     "bit_errors":   ("prbs.bit_errors",    "bit_errors_max", "max"),
     "idle_current": ("idle.current_ua",    "idle_max_ua",    "max"),
+    "run_drift":    ("prbs.run_drift_v",   "run_drift_min",  "min"),
 }
 
 
@@ -151,6 +154,11 @@ def hand_limits(objective):
 
 
 def hand_outcome(objective, values, feasible=True, reason=""):
+    # run drift: levels after PRBS7's longest runs, beyond the least swing
+    high, low, swing = "prbs.long_high_v", "prbs.long_low_v", "prbs.swing_min_v"
+    if "prbs.run_drift_v" not in values and {high, low, swing} <= values.keys():
+        values = {**values, "prbs.run_drift_v": values[high] - values[low] - values[swing]}
+
     margins, limits, worst = {}, {}, {}
     for name, (figure, limit, sense) in objective.limits.items():
         if figure not in values:

@@ -16,7 +16,8 @@ HAND = ROOT / "design" / "mj_hand.toml"
 
 def figures(**changes):
     values = {"prbs.energy_pj": 0.055, "prbs.wire_delay_ps": 204.0, "prbs.swing_min_v": 0.45,
-              "prbs.swing_max_v": 0.55, "prbs.bit_errors": 0.0, "idle.current_ua": 0.01}
+              "prbs.swing_max_v": 0.55, "prbs.bit_errors": 0.0, "idle.current_ua": 0.01,
+              "prbs.long_high_v": 0.8, "prbs.long_low_v": 0.3}
     values.update(changes)
     return values
 

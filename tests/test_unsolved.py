@@ -225,7 +225,7 @@ def test_search_stops_at_the_fifth_unsolved_of_the_first_forty(tmp_path):
 # Timed batch and verify
 # ------------------------------------------------------------------------------
 
-def timed(tmp_path, failing):
+def timed(tmp_path, failing, topologies=("ddc", "mj", "grd_kick")):
     space = load_space()
     costs = []
 
@@ -234,7 +234,7 @@ def timed(tmp_path, failing):
         return [search.unsolvable(LIMITS, MESSAGE) if index in failing else
                 search.Outcome((0.1, 200.0), {"delay": 150.0, "bit_errors": 0.0}, dict(LIMITS))
                 for index in range(len(chosen))]
-    return size.timed_batch(tmp_path, space, ["ddc", "mj", "grd_kick"], evaluate, costs, 100, 8, 1)
+    return size.timed_batch(tmp_path, space, list(topologies), evaluate, costs, 100, 8, 1)
 
 
 def evaluate_cost():
@@ -254,6 +254,12 @@ def test_unsolved_hand_point_stops_the_run(tmp_path):
     # nothing is kept, so a resumed run times the batch again
     assert not (tmp_path / "timing.json").exists()
     assert not (tmp_path / search.POINTS).exists()
+
+
+def test_unsolved_reference_hand_point_stops_the_run(tmp_path):
+    with pytest.raises(size.SizeError, match="hand point of fullswing.*timestep too small"):
+        timed(tmp_path, failing={3}, topologies=("ddc", "mj", "grd_kick", "fullswing"))
+    assert not (tmp_path / "timing.json").exists()
 
 
 def test_failing_verify_deck_stops_the_run(tmp_path, monkeypatch):
@@ -439,7 +445,8 @@ def test_unsolvable_candidate_is_found_alone_by_ngspice(tmp_path):
 
 def test_unsolved_candidate_of_the_reproduction_is_infeasible(tmp_path, monkeypatch):
     values = {"prbs.energy_pj": 0.055, "prbs.wire_delay_ps": 204.0, "prbs.swing_min_v": 0.45,
-              "prbs.swing_max_v": 0.55, "prbs.bit_errors": 0.0, "idle.current_ua": 0.01}
+              "prbs.swing_max_v": 0.55, "prbs.bit_errors": 0.0, "idle.current_ua": 0.01,
+              "prbs.long_high_v": 0.8, "prbs.long_low_v": 0.3}
     runs = []
 
     def run(decks, parallel=None, progress=None, keep_going=False):

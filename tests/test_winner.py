@@ -213,7 +213,7 @@ def test_reproduction_leaves_design_untouched(tmp_path, monkeypatch):
         def evaluate(chosen):
             found = []
             for _, values in chosen:
-                width = values["driver.out.wn"]
+                width = values["driver.out.wp"]
                 figures = {"prbs.energy_pj": 0.05 + 0.001 * width, "prbs.wire_delay_ps": 200.0,
                            "prbs.swing_min_v": 0.45, "prbs.swing_max_v": 0.55,
                            "prbs.bit_errors": 0.0, "idle.current_ua": 0.01,

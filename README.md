@@ -43,11 +43,17 @@ the ranked lists of the MJ baseline and the DDC.
 `design/search.toml` with Optuna's TPE sampler and then pymoo's NSGA-II, at the
 worst case over the four search corners, and writes `runs/NAME/report.md` with
 the Pareto points of each topology and the winner, or the least-violating
-point of each topology when no point meets every row. With `--objective
+point of each topology when no point meets every row. The space also holds a
+full-swing reference (`fullswing`, `design/fullswing.toml`), which is never
+the winner, and the report gives every topology's energy as a ratio to it. The
+winner goes to `runs/NAME/winner.toml`, and to `design/winner.toml` only from
+a run over every topology without `--objective`. With `--objective
 design/mj_hand.toml` it searches the MJ boost and diode widths for the hand
 sizing's own objective. A stopped run resumes where it stopped when the same
 command is given again. The sizing document describes the search and its
-budget.
+budget. `python -m misa_swing.branches SIZES --corner tt --name NAME` splits
+a link's energy per bit by supply branch (kick, hold and logic of the driver,
+and the receiver) and sets the sum against the prbs bench.
 
 The own ground-referenced driver `grd` and the tracking receiver are sized in
 `design/grd.toml`, and the kick-and-clamp driver `grd_kick` with the armed

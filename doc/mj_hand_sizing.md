@@ -46,9 +46,11 @@ must use to reproduce it. It is stated below and recorded in the
 | Swing at the far end | at least 0.40 V (least over bits) and at most 0.60 V (greatest over bits) |
 | Bit errors | none |
 | Idle current | at most 1 uA |
+| Run drift | at least 23 mV (`prbs.long_high_v` − `prbs.long_low_v` − `prbs.swing_min_v`, section 3.8) |
 
-A search reproduces the hand sizing when each width of the boost and diode
-devices lies within 25 % of the hand value and the wire delay within 15 %.
+A search reproduces the hand sizing when each width it searches (section 6.1)
+lies within 25 % of the hand value and the wire delay within 15 % of the hand
+figure.
 
 ## 3. Hand calculation
 
@@ -133,8 +135,9 @@ that meets the delay and the swing floor is the least-energy point.
 
 The diode pair only holds the level between edges and sets the level after a
 long hold, so it is made 2 um each, small against the boost. Its current adds
-about a sixth to I_up at the start of an edge. The sense inverter must follow
-the wire within a few tens of picoseconds, so it is made at the short length
+about a sixth to I_up at the start of an edge. Section 3.8 turns the holding
+strength of this choice into a limit of the objective. The sense inverter must
+follow the wire within a few tens of picoseconds, so it is made at the short length
 (1 um and 2 um). At the DC operating point the diode pair pulls the wire
 close to a rail, where one sense device is off, so its through current stays
 far below the idle row (section 4 gives the held levels). The NAND and NOR are of single 1 um devices, with the NOR's
@@ -156,29 +159,129 @@ internal node draws C·VDD². The energy per bit is estimated below.
 The estimate leaves out the through current of the sense inverter and of the
 receiver's input stage while the wire ramps through their thresholds.
 
+### 3.8 Diode pair after a long run
+
+Between edges only the diode pair drives the wire. Once the boost has stopped,
+the follower of the current level keeps pulling the wire towards its own held
+level with the subthreshold current of the DC sweep (lv device currents for
+hand sizing, section 3).
+The PMOS follower sits in its own n-well on the wire and the NMOS follower has
+its body on vss, as in the sweep's follower configurations. The longer the
+run, the further the follower carries the wire, so the far-end levels at the
+end of PRBS7's longest runs (seven ones, six zeros) show how strongly each
+follower holds it. The diode pair is sized against the run drift, the
+distance the followers carry the wire over those runs beyond the levels that
+single bits leave:
+
+run drift = long_high_v − long_low_v − swing_min_v
+
+A narrower follower gives a smaller run drift, so the limit is a least value.
+The level at the end of a run is not limited on its own, because it also
+contains the level at which the boost stops. That level moves with the boost
+NMOS, which the search varies as well, and the hand model does not predict it
+(section 5). A limit on the level alone would let a wider boost NMOS stand in
+for a wider diode PMOS. Measured from the single-bit level, a wider boost works
+against the run drift instead, because it leaves the wire where the follower
+carries less current.
+
+Between two rows of the sweep the follower current falls by a decade per
+slope S10, so with S = S10 / ln 10 the level moves as
+
+ΔV(t) = S · ln(1 + t / τ),  τ = C_t · S / (W · I0)
+
+where I0 is the current per um at the level V0 where the boost leaves the far
+end, t counts from that moment and C_t is the load of section 3.2. The hand
+model of section 3.3 gives only a target for V0, so V0 and its moment are taken
+from the simulated hand point (run `verify_mj_hand2`, corner tt, section 4):
+0.404 V after a falling edge and 0.808 V after a rising edge, 0.4 ns after the
+`din` edge. The single-bit level is sampled 1 ns after the edge and the end of
+the longest run 6 ns (zeros) or 7 ns (ones) after it. The arithmetic for the
+2.0 um pair is given below.
+
+| Quantity | Diode PMOS, six zeros | Diode NMOS, seven ones |
+|----------|-----------------------|------------------------|
+| V0 | 0.404 V | 0.808 V |
+| sweep rows used (tt) | 1 uA/um at 0.426 V, 100 nA/um at 0.332 V | 100 nA/um at 0.786 V, 10 nA/um at 0.855 V |
+| S10, S | 94 mV, 40.8 mV | 69 mV, 30.0 mV |
+| I0 per um | 1 uA × 10^(−22/94) = 0.583 uA | 100 nA × 10^(−22/69) = 48.0 nA |
+| W · I0 at 2.0 um | 1.167 uA | 96.0 nA |
+| τ | 7.17 ns | 64.0 ns |
+| ΔV at the single-bit sample (t = 0.6 ns) | 3.3 mV | 0.3 mV |
+| ΔV at the end of the run (t = 5.6 ns, 6.6 ns) | 23.6 mV | 2.9 mV |
+| share of the run drift | 20.3 mV | 2.7 mV |
+
+The run drift of the hand point is 20.3 + 2.7 = 23.0 mV. The objective's limit
+`run_drift_min` is set to this figure, so the limit binds at the hand point in
+the hand model. It keeps the 2.0 um of section 3.6 and gives no new width, so
+the hand point is unchanged. The shares at a quarter less and a quarter more
+width are listed below.
+
+| Width of the follower | PMOS share | NMOS share |
+|-----------------------|------------|------------|
+| 1.5 um | 16.3 mV | 2.0 mV |
+| 2.0 um | 20.3 mV | 2.7 mV |
+| 2.5 um | 23.7 mV | 3.3 mV |
+
+A quarter of the PMOS width moves the run drift by 3.4 to 4.0 mV, so the
+limit holds the diode PMOS to the 25 % tolerance as long as the hand figure
+lies within about 3.5 mV of the simulated one. The same change of the NMOS
+width moves it by 0.6 mV, less than the hand model's own error on the NMOS
+share (2.7 mV against 3.6 mV simulated, section 4). The far-end level after
+the run of ones is no better, because it follows the boost PMOS, which sets
+V0, far more than the NMOS follower. No limit the hand model can work out
+holds the diode NMOS to 25 % at tt, so a reproduction holds it at its hand
+width and does not search it (section 6.1).
+
+The run-drift criterion was chosen after the first reproduction had missed on
+the diode widths (section 6.2), so the second reproduction is not a blind test
+of the hand model. Trial simulations at tt, which are not kept in the project,
+stepped each boost and diode width one at a time before the choice.
+In them the level at the end of the run of zeros fell by about as much per
+unit of energy with a wider boost NMOS as with a wider diode PMOS, which is why
+the run drift and not the level is limited.
+
 ## 4. Simulated point
 
-The hand-sized point was simulated at the objective's corner in the verify
-run `runs/verify_mj` (corner `tt_27_typ`). The hand figures and the simulated
-ones are compared below.
+The hand point was simulated again at the objective's corner in the verify run
+`verify_mj_hand2` (`misa-swing verify --corners signoff --benches prbs,idle`,
+corner tt). Every simulated figure below is that run's tt result. The verify
+report rounds them and leaves out the far-end levels after the longest runs,
+so these were read from the run's kept tt waveform with the prbs bench's own
+post-processing, which computes the figures the search judges. The hand
+figures and the simulated ones are compared below.
 
 | Figure | Hand | Simulated | Difference |
 |--------|------|-----------|------------|
-| wire delay | 204 ps | 222 ps | +9 % |
-| energy per bit | 0.055 pJ | 0.064 pJ | +16 % |
-| swing at the far end, least / greatest | 0.42 V (target) | 0.407 / 0.433 V | |
-| delay to `dout` | not estimated | 446 ps | |
+| wire delay | 204 ps | 224 ps | +10 % |
+| energy per bit | 0.055 pJ | 0.06397 pJ | +16 % |
+| run drift | 23.0 mV | 26.4 mV | +15 % |
+| PMOS share, far end 1 ns to 6 ns after the falling edge | 20.3 mV | 22.0 mV (0.4014 to 0.3794 V) | +8 % |
+| NMOS share, far end 1 ns to 7 ns after the rising edge | 2.7 mV | 3.6 mV (0.8087 to 0.8123 V) | +33 % |
+| swing at the far end, least / greatest | 0.42 V (target) | 0.406 / 0.433 V | |
+| far-end level at the end of the longest runs, ones / zeros | not estimated | 0.812 / 0.379 V | |
+| peak at the far end | not estimated | 0.813 V | |
+| delay to `dout` | not estimated | 449 ps | |
 | idle current | not estimated | 0.0074 uA | |
 | held levels at the operating point, high / low | not estimated | 1.050 / 0.067 V | |
 
-The point meets every limit of its objective. The simulated wire delay is 9 %
-longer than the hand figure. The model's largest simplification is the ramp,
-where the boost's current is taken at its full value from the moment `up_b`
-crosses 0.6 V, while the boost in fact turns on over the fall of `up_b`. The
-simulated energy is 16 % above the estimate, which leaves out the through
-current named in section 3.7. `tests/test_mj_hand.py` runs the point at tt and
-holds the simulated wire delay within 15 % of the hand figure and the energy
-within 25 %.
+The point meets every limit of its objective, the run drift with 3.4 mV to
+spare. The two shares add up to 25.6 mV and not to 26.4 mV, because the least
+swing takes the least high and the greatest low level over every bit, which
+are not exactly the first bits of the longest runs. By the slope of section
+3.8, 3.4 mV of run drift is worth about a fifth of the PMOS width, so with the
+hand's boost widths the limit should bind in simulation near 1.6 um, inside
+the tolerance.
+
+The simulated wire delay is 10 % longer than the hand figure. The model's
+largest simplification is the ramp, where the boost's current is taken at its
+full value from the moment `up_b` crosses 0.6 V, while the boost in fact turns
+on over the fall of `up_b`. The simulated energy is 16 % above the estimate,
+which leaves out the through current named in section 3.7. An earlier verify
+run of the same sizes (`verify_mj`, corner `tt_27_typ`) gave 222 ps and
+0.064 pJ. `tests/test_mj_hand.py` runs the point at tt and holds the simulated
+wire delay within 15 % of the hand figure and the energy within 25 %.
+`tests/test_reproduction.py` holds the simulated point to every row of its
+objective and its run drift within 25 % of the hand figure.
 
 Note that the comparison is not a blind prediction. The hand model was written
 after trial simulations of MJ at tt that are not kept in the project: a first
@@ -192,19 +295,43 @@ chosen with those trials known.
 The swing is not predicted by the hand model beyond its target. It is set by
 how much charge the boost delivers before the sense loop stops it, and that
 depends on the loop's delay, which changes with the wire's slope at the sense
-input. The diode pair's gates are about a tenth of the driver's switched node
-capacitance in section 3.7, so the energy depends only weakly on its width, and
-a search that minimises energy may settle on another diode width within the
-objective's limits. The boost widths
-are held by the swing floor and the wire delay, which bind at the hand point.
+input. For the same reason the levels where the boost leaves the wire are
+taken from simulation in section 3.8. The diode pair's gates are about a tenth
+of the driver's switched node capacitance in section 3.7. Each um of diode
+PMOS costs about 0.5 fJ per bit through its gate (1.434 fF switched at 0.252
+full cycles per bit), under 1 % of the energy per bit, so the energy alone
+leaves its width loose and the run-drift limit must hold it. The diode NMOS is
+held by no limit at tt (section 3.8). The boost widths are held by the swing
+floor and the wire delay, which the simulated hand point meets with 6 mV and
+6 ps to spare.
 
 ## 6. Reproduction by the search
 
-`misa-swing size --objective design/mj_hand.toml` searched the four widths of
-the boost and the diode pair for the objective of section 2, with every other
+### 6.1 Searched widths
+
+`misa-swing size --objective design/mj_hand.toml` searches the widths listed
+below for the objective of section 2, between the bounds of
+`design/search.toml` and with every other size at the hand point. The row that
+holds each width at the least energy is given with it.
+
+| Width | Hand | Search bounds | Held by |
+|-------|------|---------------|---------|
+| boost NMOS (`driver.boost.wn`) | 1.1 um | 0.55 to 3.3 um | swing floor, wire delay of the falling edge (section 3.5) |
+| boost PMOS (`driver.boost.wp`) | 2.2 um | 1.1 to 6.6 um | wire delay, swing floor (section 3.5) |
+| diode PMOS (`driver.out.wp`) | 2.0 um | 1 to 6 um | run drift (section 3.8) |
+| diode NMOS (`driver.out.wn`) | 2.0 um | not searched | held at the hand width (section 3.8) |
+
+The first attempt also searched the diode NMOS. It was taken out of the search
+for the second attempt, because section 3.8 finds no limit that holds it to
+the tolerance, and a width that no row holds is set by the sampler.
+
+### 6.2 Attempt 1
+
+The first attempt searched the four widths of the boost and the diode pair
+for the objective of section 2 without the run-drift row, with every other
 size at the hand point (run `size_mj_reproduction`, commit 90a3418, 40 Optuna
-trials and 3 NSGA-II generations of 16, 88 candidates, 5981 s of CPU). The
-widths are searched between the bounds of `design/search.toml` (0.55 to 3.3 um
+trials and 3 NSGA-II generations of 16, 88 candidates, 5981 s of CPU, four
+decks at once). The widths are searched between the bounds of `design/search.toml` (0.55 to 3.3 um
 for the boost NMOS, 1.1 to 6.6 um for the boost PMOS, 1 to 6 um for each diode
 device). The least-energy point that meets every limit is compared with the
 hand point below.
@@ -226,5 +353,43 @@ The two boost widths are reproduced. The two diode widths miss, for the reason
 section 5 gives: the energy hardly depends on them. The feasible points within
 2 % of the least energy have diode NMOS widths from 3.28 um to 5.41 um and
 diode PMOS widths from 1.26 um to 5.84 um, so the search's choice among them is
-set by the sampler and not by the objective. The miss stands in
-`signoff/pending`; the bounds and the tolerance are left as they are.
+set by the sampler and not by the objective. The miss was entered in
+`signoff/pending`, and the bounds and the tolerance were left as they are.
+
+### 6.3 Attempt 2
+
+The second attempt searched the three widths of section 6.1 for the objective
+with the run-drift row, with the budget and the tolerances of the first (run
+`size_mj_reproduction2`, commit 681d0d3 with uncommitted changes, 40 Optuna
+trials and 3 NSGA-II generations of 16, 88 candidates of which 82 were
+simulated and none was unsolved, 164 decks' candidates, 676 s of CPU, two
+decks at once). The least-energy point that meets every limit, nsga2 3.0, is
+compared with the hand point below.
+
+| Figure | Hand | Found | Deviation | Tolerance | Result |
+|--------|------|-------|-----------|-----------|--------|
+| boost NMOS width | 1.1 um | 1.06 um | −3.6 % | 25 % | within |
+| boost PMOS width | 2.2 um | 2.20 um | 0.0 % | 25 % | within |
+| diode PMOS width | 2.0 um | 2.84 um | +42.0 % | 25 % | miss |
+| wire delay | 204 ps | 224.7 ps | +10.1 % | 15 % | within |
+
+The second attempt misses on the diode PMOS. The found point uses 0.06413 pJ
+per bit. Its swing floor binds (0.4023 V against 0.40 V), but its run drift is
+35.0 mV, 12.0 mV above the limit, so the run-drift row does not hold the
+diode PMOS at the found point. The simulated hand point meets every row with
+0.06397 pJ (section 4), 0.25 % less than the found point, so the search again
+stopped short of the least energy within its budget. The feasible points
+within 1 % of the least energy found have diode PMOS widths from 2.27 um to
+2.94 um, and those within 2 % from 2.27 um to 5.40 um.
+
+No feasible point with a diode PMOS narrower than 2.27 um was simulated. The
+six candidates under 1.6 um all fell short of the run drift, as section 3.8
+expects. The four between 1.74 um and 2.14 um failed the wire delay or the run
+drift with a boost PMOS of 3.06 um or more, far from the hand point. The row
+thus excludes the narrow widths, but the energy, which changes by under 1 %
+per um of diode PMOS (section 5), does not draw the search onto the limit
+within 88 candidates.
+
+The criterion was fixed before this run and is not changed after it. The miss
+stands, and the bounds, the tolerances and the run-drift limit are left as they
+are.

@@ -13,10 +13,28 @@ in the file are listed below.
 |----------|-----------|----------|-------------------|-------------|
 | ddc | `design/sizes.toml` | inverter | input and output widths | sf_cold |
 | mj | `design/mj_hand.toml` | inverter | input and output widths | ff_hot |
-| grd_kick | `design/grd_kick.toml` | armed | no (sized by the receiver study) | ss_hot |
+| grd_kick | `design/grd_kick.toml` | armed | set, reset, restore, invert, rise and fall widths and the bias source | ss_hot |
+| fullswing (reference) | `design/fullswing.toml` | inverter | input and output widths | tt |
 
-Driver widths run from about half to three times the hand width, never under
-0.15 um a finger. The wire metal is one of Metal3, Metal4, Metal5 and
+Driver and receiver widths run from about half to three times the hand
+width, never under 0.15 um a finger. The armed receiver's bias current is
+searched as the width of its source PMOS, from the hand width of 0.3 um
+(two fingers at the 0.15 um minimum) to 0.9 um. grd_kick's kick, clamp,
+switch and window devices are searched with the rest of its driver, because
+they set how far the wire overshoots on a rising edge.
+
+The full-swing reference `fullswing` is two inverters on each side of the
+wire (`misa_swing/templates/drivers/fullswing.spice.j2` and the inverter
+receiver), with no diode-connected device. It stands for the circuit the
+low-swing link must beat in energy. Its wire swings 1.2 V and follows vdd, so
+it can never meet the swing rows or the supply coefficient (design review,
+finding 27). It is held only to bit_errors, data_rate, delay, idle_current and
+hold_errors, with the same 5 % margin as the other topologies. Its swing_min,
+swing_max, energy and psrr_step are still measured, printed in the report and
+marked as not held. The reference is never the winner, never the leading
+topology of NSGA-II and never given the 45-corner verify. Its hand point is
+in the timed batch, so a reference that ngspice cannot solve stops the run
+like any other hand point. The wire metal is one of Metal3, Metal4, Metal5 and
 TopMetal1. Its width is searched as a factor of 1 to 4 of the metal's least
 width, which is 0.4 um on Metal3 to Metal5 (design-review finding 12, above
 the kit's 0.2 um) and 1.64 um on TopMetal1 (TM1.a). The spacing runs from
@@ -42,7 +60,12 @@ and steps through them with `alterparam`, and each candidate's wire reaches
 its pi3 model through parameters of the deck.
 
 Each figure is reduced to its worst case over the corners. The objectives are
-the worst-case energy per bit and the worst-case delay, both minimised. Every
+the worst-case energy per bit and the worst-case delay, both minimised. The
+wire's peak level at the receiver's input over the compared bits (`peak_v`,
+greatest over the corners) is kept with every point and printed in the report
+beside the rows. It is never a constraint, because the swing rows sample the
+wire only at bit ends and the grd_kick driver drives the far end close to
+vdd inside every rising bit. Every
 binding row that the search measures is a constraint, with its margin as the
 value. The rows the search cannot measure are listed in each report (the bits
 checked, because the search pattern is shorter, and the ripple coefficient,
@@ -88,10 +111,11 @@ Optuna's multi-objective TPE sampler with a fixed seed explores every
 topology, which is one categorical variable. The constraints reach the
 sampler as each row's shortfall over its limit. The study is kept in a
 journal file in the run folder. pymoo's NSGA-II then refines the leading
-topology (the topology of the least-energy point within 5 % of every limit,
-else of the least-violating point), and its first population is that
-topology's best trials, filled with seeded uniform draws. Its state is saved
-after every generation.
+topology, and its first population is that topology's best points, filled
+with seeded uniform draws. The leading topology is that of the least-energy
+point within 5 % of every limit, else of the least-violating point, taken over
+every point judged so far (the timed batch and the Optuna trials), the
+reference excepted. Its state is saved after every generation.
 
 A stopped run is resumed by the same command. The trial count is a total,
 trials left running at the stop are marked failed and asked again with their
@@ -103,11 +127,25 @@ The winner is the feasible point with the least worst-case energy whose every
 margin is at least 5 % of its limit (a zero limit must be met exactly). The
 least-energy such points on the Pareto front are verified over the 45
 corners, one after another, until five pass or none is left, and a point that
-fails there is set back as infeasible. The winner is written to
-`runs/NAME/winner.toml`, and to `design/sizes.toml` only with
-`--write-sizes`. When no point meets every row, the run ends with an error
-that names the least-violating point of each topology and its violated rows,
-and the report is still written.
+fails there is set back as infeasible. Each verify result is kept in the run
+folder (`verified.jsonl`), so a resumed run does not verify a point again.
+The winner is written to `runs/NAME/winner.toml`. Only a run over every
+topology of the space with the default objective also writes it to
+`design/winner.toml`, whose `[source]` names the run, the commit and the
+point. A run over a subset of the topologies or with `--objective` never
+writes into `design/` (design review, finding 30). `design/sizes.toml` stays
+the first link's until the winner has a layout, so that layout and LVS never
+meet a topology with no layout script. When no point meets every row, the run
+ends with an error that names the least-violating point of each topology and
+its violated rows, and the report is still written.
+
+The report names every binding row the search leaves out with its reason,
+names the rows the reference is not held to with its figures for them, and
+sets the winner's and each topology's best worst-case energy and delay
+against the reference's as ratios. It states whether any diode topology lies
+below the reference's front at the delay limit. Its plot has the delay on a
+log axis, the 350 ps and 0.3 pJ limits drawn and each topology's front as a
+step line, the reference's dashed.
 
 Before the search, a timed batch of eight candidates (each topology's hand
 point, then seeded draws) measures the CPU per candidate of each bench, and
@@ -125,7 +163,7 @@ The options are listed below.
 | `--seed` | 1 | seed of both samplers |
 | `--batch` | 8 | candidates evaluated together |
 | `--objective` | none | a sizes file whose `[objective]` table the MJ reproduction uses |
-| `--write-sizes` | off | write the winner to `design/sizes.toml` |
+| `--finalists` | 5 | final points that must pass the 45-corner verify (0: no verify) |
 | `--jobs` | the cores the process may use | decks at once |
 
 ## 4. CPU per bench
