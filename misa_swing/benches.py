@@ -31,6 +31,9 @@ TRANSIENT_BENCHES = ("prbs", "hold", "psrr")
 # ngspice at ss_cold.
 MAX_STEP_PS = 20
 
+# linear solver line of every deck
+SOLVER = re.compile(r"\.options\s+klu", re.IGNORECASE)
+
 # Benches with a shorter search form, which takes the same step
 SEARCH_BENCHES = ("prbs", "psrr")
 
@@ -105,11 +108,19 @@ def check_max_step(text, where, transient=True):
 # Rendering
 # ------------------------------------------------------------------------------
 
+def check_solver(text, where):
+    """Every deck sets KLU once, so search, verify and sign-off solve alike."""
+    count = sum(1 for line in text.splitlines() if SOLVER.fullmatch(line.strip()))
+    if count != 1:
+        raise BenchError(f"{where}: {count} '.options klu' lines, exactly one expected")
+
+
 def render(bench, command, tool=None, search=False):
     text = fill(bench, command, tool, search)
     form = "search" if search else "tool" if tool is not None else "sign-off"
     check_max_step(text, f"{bench} deck, {form} form",
                    transient=bench.removesuffix("_drawn") in TRANSIENT_BENCHES)
+    check_solver(text, f"{bench} deck, {form} form")
     return text
 
 

@@ -223,6 +223,8 @@ def parser():
     sizing.add_argument("--topologies", default=None,
                         help="comma-separated topologies (default: every one of the space)")
     sizing.add_argument("--trials", type=int, default=None, help="Optuna trials in all")
+    sizing.add_argument("--reference-trials", type=int, default=None,
+                        help="Optuna trials of the full-swing reference, apart from --trials")
     sizing.add_argument("--generations", type=int, default=None, help="NSGA-II generations")
     sizing.add_argument("--population", type=int, default=None, help="NSGA-II population")
     sizing.add_argument("--seed", type=int, default=None, help="seed of both samplers")

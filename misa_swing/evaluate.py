@@ -10,6 +10,7 @@ from misa_swing import aggregate, corners, netlist, runner
 from misa_swing.aggregate import CornerFigures, Summary, Worst
 
 SEARCH_BENCHES  = ("prbs", "idle", "psrr")
+SLOWEST_FIRST   = ("prbs", "psrr", "idle")
 SEARCH_FORM     = {"prbs": True, "idle": False, "psrr": True}
 PSRR_BASE       = "tt"
 PSRR_PREFIX     = "psrr_"
@@ -231,13 +232,20 @@ def objectives(figures, search_names, feasible):
     return energy, delay if feasible else math.inf
 
 
-def evaluate(candidates, folder, command, psrr_corners, jobs=None):
+def slowest_first(deck):
+    """Order of a deck in a shared batch: prbs, then psrr, then idle, ss_cold first in each."""
+    return SLOWEST_FIRST.index(deck.bench), deck.corner.name != "ss_cold"
+
+
+def evaluate(candidates, folder, command, psrr_corners, jobs=None, apart=False):
     """Figures, worst cases and margins of each candidate, and the cost of the runs.
 
-    Each bench runs as its own batch, so that its CPU time is known apart.
-    A candidate that ngspice cannot solve, in its batch deck and alone, is
-    returned unsolved with ngspice's message; a deck that cannot be written
-    still stops the evaluation.
+    With apart, each bench runs as its own batch, so that its CPU time is
+    known apart. Otherwise every deck runs in one batch, slowest first, and
+    the CPU is known only in all, because a batch per bench leaves the cores
+    idle behind each bench's slowest deck. A candidate that ngspice cannot
+    solve, in its batch deck and alone, is returned unsolved with ngspice's
+    message; a deck that cannot be written still stops the evaluation.
     """
     if not candidates:
         raise EvaluateError("no candidate to evaluate")
@@ -254,23 +262,32 @@ def evaluate(candidates, folder, command, psrr_corners, jobs=None):
         if key not in plans:
             plans[key] = plan(key[0], psrr_corners, points)
 
-    # one batch per bench
+    # decks of every bench
+    batches = []
+    for bench in SEARCH_BENCHES:
+        decks, members = bench_decks(bench, candidates, groups, plans, folder, command, jobs)
+        batches.append((bench, decks, members))
+    if not apart:
+        shared = sorted((pair for _, decks, members in batches for pair in zip(decks, members)),
+                        key=lambda pair: slowest_first(pair[0]))
+        batches = [(None, [deck for deck, _ in shared], [chunk for _, chunk in shared])]
+
+    def alone(deck, position):
+        return search_deck(deck.bench, deck.corner, [deck.candidates[position]],
+                           alone_folder(deck, position), command)
+
     figures = [{} for _ in candidates]
     infeasible = [[] for _ in candidates]
     unsolved = [[] for _ in candidates]
     cost = Cost()
-    for bench in SEARCH_BENCHES:
-        decks, members = bench_decks(bench, candidates, groups, plans, folder, command, jobs)
-
-        def alone(deck, position):
-            return search_deck(bench, deck.corner, [deck.candidates[position]],
-                               alone_folder(deck, position), command)
-
+    for bench, decks, members in batches:
         batch = run_apart(decks, jobs, alone)
         cost.simulations += batch.simulations
         cost.cpu_seconds += batch.cpu_seconds
-        cost.cpu_per_bench[bench] = batch.cpu_seconds
+        if bench is not None:
+            cost.cpu_per_bench[bench] = batch.cpu_seconds
         for deck, chunk, outcomes in zip(decks, members, batch.outcomes):
+            bench = deck.bench
             label = PSRR_PREFIX + deck.corner.name if bench == "psrr" else deck.corner.name
             for index, outcome in zip(chunk, outcomes):
                 if isinstance(outcome, Unsolved):

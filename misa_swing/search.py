@@ -23,6 +23,7 @@ NSGA_STATE   = "nsga2.pickle"
 POINTS       = "points.jsonl"
 RESUMES      = "resumes.jsonl"
 STUDY        = "size"
+REFERENCE    = "reference"   # study and phase of the full-swing reference
 PENALTY      = 1e9          # objective of a candidate that did not switch
 MARGIN_SHARE = 0.05         # least margin of the winner, as a share of each limit
 FINALISTS    = 5
@@ -405,11 +406,11 @@ def check_unsolved(points):
 # Optuna
 # ------------------------------------------------------------------------------
 
-def open_study(folder, seed):
-    """The run folder's study; a resumed one's sampler is seeded past the trials it holds."""
+def open_study(folder, seed, name=STUDY):
+    """A study of the run folder; a resumed one's sampler is seeded past the trials it holds."""
     storage = JournalStorage(JournalFileBackend(str(Path(folder) / JOURNAL)))
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    study = optuna.create_study(study_name=STUDY, storage=storage,
+    study = optuna.create_study(study_name=name, storage=storage,
                                 directions=["minimize", "minimize"], load_if_exists=True)
     # A sampler seeded afresh would draw its first random trials again, so a
     # resumed study takes the seed plus the count of trials it already holds.
@@ -418,15 +419,21 @@ def open_study(folder, seed):
     return study, seed + offset
 
 
-def explore(state, space, evaluate, topologies, trials, seed, batch, progress=None):
-    """Optuna's TPE sampler over every topology, until the study holds `trials` finished trials."""
+def explore(state, space, evaluate, topologies, trials, seed, batch, progress=None, phase="optuna"):
+    """Optuna's TPE sampler over the topologies, until the study holds `trials` finished trials.
+
+    The optuna phase explores the low-swing topologies and the reference
+    phase the full-swing reference, each in a study of its own. A reference
+    in the same study takes most of the trials, because it alone meets its
+    rows from the start and the sampler follows feasible trials.
+    """
     check_unsolved(state.points)
-    study, sampler_seed = open_study(state.folder, seed)
+    study, sampler_seed = open_study(state.folder, seed, STUDY if phase == "optuna" else REFERENCE)
     stale = study.get_trials(deepcopy=False, states=(TrialState.RUNNING,))
     done = len(study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,)))
     if done or stale:
-        state.resumed("optuna", done, f"{done} trials finished, {len(stale)} left running "
-                                      f"marked failed and asked again, sampler seed {sampler_seed}")
+        state.resumed(phase, done, f"{done} trials finished, {len(stale)} left running "
+                                   f"marked failed and asked again, sampler seed {sampler_seed}")
     for trial in stale:
         study.tell(trial.number, state=TrialState.FAIL)
         study.enqueue_trial(trial.params, skip_if_exists=False)
@@ -443,7 +450,7 @@ def explore(state, space, evaluate, topologies, trials, seed, batch, progress=No
             for name, value in zip([SWITCHING, *rows], constraint_vector(outcome, rows)):
                 trial.set_constraint(name, value)
             study.tell(trial, objective_values(outcome))
-            state.add(Point(f"optuna {trial.number}", "optuna", topology, values, outcome))
+            state.add(Point(f"{phase} {trial.number}", phase, topology, values, outcome))
         check_unsolved(state.points)
         done += count
         if progress:
@@ -579,9 +586,13 @@ def finish(points, verify=None, finalists=FINALISTS, share=MARGIN_SHARE):
 
 
 def search(space, evaluate, folder, topologies, trials, generations, population, seed,
-           batch=8, verify=None, progress=None, share=MARGIN_SHARE, finalists=FINALISTS):
+           batch=8, verify=None, progress=None, share=MARGIN_SHARE, finalists=FINALISTS,
+           references=(), reference_trials=0):
     state = State.open(folder)
     explore(state, space, evaluate, topologies, trials, seed, batch, progress)
+    if references and reference_trials:
+        explore(state, space, evaluate, references, reference_trials, seed, batch, progress,
+                phase=REFERENCE)
     lead = leading(state.points)
     if generations > 0:
         refine(state, space, evaluate, lead, generations, population, seed, progress)

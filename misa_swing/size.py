@@ -625,11 +625,12 @@ def outcome_of(evaluation, reference=False):
 def search_evaluator(space, folder, command, psrr_corners, ledger, jobs=None, costs=None):
     count = [0]
 
-    def evaluate(chosen):
+    def evaluate(chosen, apart=False):
         candidates = [space.candidate(topology, values) for topology, values in chosen]
         count[0] += 1
         work = Path(folder) / "work" / f"batch{count[0]:03d}"
-        evaluations, cost = evaluating.evaluate(candidates, work, command, psrr_corners, jobs)
+        evaluations, cost = evaluating.evaluate(candidates, work, command, psrr_corners, jobs,
+                                                apart)
         ledger.add(cost.simulations, cost.cpu_seconds)
         if costs is not None:
             costs.append((len(candidates), cost))
@@ -700,7 +701,7 @@ def timed_batch(state_folder, space, topologies, evaluate, costs, budget, count,
     if path.is_file():
         return json.loads(path.read_text())
     chosen = timing_draws(space, topologies, count, seed)
-    outcomes = evaluate(chosen)
+    outcomes = evaluate(chosen, apart=True)
 
     # A hand point is a known circuit, so a failure there is the bench's.
     # Nothing is kept, and a resumed run times the batch again.
@@ -713,6 +714,8 @@ def timed_batch(state_folder, space, topologies, evaluate, costs, budget, count,
     for index, ((topology, values), outcome) in enumerate(zip(chosen, outcomes)):
         state.add(search.Point(f"timing {index}", "timing", topology, values, outcome))
     candidates, cost = costs[-1]
+    if set(cost.cpu_per_bench) != set(evaluating.SEARCH_BENCHES):
+        raise SizeError("the timed batch did not give the CPU of every bench apart")
     per_bench = {bench: seconds / candidates for bench, seconds in cost.cpu_per_bench.items()}
     timing = {"candidates": budget, "per_bench": per_bench,
               "expected_cpu_s": sum(per_bench.values()) * budget, "measured_cpu_s": 0.0}
@@ -728,8 +731,11 @@ def main(arguments, command, revision):
     generations = arguments.generations if arguments.generations is not None else defaults["generations"]
     population = arguments.population if arguments.population is not None else defaults["population"]
     seed = arguments.seed if arguments.seed is not None else defaults["seed"]
-    for name, value in (("trials", trials), ("generations", generations), ("population", population)):
-        if value < 0 or (name != "generations" and value < 1):
+    given = getattr(arguments, "reference_trials", None)
+    reference_trials = given if given is not None else defaults["reference_trials"]
+    for name, value in (("trials", trials), ("generations", generations), ("population", population),
+                        ("reference-trials", reference_trials)):
+        if value < 0 or (name in ("trials", "population") and value < 1):
             raise SizeError(f"--{name} {value} is not a count")
     folder = Path(arguments.runs) / arguments.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -746,10 +752,14 @@ def main(arguments, command, revision):
     topologies = (arguments.topologies.split(",") if arguments.topologies else list(space.topologies))
     for name in topologies:
         space.topology(name)
+    diodes = [name for name in topologies if not space.topology(name).reference]
+    references = [name for name in topologies if space.topology(name).reference]
+    if not diodes:
+        raise SizeError("every topology asked for is a reference, so none can win")
     psrr_corners = {name: space.topology(name).psrr_corner for name in topologies}
     costs = []
     evaluate = search_evaluator(space, folder, command, psrr_corners, ledger, arguments.jobs, costs)
-    budget = trials + generations * population
+    budget = trials + (reference_trials if references else 0) + generations * population
     timing = timed_batch(folder, space, topologies, evaluate, costs, budget, arguments.batch, seed)
     rows = aggregate.link_rows()
 
@@ -766,20 +776,26 @@ def main(arguments, command, revision):
         return passed, note
 
     with tqdm(total=budget, desc="size", unit="candidate", file=sys.stderr) as bar:
-        result = search.search(space, evaluate, folder, topologies, trials, generations,
+        result = search.search(space, evaluate, folder, diodes, trials, generations,
                                population, seed, arguments.batch, verify, bar.update,
-                               finalists=arguments.finalists)
+                               finalists=arguments.finalists, references=references,
+                               reference_trials=reference_trials)
     timing["measured_cpu_s"] = ledger.cpu_seconds
 
     optuna_done = len([point for point in result.points if point.phase == "optuna"])
     items += [("Topologies", ", ".join(topologies)),
-              ("Budget", f"{trials} Optuna trials, {generations} NSGA-II generations of {population}, "
-                         f"candidates evaluated {arguments.batch} at a time"),
+              ("Budget", f"{trials} Optuna trials over {', '.join(diodes)}, "
+                         + (f"{reference_trials} Optuna trials of the reference "
+                            f"{', '.join(references)} in a study of its own, " if references else "")
+                         + f"{generations} NSGA-II generations of {population}, "
+                           f"candidates evaluated {arguments.batch} at a time"),
               ("Full verify", f"until {arguments.finalists} final points pass over the 45 corners"
                               if arguments.finalists else
                               "not run (--finalists 0), so a winner is chosen on the search corners "
                               "alone and is not verified"),
               ("Counts", f"{optuna_done} Optuna trials, "
+                         f"{len([p for p in result.points if p.phase == search.REFERENCE])} "
+                         f"reference trials, "
                          f"{len([p for p in result.points if p.phase == 'nsga2'])} NSGA-II candidates "
                          f"on {result.leading}, {len(result.points)} candidates in all"),
               ("Unsolved", unsolved_text(result.points)),

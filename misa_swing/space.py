@@ -17,7 +17,7 @@ FINGER_MIN  = 0.15    # um, Act.a
 TOLERANCE   = 1e-9
 WIDTHS      = ("wn", "wp")
 FINGERS     = {"wn": "ng_n", "wp": "ng_p"}
-SEARCH_KEYS = ("trials", "generations", "population", "seed")
+SEARCH_KEYS = ("trials", "generations", "population", "seed", "reference_trials")
 
 # Kit minimum widths of the link metals in um (Mn.a, TM1.a). The link wire
 # is held to the team's floor of 0.4 um on Metal3 to Metal5 on top of Mn.a.
@@ -330,7 +330,7 @@ def read_defaults(spec, path):
         value = entry(spec, key, f"{path}: [search]")
         if not isinstance(value, int) or isinstance(value, bool):
             raise SpaceError(f"{path}: [search] {key} = {value!r} is not a whole number")
-        if value < (0 if key == "seed" else 1):
+        if value < (0 if key in ("seed", "reference_trials") else 1):
             raise SpaceError(f"{path}: [search] {key} = {value} is out of range")
         defaults[key] = value
     return defaults

@@ -138,7 +138,8 @@ def stuck_candidate():
 
 
 def test_non_switching_candidate_is_infeasible(tmp_path):
-    found, cost = evaluate.evaluate([stuck_candidate()], tmp_path, "test", PSRR_CORNERS, jobs=JOBS)
+    found, cost = evaluate.evaluate([stuck_candidate()], tmp_path, "test", PSRR_CORNERS, jobs=JOBS,
+                                    apart=True)
     result = found[0]
     assert not result.feasible
     assert "no edge at dout" in result.reason
@@ -153,6 +154,28 @@ def test_non_switching_candidate_is_infeasible(tmp_path):
     assert result.margins["bit_errors"] == -prbs.SEARCH_COMPARED
     assert cost.simulations == 10
     assert set(cost.cpu_per_bench) == set(evaluate.SEARCH_BENCHES)
+
+
+def test_shared_batch_gives_the_figures_of_separate_batches(tmp_path):
+    shared, cost = evaluate.evaluate([stuck_candidate()], tmp_path / "shared", "test", PSRR_CORNERS,
+                                     jobs=JOBS)
+    apart, _ = evaluate.evaluate([stuck_candidate()], tmp_path / "apart", "test", PSRR_CORNERS,
+                                 jobs=JOBS, apart=True)
+    assert shared[0].figures == apart[0].figures
+    assert shared[0].margins == apart[0].margins
+    assert cost.simulations == 10 and cost.cpu_per_bench == {}
+
+
+def test_shared_batch_starts_with_the_slowest_decks():
+    points = evaluate.corner_points()
+    decks = [runner.Deck(bench, points[corner], Path("."), [])
+             for bench, corner in (("idle", "ss_cold"), ("psrr", "tt"), ("prbs", "ff_hot"),
+                                   ("prbs", "ss_cold"), ("idle", "ff_hot"))]
+    ordered = sorted(decks, key=evaluate.slowest_first)
+    assert [(deck.bench, deck.corner.name) for deck in ordered] == [
+        ("prbs", "ss_cold"), ("prbs", "ff_hot"), ("psrr", "tt"), ("idle", "ss_cold"),
+        ("idle", "ff_hot")]
+    assert sorted(reversed(decks), key=evaluate.slowest_first) == ordered
 
 
 def test_ngspice_error_makes_the_candidate_unsolved(tmp_path, monkeypatch):

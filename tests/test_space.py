@@ -58,7 +58,8 @@ def corner_point(space, topology, end):
 
 def test_committed_space_loads(space):
     assert sorted(space.topologies) == sorted(TOPOLOGIES)
-    assert space.defaults == {"trials": 120, "generations": 8, "population": 24, "seed": 1}
+    assert space.defaults == {"trials": 120, "generations": 8, "population": 24, "seed": 1,
+                              "reference_trials": 40}
     corners = {name: topology.psrr_corner for name, topology in space.topologies.items()}
     assert corners == {"ddc": "sf_cold", "mj": "ff_hot", "grd_kick": "ss_hot", "fullswing": "tt"}
     receivers = {name: topology.receiver for name, topology in space.topologies.items()}

@@ -229,7 +229,8 @@ def timed(tmp_path, failing, topologies=("ddc", "mj", "grd_kick")):
     space = load_space()
     costs = []
 
-    def evaluate(chosen):
+    def evaluate(chosen, apart=False):
+        assert apart
         costs.append((len(chosen), evaluate_cost()))
         return [search.unsolvable(LIMITS, MESSAGE) if index in failing else
                 search.Outcome((0.1, 200.0), {"delay": 150.0, "bit_errors": 0.0}, dict(LIMITS))
@@ -238,12 +239,13 @@ def timed(tmp_path, failing, topologies=("ddc", "mj", "grd_kick")):
 
 
 def evaluate_cost():
-    return evaluate.Cost(simulations=8, cpu_seconds=8.0, cpu_per_bench={"prbs": 8.0})
+    return evaluate.Cost(simulations=8, cpu_seconds=8.0,
+                         cpu_per_bench={"prbs": 8.0, "idle": 2.0, "psrr": 4.0})
 
 
 def test_two_unsolved_draws_of_the_timed_batch_go_on(tmp_path):
     timing = timed(tmp_path, failing={4, 7})
-    assert timing["per_bench"] == {"prbs": 1.0}
+    assert timing["per_bench"] == {"prbs": 1.0, "idle": 0.25, "psrr": 0.5}
     kept = search.State.open(tmp_path).points
     assert [point.label for point in kept if not point.outcome.solved] == ["timing 4", "timing 7"]
 

@@ -253,3 +253,44 @@ def test_reported_peak_takes_the_greatest_in_both_orders():
     figures = {"ss_cold": {"prbs.peak_v": 0.9}, "ff_hot": {"prbs.peak_v": 1.1}}
     assert size.reported_figures(figures)["peak_v"] == (1.1, "ff_hot")
     assert size.reported_figures(dict(reversed(list(figures.items()))))["peak_v"] == (1.1, "ff_hot")
+
+
+# ------------------------------------------------------------------------------
+# Reference study
+# ------------------------------------------------------------------------------
+
+class TwoVariables:
+    def variables(self, topology):
+        from misa_swing.space import Variable
+        return [Variable("driver.out.wn", 1.0, 4.0, None, 0.01),
+                Variable("wire.width_um", 0.4, 2.0, None, 0.01)]
+
+
+def judged(chosen):
+    found = []
+    for topology, values in chosen:
+        width = values["driver.out.wn"]
+        result = outcome(0.05 * width, delay=200.0 + 100.0 / width)
+        found.append(search.reference_outcome(result) if topology == "ref" else result)
+    return found
+
+
+def test_reference_has_a_study_of_its_own(tmp_path):
+    result = search.search(TwoVariables(), judged, tmp_path, ["a", "b"], 8, 0, 4, seed=1,
+                           batch=4, references=["ref"], reference_trials=4)
+    optuna_points = [point for point in result.points if point.phase == "optuna"]
+    reference_points = [point for point in result.points if point.phase == search.REFERENCE]
+    assert len(optuna_points) == 8 and {point.topology for point in optuna_points} <= {"a", "b"}
+    assert [point.label for point in reference_points] == [f"reference {n}" for n in range(4)]
+    assert {point.topology for point in reference_points} == {"ref"}
+    assert all(point.reference for point in reference_points)
+    assert result.chosen is not None and not result.chosen.reference
+
+
+def test_reference_study_resumes_to_its_total(tmp_path):
+    search.search(TwoVariables(), judged, tmp_path, ["a"], 4, 0, 4, seed=1, batch=4,
+                  references=["ref"], reference_trials=4)
+    again = search.search(TwoVariables(), judged, tmp_path, ["a"], 4, 0, 4, seed=1, batch=4,
+                          references=["ref"], reference_trials=8)
+    assert len([point for point in again.points if point.phase == search.REFERENCE]) == 8
+    assert [entry["phase"] for entry in again.resumes] == ["optuna", search.REFERENCE]

@@ -34,3 +34,12 @@ echo "misa: done = 1"
 
 {% endif %}
 {% endmacro %}
+
+{#- linear solver of every bench -#}
+{% macro solver() %}
+* KLU in place of ngspice's default sparse solver. At -40 degC the armed
+* receiver's bias stack makes the default solver fill in densely, and KLU gives
+* the same figures for about a third of the CPU.
+.options klu
+
+{% endmacro %}

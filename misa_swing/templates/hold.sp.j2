@@ -14,6 +14,7 @@
 * ------------------------------------------------------------------------------
 
 {{ batch.setup(tool, setup) -}}
+{{ batch.solver() -}}
 * supplies
 Vdd  vdd  0 {vdd}
 Vbuf vbuf 0 {vdd}

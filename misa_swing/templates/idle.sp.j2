@@ -12,6 +12,7 @@
 * ------------------------------------------------------------------------------
 
 {{ batch.setup(tool, setup) -}}
+{{ batch.solver() -}}
 * supplies
 Vdrvh vdd_drv_h 0 {vdd}
 Vrxh  vdd_rx_h  0 {vdd}

@@ -42,6 +42,7 @@
 * ------------------------------------------------------------------------------
 
 {{ batch.setup(tool, setup) -}}
+{{ batch.solver() -}}
 * supplies
 Vref  vdd_ref  0 {vdd}
 Vup   vdd_up   0 PWL(0 {vdd} {{ step_ns }}n {vdd} {{ step_end_ns }}n {vdd+{{ step_v }}})
