@@ -524,7 +524,22 @@ table below with what covers them.
        and follows from the DC sweep's follower currents, works the diode
        pair out by hand under it, and the reproduction is run again with the
        25 % and 15 % tolerances unchanged.
-     - REPRODUCTION_COVER
+     - In part. The MJ hand sizing, section 3.8, limits the run drift (the
+       distance the followers carry the wire over PRBS7's longest runs),
+       worked from the DC sweep's follower currents, and holds the diode
+       NMOS, which no limit fixes at tt, at its hand width.
+       ``tests/test_reproduction.py``:
+       ``test_run_drift_just_inside_and_outside``,
+       ``test_run_drift_needs_the_long_run_levels``,
+       ``test_objective_without_run_drift_is_refused``,
+       ``test_least_energy_in_both_orders``,
+       ``test_least_energy_passes_over_a_lower_point_short_of_drift``,
+       ``test_diode_nmos_is_held_at_the_hand_width`` and
+       ``test_hand_run_drift_against_simulation`` (the hand point at tt,
+       run drift within 25 % of the hand figure). The second reproduction,
+       run ``size_mj_reproduction2``, missed on the diode PMOS (2.84 um
+       against 2.0 um, +42 %); the boost widths and the wire delay landed.
+       The row stays pending.
    * - 30
      - The winner written to ``design/sizes.toml`` would give CI a topology
        with no layout script, and the MJ reproduction, being a size run,
