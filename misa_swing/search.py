@@ -497,7 +497,11 @@ def first_population(points, variables, topology, population, seed):
 
 
 def point_key(topology, values):
-    return topology, json.dumps(values, sort_keys=True)
+    # Optuna returns stepped floats with rounding noise (0.8200000000000001),
+    # while NSGA-II's decode snaps them, so both are rounded before comparing.
+    plain = {name: round(value, 9) if isinstance(value, float) else value
+             for name, value in values.items()}
+    return topology, json.dumps(plain, sort_keys=True)
 
 
 def known_or_evaluated(points, chosen, evaluate):

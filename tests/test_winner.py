@@ -294,3 +294,23 @@ def test_reference_study_resumes_to_its_total(tmp_path):
                           references=["ref"], reference_trials=8)
     assert len([point for point in again.points if point.phase == search.REFERENCE]) == 8
     assert [entry["phase"] for entry in again.resumes] == ["optuna", search.REFERENCE]
+
+
+def test_known_point_matches_with_rounding_noise():
+    assert search.point_key("grd_kick", {"driver.window.wn": 0.8200000000000001, "wire.metal": "Metal3"}) \
+        == search.point_key("grd_kick", {"driver.window.wn": 0.82, "wire.metal": "Metal3"})
+    assert search.point_key("grd_kick", {"driver.window.wn": 0.82}) \
+        != search.point_key("grd_kick", {"driver.window.wn": 0.83})
+
+
+def test_optuna_point_is_not_simulated_again_by_nsga2():
+    known = search.Point("optuna 3", "optuna", "grd_kick", {"driver.window.wn": 0.8200000000000001},
+                         outcome(0.2))
+    asked = []
+
+    def evaluate(chosen):
+        asked.extend(chosen)
+        return [outcome(0.3) for _ in chosen]
+
+    found = search.known_or_evaluated([known], [("grd_kick", {"driver.window.wn": 0.82})], evaluate)
+    assert asked == [] and found[0].objectives == (0.2, 300.0)

@@ -57,7 +57,12 @@ transition after each. The step-only psrr deck has the reference link and the
 links stepped up and down, over about 50 bits. Candidates that render the
 same cells share a deck at each corner, which loads the corner's models once
 and steps through them with `alterparam`, and each candidate's wire reaches
-its pi3 model through parameters of the deck.
+its pi3 model through parameters of the deck. The decks of all three benches
+run as one batch, started slowest first (prbs, then psrr, then idle, ss_cold
+first in each), so that no core waits for the slowest deck of one bench
+before the next bench starts. Only the timed batch runs each bench on its own,
+because it measures the CPU of each. Every deck solves with KLU, as the
+verify and sign-off decks do (tool description, section 3).
 
 Each figure is reduced to its worst case over the corners. The objectives are
 the worst-case energy per bit and the worst-case delay, both minimised. The
@@ -107,10 +112,14 @@ behind, and a resumed run times the batch again.
 
 ## 3. Search
 
-Optuna's multi-objective TPE sampler with a fixed seed explores every
-topology, which is one categorical variable. The constraints reach the
-sampler as each row's shortfall over its limit. The study is kept in a
-journal file in the run folder. pymoo's NSGA-II then refines the leading
+Optuna's multi-objective TPE sampler with a fixed seed explores the
+low-swing topologies, which are one categorical variable. The constraints
+reach the sampler as each row's shortfall over its limit. The full-swing
+reference is then explored in a study of its own, with its own count of
+trials (`reference_trials`, 40 by default), so that it takes none of the
+low-swing topologies' trials. In one shared study the sampler gave it most of
+them, because it alone met its rows from the start (section 7). Both studies
+are kept in one journal file in the run folder. pymoo's NSGA-II then refines the leading
 topology, and its first population is that topology's best points, filled
 with seeded uniform draws. The leading topology is that of the least-energy
 point within 5 % of every limit, else of the least-violating point, taken over
@@ -158,7 +167,8 @@ The options are listed below.
 | `--space` | `design/search.toml` | the search space |
 | `--name` | `size` | the run folder under `runs/` |
 | `--topologies` | every one of the space | a comma-separated subset |
-| `--trials` | 120 | Optuna trials in all |
+| `--trials` | 120 | Optuna trials in all over the low-swing topologies |
+| `--reference-trials` | 40 | Optuna trials of the full-swing reference, in its own study |
 | `--generations`, `--population` | 8, 24 | NSGA-II budget |
 | `--seed` | 1 | seed of both samplers |
 | `--batch` | 8 | candidates evaluated together |
