@@ -256,7 +256,34 @@ an operating-point aid in every deck (for example `.nodeset` from the
 driver's held state) would make fewer candidates unsolved. Neither is built,
 and the candidate above has not been run again.
 
-## 7. What was run and what was not
+## 7. First start of the full search, stopped
+
+The full search was first started at commit d1d7dfd (`misa-swing size --name
+size_full --jobs 7`), with the reference as a fourth topology of the one
+Optuna study, the default solver and one batch per bench. It was stopped
+during its first NSGA-II generation, and its folder is not kept, so the
+figures below are those its points file held at the stop.
+
+| Figure | Value |
+|--------|-------|
+| CPU per candidate in the timed batch | prbs 27.6 s, idle 5.3 s, psrr 36.6 s |
+| Optuna trials by topology | fullswing 91, mj 11, grd_kick 9, ddc 9 (120 in all) |
+| CPU of the timed batch and the trials | 3519 s |
+| first NSGA-II generation on grd_kick | over 25 min of wall time, not finished |
+
+Three faults were mended before the search was started again (section 8):
+
+- The sampler gave the reference 91 of the 120 trials, because it alone met
+  its rows from the start, so the low-swing topologies had 29 between them.
+  The reference now has a study of its own.
+- One batch per bench left most cores idle behind each bench's slowest decks
+  (an idle deck at ss_cold that ngspice solved only alone, after 6 min, held
+  the whole generation). Every deck now runs in one batch, slowest first.
+- At ss_cold the default solver spends most of a grd_kick deck's CPU on the
+  dense fill-in of its matrix. Every bench now solves with KLU, which gives
+  the same figures for less CPU (tool description, section 3).
+
+## 8. What was run and what was not
 
 - `misa-swing size --objective design/mj_hand.toml --name size_mj_reproduction
   --trials 40 --generations 3 --population 16 --jobs 4` at commit 90a3418

@@ -93,45 +93,91 @@ The sign-off passed the same 9 of 23 spec items in both runs, and the worst
 delay went from 1125.8 ps to 1124.6 ps at ss_cold. A transient now holds about
 a tenth of the time points (14,603 against 138,800 in the prbs deck at tt).
 
+Every bench deck, in the sign-off, tool and search forms, sets `.options klu`,
+so ngspice solves with KLU in place of its default solver (SPARSE 1.3). At
+−40 °C the armed receiver's 100-device bias stack makes the default solver fill
+in densely, and KLU orders the matrix for less fill-in. A rendered deck that
+does not hold exactly one such line is an error before it is written.
+
+The CPU of one deck of the chosen link with each solver and the largest change
+of its figures are listed below. The CPU comes from runs `bias_cpu_kept`
+(default solver) and `bias_cpu_klu` (KLU), measured as section 3.1 gives. The
+figures come from runs `verify_grd_kick_full` (default solver) and
+`verify_grd_kick_klu` (KLU, signoff set), whose decks differ only in the solver
+line. The sign-off corners are the points tt_27_typ, ss_m40_hi, ss_125_hi,
+ff_m40_lo, ff_125_lo, sf_m40_typ and fs_125_typ of the full set, and each change
+is the largest over those seven.
+
+| Bench | tt, default s | tt, KLU s | ss_cold, default s | ss_cold, KLU s | Largest change of a figure |
+|-------|---------------|-----------|--------------------|----------------|----------------------------|
+| prbs  | 84.7          | 64.5      | 223.9              | 76.0           | delay 4.7e-7 ps, swing min 1.2e-10 V, swing max 4.6e-12 V, energy 2.2e-11 pJ, peak 3.1e-11 V, bit errors none |
+| hold  | 41.9          | 47.2      | 143.1              | 50.0           | first delay 8.1e-7 ps, pulse delay 8.1e-7 ps, return delay 2.7e-6 ps, bit errors none |
+| idle  | 2.5           | 4.9       | 9.6                | 3.8            | idle current, held levels and hold errors none |
+| psrr  | 146.8         | 97.9      | 350.2              | 104.9          | step 1.1e-5 and ripple 2.1e-4, both at tt |
+
+The 28 decks took 1,600 s of CPU with KLU against 2,372 s with the default
+solver. Some decks took more CPU with KLU, for example idle at tt (4.9 s
+against 2.5 s) and hold at tt (47.2 s against 41.9 s), and these runs cannot
+tell the solver's share from that of the load beside `bias_cpu_klu`. Only the
+psrr deck at tt took time points that differ by more than a millionth (from
+22 ns on), and its coefficients moved by well under the 0.001 tolerance of the
+supply coefficients above. The receiver currents and wire levels at the
+operating point in run `rxstudy_link_armed`, made with the default solver,
+agree with the idle bench of `verify_grd_kick_klu` to every printed digit.
+That run's delays come from a bench of their own (gear integration, 10 ps
+step) and are not compared.
+
 ### 3.1 CPU of the chosen link
 
 The CPU of one deck of the chosen link (`design/grd_kick.toml`, with the
 rebuilt bias of the receiver study's section 4) was measured at the seven
 sign-off corners with `python -m misa_swing.bias cpu --benches
-prbs,hold,idle,psrr --corners tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,fs_hot
---jobs 4` (run `bias_cpu_kept`). Each deck is the tool's full bench of one
-candidate and is timed by the kernel's account of its own ngspice process,
-with at most four decks at once on an otherwise idle machine. The figures are
-listed below.
+prbs,hold,idle,psrr --corners tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,fs_hot`.
+Each deck is the tool's full bench of one candidate and is timed by the
+kernel's account of its own ngspice process. Run `bias_cpu_kept` used the
+default solver with `--jobs 4` on an otherwise idle machine. Run
+`bias_cpu_klu` used KLU with `--jobs 1` beside a sizing search that kept the
+other cores busy, so its times may read somewhat high. The tt and ss_cold
+figures are those of section 3, and the other five corners are listed below.
 
-| Bench | tt s | ss_cold s | Other five corners s |
-|-------|------|-----------|----------------------|
-| prbs | 84.7 | 223.9 | 77.4 to 83.9 |
-| hold | 41.9 | 143.1 | 41.5 to 95.2 (sf_cold) |
-| idle | 2.5 | 9.6 | 2.2 to 6.0 |
-| psrr | 146.8 | 350.2 | 111.5 to 206.4 (sf_cold) |
+| Bench | Default solver s         | KLU s                    |
+|-------|--------------------------|--------------------------|
+| prbs  | 77.4 to 83.9             | 65.8 to 84.8 (ff_cold)   |
+| hold  | 41.5 to 95.2 (sf_cold)   | 41.5 to 55.9 (ff_cold)   |
+| idle  | 2.2 to 6.0               | 3.4 to 5.5               |
+| psrr  | 111.5 to 206.4 (sf_cold) | 100.0 to 111.6 (sf_cold) |
 
-One prbs deck costs 84.7 s at tt and 223.9 s at ss_cold, 2.64 times as much.
-Repeated measurements of the same deck differed by about a quarter.
+One prbs deck at ss_cold costs 1.18 times a deck at tt with KLU, and 2.64
+times with the default solver. Repeated measurements of the same deck
+differed by about a quarter.
 
 A sign-off of this link with the benches and mismatch samples of the present
 configuration runs 142 decks: prbs, hold, idle and psrr at the seven corners,
 prbs_drawn at the seven corners, psrr_drawn at tt, sf_cold and ff_hot, and 6
 prbs and 20 idle mismatch samples at each of ss_cold, ff_hot, sf_cold and
-fs_hot. Each deck is costed at the figure of its bench and corner above, a
-drawn deck as its pi3 bench and a mismatch sample as its corner's deck. The
-sum is 6,766 s of CPU, of which the prbs mismatch samples take 2,771 s and the
-psrr decks 1,176 s. With every core kept busy the spec stage then takes about
-850 s (14 min) on 8 cores and about 3,380 s (56 min) on 2, and no deck is
-longer than 350 s (psrr at ss_cold). The rest of CI took about 6 min in the
-last run on 8 cores (pytest 300 s, plus installs from a warm cache, build,
-pi3check, DRC, LVS and extraction), so a CI run of this link is expected to
-take about 20 min on 8 cores and over 60 min on 2. These are lower figures,
-because the sign-off decks run on extracted cells, which hold more nodes than
-the schematic decks measured here, and they assume that signoff runs as many
-decks at once as there are cores. On 2 cores the run would exceed CI's hour,
-so a sign-off of this link there needs fewer mismatch samples, and any such
-cut goes on the pending list with its reason.
+fs_hot. Each deck is costed at the figure of its bench and corner in
+`bias_cpu_klu`, a drawn deck as its pi3 bench and a mismatch sample as its
+corner's deck. The sum is 4,462 s of CPU, of which the prbs mismatch samples
+take 1,681 s and the psrr decks 725 s. With every core kept busy the spec
+stage then takes about 560 s (9 min) on 8 cores and about 2,230 s (37 min) on
+2, and no deck is longer than 112 s (psrr at sf_cold). The rest of CI took
+about 6 min in the last run on 8 cores (pytest 300 s, plus installs from a
+warm cache, build, pi3check, DRC, LVS and extraction), so a CI run of this
+link is expected to take about 15 min on 8 cores and about 43 min on 2.
+
+Costed in the same way from `bias_cpu_kept`, the default solver gave 6,766 s
+of CPU, of which the prbs mismatch samples took 2,771 s and the psrr decks
+1,176 s. That is a spec stage of about 850 s (14 min) on 8 cores and 3,380 s
+(56 min) on 2, a longest deck of 350 s (psrr at ss_cold), and a CI run of
+about 20 min on 8 cores and over 60 min on 2.
+
+These are lower figures, because the sign-off decks run on extracted cells,
+which hold more nodes than the schematic decks measured here, and they assume
+that signoff runs as many decks at once as there are cores. On 2 cores the
+estimate with KLU is within CI's hour, where that with the default solver
+exceeded it. Because it is a lower figure, a sign-off of this link on 2 cores
+can still need fewer mismatch samples, and any such cut goes on the pending
+list with its reason.
 
 ## 4. Figures and failures
 
