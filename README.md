@@ -27,8 +27,10 @@ pi3check`, prints the pending list and runs the sign-off.
 The tool's own evaluation is run by hand, outside CI. `misa-swing verify`
 (in `build/venv/bin`) runs every bench over the full set of 45 corners on the
 design in `design/sizes.toml`, prints the worst case of each row, and writes
-`runs/NAME/report.md`. It takes about 6 minutes on 8 cores. doc/tool.md
-describes the corner sets, the batched runner and the failure rules.
+`runs/NAME/report.md`. It takes about 6 minutes on 8 cores for the first
+link. Every bench deck, in the sign-off, verify and search forms, takes a
+20 ps maximum step and solves with KLU. doc/tool.md describes the corner sets,
+the batched runner, the solver and the failure rules.
 
 `misa-swing screen` runs the folded Plackett-Burman screen of supply, device
 corner, mismatch, temperature and the wire's width, spacing and thickness on
