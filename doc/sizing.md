@@ -283,7 +283,92 @@ Three faults were mended before the search was started again (section 8):
   dense fill-in of its matrix. Every bench now solves with KLU, which gives
   the same figures for less CPU (tool description, section 3).
 
-## 8. What was run and what was not
+## 8. Full search (run size_full)
+
+The full search ran over ddc, mj and grd_kick with the default budget (120
+Optuna trials, 8 NSGA-II generations of 24) and the full-swing reference's 40
+trials in its own study, after its timed batch of eight (`misa-swing size
+--name size_full --jobs 8`, commit 6e2b392). Its figures below are read from
+the run's points file. At the end of this session the run was still in its
+45-corner verify of the final points, so its report, `design/winner.toml` and
+the verify results are not yet written, and no point is the winner yet.
+
+The counts and cost of the search are listed below.
+
+| Figure | Value |
+|--------|-------|
+| candidates | 360 (8 timed, 120 Optuna, 40 reference, 192 NSGA-II) |
+| Optuna trials by topology | mj 71, grd_kick 39, ddc 10 |
+| leading topology | grd_kick (192 NSGA-II candidates) |
+| unsolved candidates | 13 of 360 (none of the first 40, 13 of the 296 after them, 4.4 %), every one grd_kick at ss_cold |
+| CPU per candidate in the timed batch | prbs 19.2 s, idle 5.6 s, psrr 33.0 s |
+| expected and measured CPU, search phases | 20,363 s and 51,459 s (3,581 decks' candidates) |
+| wall time, search phases | 2 h 13 min on 8 cores |
+
+The measured CPU is 2.5 times the expected, because the timed batch averages
+over the topologies and NSGA-II refines grd_kick, the costliest of them. Of the
+13 unsolved candidates, 9 found no operating point in the idle deck and 4 no
+transient operating point in the prbs deck, each at ss_cold and each again
+alone. No operating-point aid is built.
+
+The best point of each topology at the four search corners is listed below. A
+best point is the least-energy point within 5 % of every held row, else the
+least-violating point.
+
+| Topology | Point | Energy pJ | Delay ps | Peak V | Energy to reference | Rows violated |
+|----------|-------|-----------|----------|--------|---------------------|---------------|
+| grd_kick | nsga2 8.5 | 0.2256 | 326.1 | 1.139 | 2.12 | none, within 5 % of every row |
+| ddc | optuna 84 | 0.0963 | 961.4 | 0.981 | 0.91 | swing_min, swing_max, delay, psrr_step |
+| mj | optuna 63 | 0.1145 | 418.5 | 0.943 | 1.08 | swing_max, delay, psrr_step |
+| fullswing (reference) | reference 32 | 0.1063 | 313.5 | 1.220 | 1.00 | none of its five rows |
+
+No low-swing topology lies below the reference's front at the 350 ps delay
+limit. The reference takes 0.1063 pJ there and grd_kick, the only low-swing
+topology with a point within 5 % of every row, takes 0.2256 pJ, 2.12 times as
+much. DDC and MJ spend less than the reference but miss the delay and the
+supply coefficient at every point, as in the short search. Seven grd_kick
+points came within 5 % of every row (0.2256 to 0.2517 pJ), all from NSGA-II,
+and none of them below 0.22 pJ. The hand point of grd_kick (0.2389 pJ) is
+within 5 % of swing_max and delay only. The reference's best point swings
+1.198 V at least and 1.201 V at most, has a step coefficient of 1.004 and a
+peak of 1.220 V, the rows it is not held to.
+
+The first NSGA-II population was the 24 best grd_kick points already judged.
+The search as run compared Optuna's stepped floats with rounding noise
+(0.8200000000000001) against NSGA-II's snapped ones, so it simulated 23 of
+them again. Known candidates are matched after rounding since commit ba66cce.
+
+## 9. Energy by supply branch
+
+`python -m misa_swing.branches` puts the kick, the hold and the rest of the
+driver (its logic) and the receiver each on a source of its own in the prbs
+bench at tt and sets the sum against the normal bench (tool description,
+section 13). The chosen link (`design/grd_kick.toml`, run branches_grd_kick)
+and the least-energy point of the full search within 5 % of every row
+(nsga2 8.5, run branches_nsga2_8_5) are listed below.
+
+| Branch | Chosen link, pJ | nsga2 8.5, pJ |
+|--------|-----------------|---------------|
+| kick (`XMPKK`) | 0.10317 | 0.09633 |
+| hold (`XMPS`, `XMPK`) | 0.00007 | 0.00008 |
+| driver logic | 0.06236 | 0.05677 |
+| receiver, with the 20 fF on dout | 0.06697 | 0.06678 |
+| sum of the branches | 0.23257 | 0.21996 |
+| prbs bench, energy_pj | 0.23257 | 0.21996 |
+
+Each sum equals the bench's figure to the five digits shown. The kick takes
+44 % of the energy in both. The search's point spends 0.013 pJ less at tt,
+in the kick (0.007 pJ) and the driver logic (0.006 pJ). It has a smaller
+pull-down (16.45 um against 20 um) and kick gate (2.88 um against 4 um), a
+wire of 1.45 um on Metal3 in place of 0.5 um, and its far end peaks lower at
+tt (1.075 V against the chosen link's 1.128 V). These runs do not separate
+the share of each change. Its receiver draws the same energy, although its
+set device is 11.0 um in place of 16 um. The
+full-swing reference's whole link at its best point draws 0.1063 pJ at its
+worst search corner, less than the kick alone costs at tt.
+
+## 10. What was run and what was not
+
 
 - `misa-swing size --objective design/mj_hand.toml --name size_mj_reproduction
   --trials 40 --generations 3 --population 16 --jobs 4` at commit 90a3418
@@ -296,4 +381,13 @@ Three faults were mended before the search was started again (section 8):
   `--finalists 0` because a 45-corner verify of a grd_kick point was
   estimated at several CPU hours from its search decks' cost. The verify
   path is covered only by the synthetic tests.
-- The full-budget search (120 trials, 8 generations of 24) has not run.
+- The first start of the full search at d1d7dfd, stopped in its first
+  NSGA-II generation (section 7).
+- `misa-swing size --name size_full --jobs 8` at 6e2b392, every search phase
+  done (section 8). Its 45-corner verify of the final points was still running
+  at the end of this session, so the run has no report yet.
+- `misa-swing size --objective design/mj_hand.toml --name
+  size_mj_reproduction2 --trials 40 --generations 3 --population 16 --jobs 2`
+  (MJ hand sizing document, section 6.3).
+- `python -m misa_swing.branches` on the chosen link and on nsga2 8.5 at tt
+  (section 9). The winner's branch energy waits for the winner.
