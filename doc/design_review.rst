@@ -534,7 +534,7 @@ table below with what covers them.
        ``test_objective_without_run_drift_is_refused``,
        ``test_least_energy_in_both_orders``,
        ``test_least_energy_passes_over_a_lower_point_short_of_drift``,
-       ``test_diode_nmos_is_held_at_the_hand_width`` and
+       ``test_diode_nmos_is_held_at_the_hand_width``; ``tests/test_mj_hand.py``:
        ``test_hand_run_drift_against_simulation`` (the hand point at tt,
        run drift within 25 % of the hand figure). The second reproduction,
        run ``size_mj_reproduction2``, missed on the diode PMOS (2.84 um

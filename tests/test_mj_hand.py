@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from misa_swing import corners, netlist, runner
+from misa_swing import corners, netlist, runner, size
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design/mj_hand.toml"
@@ -77,3 +77,16 @@ def test_charge_deck_gives_the_capacitances_used(tmp_path):
     assert set(found) == set(CHARGE_FF)
     for name, value in CHARGE_FF.items():
         assert float(found[name]) == pytest.approx(value, rel=0.01)
+
+
+def test_hand_point_meets_every_row_of_the_reproduction(simulated):
+    outcome = size.hand_outcome(size.hand_objective(SIZES), simulated)
+    assert {row: margin for row, margin in outcome.margins.items() if margin < 0} == {}
+
+
+def test_hand_run_drift_against_simulation(simulated):
+    # the limit is the hand figure, and the simulated drift sits 15 % above it
+    objective = size.hand_objective(SIZES)
+    hand = objective.limits["run_drift"][1]
+    drift = size.hand_outcome(objective, simulated).worst["run_drift"][0]
+    assert abs(drift / hand - 1) <= 0.25

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from misa_swing import netlist, runner, search, size
+from misa_swing import search, size
 from misa_swing.space import load_space
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -107,32 +107,3 @@ def test_diode_nmos_is_held_at_the_hand_width():
     sizes = hand_space.candidate({"driver.out.wp": 1.7})
     assert sizes["driver"]["out"]["wn"] == hand_space.hand["driver.out.wn"]
     assert sizes["driver"]["out"]["wp"] == 1.7
-
-
-# ------------------------------------------------------------------------------
-# Hand point in simulation
-# ------------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def simulated(tmp_path_factory):
-    sizes = netlist.load_sizes(HAND)
-    corner = size.corner_named(objective().corner)
-    folder = tmp_path_factory.mktemp("mj_reproduction")
-    decks = [runner.prepare(bench, corner, [sizes], folder / bench, "test") for bench in ("prbs", "idle")]
-    batch = runner.run(decks, parallel=2)
-    values = {}
-    for outcomes in batch.outcomes:
-        values.update(outcomes[0].values)
-    return values
-
-
-def test_hand_point_meets_every_row_of_its_objective(simulated):
-    outcome = size.hand_outcome(objective(), simulated)
-    assert {row: margin for row, margin in outcome.margins.items() if margin < 0} == {}
-
-
-def test_hand_run_drift_against_simulation(simulated):
-    # the limit is the hand figure, and the simulated drift sits 15 % above it
-    hand = objective().limits["run_drift"][1]
-    drift = size.hand_outcome(objective(), simulated).worst["run_drift"][0]
-    assert abs(drift / hand - 1) <= 0.25

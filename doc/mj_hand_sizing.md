@@ -279,9 +279,9 @@ on over the fall of `up_b`. The simulated energy is 16 % above the estimate,
 which leaves out the through current named in section 3.7. An earlier verify
 run of the same sizes (`verify_mj`, corner `tt_27_typ`) gave 222 ps and
 0.064 pJ. `tests/test_mj_hand.py` runs the point at tt and holds the simulated
-wire delay within 15 % of the hand figure and the energy within 25 %.
-`tests/test_reproduction.py` holds the simulated point to every row of its
-objective and its run drift within 25 % of the hand figure.
+wire delay within 15 % of the hand figure and the energy within 25 %, and
+holds the simulated point to every row of its objective and its run drift
+within 25 % of the hand figure.
 
 Note that the comparison is not a blind prediction. The hand model was written
 after trial simulations of MJ at tt that are not kept in the project: a first
