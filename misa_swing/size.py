@@ -669,6 +669,15 @@ def full_run(space, topologies):
     return set(topologies) == set(space.topologies)
 
 
+def shown_path(path):
+    """A path as the report gives it, from the project's root where it lies below it."""
+    path = Path(path)
+    try:
+        return path.resolve().relative_to(ROOT)
+    except ValueError:
+        return path
+
+
 def publish(sizes, folder, chosen_by, full):
     """The winner in the run folder, and in design/ only from a full run."""
     written = [Path(folder) / "winner.toml"]
@@ -807,7 +816,7 @@ def main(arguments, command, revision):
         published = publish(sizes, folder, f"misa-swing size, run {arguments.name} at {revision}, "
                                            f"point {result.chosen.label}",
                             full_run(space, topologies))
-        items.append(("Winner", ", ".join(f"`{path}`" for path in published)))
+        items.append(("Winner", ", ".join(f"`{shown_path(path)}`" for path in published)))
     header = {"name": arguments.name, "items": items}
     (folder / "report.md").write_text(report(header, result, timing, evaluating.left_out(psrr_corners),
                                              result.verified, "pareto.png", extra))

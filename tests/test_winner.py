@@ -314,3 +314,8 @@ def test_optuna_point_is_not_simulated_again_by_nsga2():
 
     found = search.known_or_evaluated([known], [("grd_kick", {"driver.window.wn": 0.82})], evaluate)
     assert asked == [] and found[0].objectives == (0.2, 300.0)
+
+
+def test_report_gives_the_design_winner_from_the_root(tmp_path):
+    assert size.shown_path(size.DESIGN_WINNER) == Path("design/winner.toml")
+    assert size.shown_path(tmp_path / "winner.toml") == tmp_path / "winner.toml"
