@@ -319,3 +319,37 @@ def test_optuna_point_is_not_simulated_again_by_nsga2():
 def test_report_gives_the_design_winner_from_the_root(tmp_path):
     assert size.shown_path(size.DESIGN_WINNER) == Path("design/winner.toml")
     assert size.shown_path(tmp_path / "winner.toml") == tmp_path / "winner.toml"
+
+
+# ------------------------------------------------------------------------------
+# Full verify of a final point
+# ------------------------------------------------------------------------------
+
+def verify_stubs(monkeypatch, delay):
+    from misa_swing import aggregate, runner
+    measured, _ = aggregate.measured_rows(aggregate.link_rows(), size.BENCHES)
+    values = {row.figure: row.limit for row in measured}
+    values["prbs.delay_ps"] = delay
+
+    def prepare(bench, corner, candidates, folder, command, **options):
+        return runner.Deck(bench, corner, Path(folder), list(candidates))
+
+    def run(decks, parallel=None, progress=None, keep_going=False):
+        outcomes = [[runner.Outcome({name: value for name, value in values.items()
+                                     if name.startswith(deck.bench + ".")})] for deck in decks]
+        return runner.Batch(decks, outcomes, simulations=len(decks), errors=[None] * len(decks))
+
+    monkeypatch.setattr(runner, "prepare", prepare)
+    monkeypatch.setattr(runner, "run", run)
+
+
+@pytest.mark.parametrize("delay,passed", [(349.0, True), (351.0, False)])
+def test_full_verify_judges_only_the_rows_its_benches_measure(tmp_path, monkeypatch, delay, passed):
+    # the link rows hold the crosstalk, qcrit and drawn rows, which no verify bench measures
+    from misa_swing import aggregate
+    verify_stubs(monkeypatch, delay)
+    space = load_space()
+    sizes = space.candidate("grd_kick", space.hand_point("grd_kick"))
+    found, note, _ = size.full_verify(sizes, tmp_path, "test", aggregate.link_rows())
+    assert found is passed
+    assert note == ("passes every binding row" if passed else "fails delay")
