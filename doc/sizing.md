@@ -289,9 +289,16 @@ The full search ran over ddc, mj and grd_kick with the default budget (120
 Optuna trials, 8 NSGA-II generations of 24) and the full-swing reference's 40
 trials in its own study, after its timed batch of eight (`misa-swing size
 --name size_full --jobs 8`, commit 6e2b392). Its figures below are read from
-the run's points file. At the end of this session the run was still in its
-45-corner verify of the final points, so its report, `design/winner.toml` and
-the verify results are not yet written, and no point is the winner yet.
+the run's points file. Its first 45-corner verify (nsga2 8.5) ran every deck
+and then stopped the run with an error, because the verify judged every link
+row, the crosstalk, qcrit and drawn rows included, which its benches do not
+measure. The verify now judges the rows its four benches measure (commit
+4c6237a, `test_full_verify_judges_only_the_rows_its_benches_measure`), and
+the run was resumed with the same command, which took every search phase from
+its files and started that verify again. At the end of this session the run
+was still in its 45-corner verify of the final points, so its report,
+`design/winner.toml` and the verify results are not yet written, and no point
+is the winner yet.
 
 The counts and cost of the search are listed below.
 
@@ -384,8 +391,11 @@ worst search corner, less than the kick alone costs at tt.
 - The first start of the full search at d1d7dfd, stopped in its first
   NSGA-II generation (section 7).
 - `misa-swing size --name size_full --jobs 8` at 6e2b392, every search phase
-  done (section 8). Its 45-corner verify of the final points was still running
-  at the end of this session, so the run has no report yet.
+  done, stopped by the verify's error, and resumed at 4c6237a (section 8). Its
+  45-corner verify of the final points was still running at the end of this
+  session, so the run has no report yet. The verify path had been run before
+  only on synthetic tests, which gave it no row that its benches do not
+  measure.
 - `misa-swing size --objective design/mj_hand.toml --name
   size_mj_reproduction2 --trials 40 --generations 3 --population 16 --jobs 2`
   (MJ hand sizing document, section 6.3).
