@@ -296,9 +296,9 @@ measure. The verify now judges the rows its four benches measure (commit
 4c6237a, `test_full_verify_judges_only_the_rows_its_benches_measure`), and
 the run was resumed with the same command, which took every search phase from
 its files and started that verify again. At the end of this session the run
-was still in its 45-corner verify of the final points, so its report,
-`design/winner.toml` and the verify results are not yet written, and no point
-is the winner yet.
+was still in its 45-corner verify of the final points (one of five passed),
+so its report and `design/winner.toml` are not yet written, and no point is
+the winner yet.
 
 The counts and cost of the search are listed below.
 
@@ -339,6 +339,31 @@ and none of them below 0.22 pJ. The hand point of grd_kick (0.2389 pJ) is
 within 5 % of swing_max and delay only. The reference's best point swings
 1.198 V at least and 1.201 V at most, has a step coefficient of 1.004 and a
 peak of 1.220 V, the rows it is not held to.
+
+The first final point, nsga2 8.5, passed every binding row that the verify
+measures over the 45 corners (run size_full, `verified.jsonl`). Its worst
+cases below were read from that verify's decks with the project's own
+post-processing and aggregation, because the run had not written its report
+when the session ended.
+
+| Row | Worst | Corner | Margin |
+|-----|-------|--------|--------|
+| bit_errors | 0 | every corner | 0 |
+| bits_checked | 254 | every corner | 0 |
+| swing_min | 0.3772 V | ff_125_lo | 27.2 mV |
+| swing_max | 0.6106 V | ss_m40_hi | 39.4 mV |
+| delay | 341.2 ps | ss_125_hi | 8.8 ps |
+| energy | 0.2349 pJ | ff_125_hi | 0.065 pJ |
+| psrr_step | 0.167 | ss_27_lo | 0.133 |
+| psrr_ripple | 0.144 | ss_27_lo | 0.156 |
+| idle_current | 0.857 uA | ff_125_lo | 0.143 uA |
+| hold_errors, hold_first_errors | 0 | every corner | 0 |
+| hold_first_delay | 341.2 ps | ss_125_hi | 8.8 ps |
+
+Its energy over the 45 corners is 0.211 to 0.235 pJ and its greatest far-end
+peak 1.170 V (sf_m40_lo). The delay keeps 2.5 % of its limit over the full
+set, less than the 5 % it keeps at the search corners, and the worst
+delay moves from ss_cold to ss_125_hi, a corner the search does not run.
 
 The first NSGA-II population was the 24 best grd_kick points already judged.
 The search as run compared Optuna's stepped floats with rounding noise
