@@ -280,12 +280,12 @@ def evaluate(candidates, folder, command, psrr_corners, jobs=None, apart=False):
     infeasible = [[] for _ in candidates]
     unsolved = [[] for _ in candidates]
     cost = Cost()
-    for bench, decks, members in batches:
+    for timed_bench, decks, members in batches:
         batch = run_apart(decks, jobs, alone)
         cost.simulations += batch.simulations
         cost.cpu_seconds += batch.cpu_seconds
-        if bench is not None:
-            cost.cpu_per_bench[bench] = batch.cpu_seconds
+        if timed_bench is not None:
+            cost.cpu_per_bench[timed_bench] = batch.cpu_seconds
         for deck, chunk, outcomes in zip(decks, members, batch.outcomes):
             bench = deck.bench
             label = PSRR_PREFIX + deck.corner.name if bench == "psrr" else deck.corner.name

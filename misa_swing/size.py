@@ -741,8 +741,8 @@ def main(arguments, command, revision):
     generations = arguments.generations if arguments.generations is not None else defaults["generations"]
     population = arguments.population if arguments.population is not None else defaults["population"]
     seed = arguments.seed if arguments.seed is not None else defaults["seed"]
-    given = getattr(arguments, "reference_trials", None)
-    reference_trials = given if given is not None else defaults["reference_trials"]
+    reference_trials = (arguments.reference_trials if arguments.reference_trials is not None
+                        else defaults["reference_trials"])
     for name, value in (("trials", trials), ("generations", generations), ("population", population),
                         ("reference-trials", reference_trials)):
         if value < 0 or (name in ("trials", "population") and value < 1):

@@ -223,7 +223,8 @@ def test_reproduction_leaves_design_untouched(tmp_path, monkeypatch):
         return evaluate
 
     monkeypatch.setattr(size, "hand_evaluator", hand_evaluator)
-    arguments = Namespace(space="design/search.toml", trials=4, generations=0, population=4,
+    arguments = Namespace(space="design/search.toml", trials=4, reference_trials=None,
+                          generations=0, population=4,
                           seed=1, objective=str(ROOT / "design" / "mj_hand.toml"),
                           runs=str(tmp_path), name="reproduction", batch=4, jobs=1,
                           topologies=None, finalists=0)
