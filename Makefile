@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=cells/%.spice)
 DECKS    := benches/prbs.sp benches/hold.sp benches/idle.sp benches/psrr.sp \
             benches/prbs_drawn.sp benches/psrr_drawn.sp
 GDS      := $(CELLS:%=build/gds/%.gds)
-LAYOUT_LIB := layout/common.py
+LAYOUT_LIB := layout/common.py layout/rows.py
 
 .PHONY: all install netlists layout test pi3check run signoff clean
 
@@ -52,10 +52,12 @@ netlists: $(NETLISTS) benches/wire_pi3.sp $(DECKS)
 # Layout
 # ------------------------------------------------------------------------------
 
-build/gds/%.gds: layout/%.py $(LAYOUT_LIB) $(SIZES)
+build/gds/%.gds: layout/%.py $(LAYOUT_LIB) $(SIZES) cells/%.spice
 	mkdir -p build/gds
-	klayout -zz -r layout/$*.py -rd sizes=$(SIZES) -rd out=$@
+	klayout -zz -r layout/$*.py -rd sizes=$(SIZES) -rd netlist=cells/$*.spice -rd out=$@
 
+build/gds/swing_drv.gds: layout/drv_ddc.py
+build/gds/swing_rx.gds: layout/rx_inverter.py
 build/gds/swing_link.gds: build/gds/swing_drv.gds build/gds/swing_rx.gds
 
 layout: $(GDS)

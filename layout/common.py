@@ -360,3 +360,14 @@ def write_gds(cell, path):
     options.write_context_info = False
     cell.layout.write(str(path), options)
     return path
+
+
+def check_netlist(netlist, sizes):
+    """A cell netlist must be the one rendered from the sizes file the script was given."""
+    netlist, sizes = Path(netlist), Path(sizes)
+    if not netlist.is_file():
+        raise FileNotFoundError(f"netlist {netlist} not found; render it from {sizes} first")
+    first = netlist.read_text().splitlines()[0]
+    if "misa_swing.netlist" not in first or Path(first.split("misa_swing.netlist")[1].split()[0]).name != sizes.name \
+            or netlist.stat().st_mtime < sizes.stat().st_mtime:
+        raise RuntimeError(f"{netlist} was not rendered from {sizes} after its last change ({first})")

@@ -40,7 +40,7 @@ SEARCH_BENCHES = ("prbs", "psrr")
 # Receiver end of the drawn wire in the extracted swing_link, the gate node
 # of the receiver's input pair. Magic names the pieces of net wire by layout
 # order, so check this after every change to the layout.
-FAR_NODE = "wire__label1xt13"
+FAR_NODE = "wire__label0xt17"
 
 
 # SPICE number with an optional scale suffix, and the suffixes in ps

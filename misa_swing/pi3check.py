@@ -208,19 +208,19 @@ def net_resistors(circuit, net):
     return [item for item in circuit.resistors if on_net(item[0], net) and on_net(item[1], net)]
 
 
-def terminals(devices, net, owner=None):
-    """Drain, gate and source nodes on net, of devices with another node under owner."""
+def terminals(devices, net, owner=None, gates=False):
+    """Drain, gate and source nodes on net, of devices with another node under owner; gates alone if asked."""
     found = set()
     for words in devices:
         nodes = words[1:5]
         if owner is not None and not any(node.startswith(owner) for node in nodes if not on_net(node, net)):
             continue
-        found |= {node for node in nodes[:3] if on_net(node, net)}
+        found |= {node for node in (nodes[1:2] if gates else nodes[:3]) if on_net(node, net)}
     return found
 
 
-def cell_load(circuit, net, instance):
-    """The port's resistance to its devices and its capacitance, in a cell on its own.
+def cell_load(circuit, net, instance, gates=False):
+    """The port's resistance to its devices (their gates alone if asked) and its capacitance, in a cell on its own.
 
     The other nets are renamed as the flattened link names them.
     """
@@ -229,9 +229,9 @@ def cell_load(circuit, net, instance):
     if len(instance.nets) != len(circuit.ports):
         raise CheckError(f"{circuit.source}: {circuit.name} has {len(circuit.ports)} ports, "
                          f"its instance in {LINK} has {len(instance.nets)}")
-    devices = terminals(circuit.devices, net)
+    devices = terminals(circuit.devices, net, gates=gates)
     if not devices:
-        raise CheckError(f"{circuit.source}: no device of {circuit.name} is on {net}")
+        raise CheckError(f"{circuit.source}: no device of {circuit.name} has its {'gate' if gates else 'terminal'} on {net}")
     resistors = net_resistors(circuit, net)
     ohms = 0.0 if devices == {net} else resistance(resistors, {net}, devices - {net})
 
@@ -270,18 +270,21 @@ def drawn_wire(extracted, schematic):
     cells = instances(schematic)
 
     near = terminals(link.devices, LINK_NET, cells[DRIVER].prefix)
-    far = terminals(link.devices, LINK_NET, cells[RECEIVER].prefix)
+    # The receiver's end is the gate of its wire-gated devices. The armed
+    # receiver's common-gate reset device also has its source on the wire, on
+    # nodes of their own, which the read point leaves out.
+    far = terminals(link.devices, LINK_NET, cells[RECEIVER].prefix, gates=True)
     if not near:
         raise CheckError(f"{link.source}: no driver device is on {LINK_NET}")
     if not far:
-        raise CheckError(f"{link.source}: no receiver device is on {LINK_NET}")
+        raise CheckError(f"{link.source}: no receiver device has its gate on {LINK_NET}")
     if len(far) != 1:
         raise CheckError(f"{link.source}: the receiver's input lies on {len(far)} nodes ({', '.join(sorted(far))})")
 
     link_caps = net_caps(link, LINK_NET)
     link_ohms = resistance(net_resistors(link, LINK_NET), near, far)
     own_driver = cell_load(driver, DRIVER_NET, cells[DRIVER])
-    own_receiver = cell_load(receiver, RECEIVER_NET, cells[RECEIVER])
+    own_receiver = cell_load(receiver, RECEIVER_NET, cells[RECEIVER], gates=True)
 
     caps = Counter(link_caps)
     caps.subtract(own_driver.caps)
