@@ -236,6 +236,7 @@ class Drawn:
     rails: dict        # net to its Metal1 rail
     box: pya.DBox
     tracks: dict
+    devices: dict      # instance name to its placed Mos
 
 
 def draw(cell, devices, order_n, order_p, ports, left_ports=(), right_ports=(), widths=None, labelled=()):
@@ -329,7 +330,8 @@ def draw(cell, devices, order_n, order_p, ports, left_ports=(), right_ports=(), 
     missing = [net for net in ports if net not in pads and net not in rails]
     if missing:
         raise LayoutError(f"ports {', '.join(missing)} have no pad")
-    return Drawn(pads, rails, pya.DBox(edge_left, rails["vss"].bottom, edge_right, well.top), tracks)
+    placed = {device.name: mos for row in (lower, upper) for device, mos in row.placed}
+    return Drawn(pads, rails, pya.DBox(edge_left, rails["vss"].bottom, edge_right, well.top), tracks, placed)
 
 
 def rail(cell, kind, left, right, bottom, height):
