@@ -12,7 +12,7 @@ import pytest
 from misa_swing import corners, netlist, runner
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZES = {"ddc": "design/sizes.toml", "mj": "design/mj_hand.toml", "grd": "design/grd.toml",
+SIZES = {"ddc": "design/first_link.toml", "mj": "design/mj_hand.toml", "grd": "design/grd.toml",
          "grd_kick": "design/grd_kick.toml", "fullswing": "design/fullswing.toml"}
 
 
@@ -85,7 +85,7 @@ def test_layout_refuses_a_driver_without_layout(tmp_path):
         cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert "RuntimeError" in result.stdout + result.stderr
-    assert "only the ddc driver has a layout" in result.stdout + result.stderr
+    assert "mj driver, which has no layout" in result.stdout + result.stderr
     assert not (tmp_path / "drv.gds").exists()
 
 

@@ -22,7 +22,7 @@ def signed_off(name):
 
 
 def design():
-    return netlist.load_sizes(ROOT / "design/sizes.toml")
+    return netlist.load_sizes(ROOT / "design/first_link.toml")
 
 
 def runs(bits):

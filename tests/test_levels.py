@@ -350,7 +350,7 @@ def test_mid_start_and_free_start():
 
 
 def test_inverter_start_follows_its_template():
-    scheme = levels.link_scheme(ROOT / "design/sizes.toml", "test", "wrong")
+    scheme = levels.link_scheme(ROOT / "design/first_link.toml", "test", "wrong")
     line, = levels.start_lines(scheme, 1.2)
     guesses = dict(item.split("=") for item in line.removeprefix(".nodeset ").split())
     assert guesses == {"v(xrxh.sense)": "1.2", "v(dout_h)": "0",

@@ -28,7 +28,7 @@ def tran_lines(text):
 
 
 def design():
-    return netlist.load_sizes(ROOT / "design/sizes.toml")
+    return netlist.load_sizes(ROOT / "design/first_link.toml")
 
 
 # ------------------------------------------------------------------------------

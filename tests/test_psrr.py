@@ -93,7 +93,7 @@ def test_divider_link_against_closed_form(tmp_path):
     # 300 and 100 ohm from vdd and vss: the wire moves by 0.25 of vdd, and the
     # wire's RC (about 60 ps) is far below a bit, so the bit-end samples settle
     tt = next(corner for corner in corners.signoff_set() if corner.name == "tt")
-    sizes = netlist.load_sizes(ROOT / "design/sizes.toml")
+    sizes = netlist.load_sizes(ROOT / "design/first_link.toml")
     deck = runner.prepare("psrr", tt, [sizes], tmp_path / "psrr_divider", "test")
     shutil.copy(ROOT / "tests/cases/psrr_divider.spice", deck.folder / "cells.spice")
     outcome = runner.run([deck]).outcomes[0][0]

@@ -12,7 +12,7 @@ import pytest
 from misa_swing import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZES = {"inverter": "design/sizes.toml", "tracking": "design/grd.toml", "armed": "design/grd_kick.toml"}
+SIZES = {"inverter": "design/first_link.toml", "tracking": "design/grd.toml", "armed": "design/grd_kick.toml"}
 
 
 def sizes_of(topology):
@@ -74,7 +74,7 @@ def test_layout_refuses_a_receiver_without_layout(tmp_path):
          "-rd", f"out={tmp_path / 'rx.gds'}"],
         cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
-    assert "only the inverter receiver has a layout" in result.stdout + result.stderr
+    assert "tracking receiver, which has no layout" in result.stdout + result.stderr
     assert not (tmp_path / "rx.gds").exists()
 
 

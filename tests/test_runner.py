@@ -24,7 +24,7 @@ def signed_off(name):
 
 
 def design():
-    return netlist.load_sizes(ROOT / "design/sizes.toml")
+    return netlist.load_sizes(ROOT / "design/first_link.toml")
 
 
 def case_deck(tmp_path, case, bench="idle", corner="tt"):
@@ -223,10 +223,10 @@ def test_tool_form_matches_signoff_form(tmp_path):
     assert set(runner.PRINTED["idle"]) <= printed.keys()
 
     # every node is printed after the figures, and no node line reads as a figure
-    assert re.search(r"^xrxh\.sense = \S+$", result.stdout, re.M)
-    assert re.search(r"^xdrvl\.gate = \S+$", result.stdout, re.M)
+    assert re.search(r"^xrxh\.sb = \S+$", result.stdout, re.M)
+    assert re.search(r"^xdrvl\.kg = \S+$", result.stdout, re.M)
 
-    deck = runner.prepare("idle", ff_hot, [design()], tmp_path / "tool_form", "test")
+    deck = runner.prepare("idle", ff_hot, [netlist.load_sizes(ROOT / "design/sizes.toml")], tmp_path / "tool_form", "test")
     values = runner.run([deck]).outcomes[0][0].values
     for name in ("current_ua", "wire_high_v", "wire_low_v", "rx_current_high_ua",
                  "drv_current_low_ua"):
@@ -234,4 +234,4 @@ def test_tool_form_matches_signoff_form(tmp_path):
     for state in ("high", "low"):
         parts = values[f"idle.rx_current_{state}_ua"] + values[f"idle.drv_current_{state}_ua"]
         assert values[f"idle.current_{state}_ua"] == pytest.approx(parts, rel=1e-4)
-    assert "xrxh.sense = " in (deck.folder / "run.log").read_text()
+    assert "xrxh.sb = " in (deck.folder / "run.log").read_text()

@@ -334,7 +334,7 @@ def test_garbled_powerup_file_fails(tmp_path):
 
 def test_bias_node_follows_the_receiver():
     assert rxcheck.has_bias(netlist.load_sizes(SIZES), "pytest")
-    inverter = netlist.load_sizes(ROOT / "design/sizes.toml")
+    inverter = netlist.load_sizes(ROOT / "design/first_link.toml")
     assert not rxcheck.has_bias(inverter, "pytest")
     corner = rxcheck.signoff_corners(["tt"])[0]
     assert "xrx.vb" not in rxcheck.powerup_deck(corner, "high", False, "pytest")

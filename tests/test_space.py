@@ -12,7 +12,7 @@ from misa_swing.space import SpaceError, load_space
 
 ROOT = Path(__file__).resolve().parents[1]
 SPACE = ROOT / "design/search.toml"
-BASES = ("sizes.toml", "mj_hand.toml", "grd_kick.toml", "fullswing.toml")
+BASES = ("first_link.toml", "mj_hand.toml", "grd_kick.toml", "fullswing.toml")
 TOPOLOGIES = ("ddc", "mj", "grd_kick", "fullswing")
 
 
@@ -117,7 +117,7 @@ def test_topmetal1_width_starts_at_its_minimum(space):
 
 def test_base_wire_under_the_topmetal1_minimum_is_refused(tmp_path):
     path = copied(tmp_path, 'metal           = "Metal3"', 'metal           = "TopMetal1"',
-                  name="sizes.toml")
+                  name="first_link.toml")
     refused(path, "[topology.ddc]", "outside the space", "width_factor")
 
 

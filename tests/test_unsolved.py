@@ -297,7 +297,7 @@ def test_failing_verify_deck_stops_the_run(tmp_path, monkeypatch):
 # ------------------------------------------------------------------------------
 
 def design():
-    return netlist.load_sizes(ROOT / "design/sizes.toml")
+    return netlist.load_sizes(ROOT / "design/first_link.toml")
 
 
 def good_values(bench):

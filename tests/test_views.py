@@ -64,7 +64,7 @@ def test_garbled_sizes_fails(tmp_path):
 
 
 def test_non_positive_width_fails():
-    sizes = netlist.load_sizes(ROOT / "design/sizes.toml")
+    sizes = netlist.load_sizes(ROOT / "design/first_link.toml")
     sizes["driver"]["out"]["wn"] = 0
     with pytest.raises(netlist.SizesError, match="not positive"):
         netlist.render("swing_drv", sizes, "test")

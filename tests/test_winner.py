@@ -152,7 +152,7 @@ def ports(text, cell):
 @pytest.mark.parametrize("cell", ["swing_drv", "swing_rx"])
 def test_fullswing_cells_have_the_ports_of_the_others(cell):
     reference = netlist.render(cell, netlist.load_sizes(ROOT / "design" / "fullswing.toml"), "test")
-    for other in ("sizes.toml", "grd_kick.toml", "mj_hand.toml"):
+    for other in ("first_link.toml", "grd_kick.toml", "mj_hand.toml"):
         rendered = netlist.render(cell, netlist.load_sizes(ROOT / "design" / other), "test")
         assert ports(reference, cell) == ports(rendered, cell)
 
