@@ -21,15 +21,15 @@ RAILS = {"nmos": "vss", "pmos": "vdd"}
 # meet at one height.
 
 GATE_LEVEL   = 0.45   # active edge to the gate contact
-LEVEL_PITCH  = 0.7    # between terminal levels
-CONTACT_SIDE = 0.55   # last strip to the gate contact
-DEVICE_GAP   = 0.6    # gate contact pad to the next active
+LEVEL_PITCH  = 0.6    # between terminal levels
+CONTACT_SIDE = 1.0    # last strip to the gate contact
+DEVICE_GAP   = 0.8    # gate contact pad to the next active
 OUTER_BAR    = 0.55   # outer active edge to an outward source bar
 RAIL_GAP     = 1.0    # deepest active edge to the rail's inner edge
 PTAP_HEIGHT  = 0.6
 NTAP_HEIGHT  = 1.0
-CHANNEL_GAP  = 0.5    # last terminal level to the first track
-TRACK_SPACE  = 0.24   # Metal3 wide-line space
+CHANNEL_GAP  = 0.3    # last terminal level to the first track
+TRACK_SPACE  = 0.3    # between tracks, over the Metal3 wide-line space
 PAD_SPACE    = 0.21   # between via pads on one track
 WELL_MARGIN  = 0.31   # NW.c
 TAP_MARGIN   = 0.24   # NW.e
@@ -96,18 +96,27 @@ def read_subckt(path, name):
     return ports, devices
 
 
-def ordered(devices, order):
-    """The devices in the order of the name patterns given, each pattern a regular expression."""
-    placed, rest = [], list(devices)
-    for pattern in order:
-        matched = [device for device in rest if re.fullmatch(pattern, device.name)]
-        if not matched:
-            raise LayoutError(f"no device matches the floor plan's {pattern}")
-        placed += matched
-        rest = [device for device in rest if device not in matched]
+def arranged(devices, columns):
+    """The devices of each column of the floor plan, as (nmos, pmos) lists, by name patterns."""
+    rest, found = list(devices), []
+    for column in columns:
+        pair = []
+        for kind, patterns in zip(("nmos", "pmos"), column):
+            chosen = []
+            for pattern in patterns:
+                matched = [device for device in rest if re.fullmatch(pattern, device.name)]
+                if not matched:
+                    raise LayoutError(f"no device left matches the floor plan's {pattern}")
+                wrong = [device.name for device in matched if device.kind != kind]
+                if wrong:
+                    raise LayoutError(f"{', '.join(wrong)} placed in the {kind} row of a column")
+                chosen += matched
+                rest = [device for device in rest if device not in matched]
+            pair.append(chosen)
+        found.append(tuple(pair))
     if rest:
         raise LayoutError(f"the floor plan places no {', '.join(device.name for device in rest)}")
-    return placed
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -130,19 +139,23 @@ class Row:
     are the rail strips of the smaller devices.
     """
 
-    def __init__(self, cell, kind, devices, edge, direction, x=0.0):
+    def __init__(self, cell, kind, devices, edge, direction, x=0.0, starts=None):
         self.cell, self.kind, self.direction = cell, kind, direction
         self.edge = edge                  # y of every active's channel-side edge
         self.rail_net = RAILS[kind]
         self.risers, self.placed, self.depth = [], [], 0.0
         self.reach = max(device.w / device.ng for device in devices)
+        self.widths = {}
         self.left = x
         for device in devices:
             if device.kind != kind:
                 raise LayoutError(f"{device.name} is a {device.kind}, in the {kind} row")
             if device.body != self.rail_net:
                 raise LayoutError(f"{device.name} has its body on {device.body}; only {self.rail_net} is drawn")
-            x = self.draw(device, x)
+            x = max(x, (starts or {}).get(device.name, x))
+            end = self.draw(device, x)
+            self.widths[device.name] = end - x
+            x = end
         self.right = x - DEVICE_GAP
 
     def at(self, offset):
@@ -239,18 +252,34 @@ class Drawn:
     devices: dict      # instance name to its placed Mos
 
 
-def draw(cell, devices, order_n, order_p, ports, left_ports=(), right_ports=(), widths=None, labelled=()):
-    """Both rows, the channel between them, the rails, the taps and the port pads."""
+def draw(cell, devices, columns, ports, left_ports=(), right_ports=(), widths=None, labelled=(), apart=()):
+    """Both rows, the channel between them, the rails, the taps and the port pads.
+
+    columns lists (nmos, pmos) name patterns. The devices of one column start
+    at one x, so an inverter's pair faces itself across the channel.
+    """
     widths = widths or {}
     if len(left_ports) > 1 or len(right_ports) > 1:
         raise LayoutError("one port pad on each side at most")
-    nmos = ordered([device for device in devices if device.kind == "nmos"], order_n)
-    pmos = ordered([device for device in devices if device.kind == "pmos"], order_p)
+    pairs = arranged(devices, columns)
+    nmos = [device for pair in pairs for device in pair[0]]
+    pmos = [device for pair in pairs for device in pair[1]]
 
-    # The PMOS row is drawn once in a scratch cell, so that the channel can be
-    # sized from its risers before it is placed.
-    lower = Row(cell, "nmos", nmos, 0.0, +1)
-    scratch = Row(common.Cell(cell.name + "_scratch"), "pmos", pmos, 0.0, -1)
+    # Both rows are drawn once in scratch cells for their device widths, and
+    # the PMOS row so that the channel can be sized from its risers.
+    sizes = {**Row(common.Cell(cell.name + "_widths"), "nmos", nmos, 0.0, +1).widths,
+             **Row(common.Cell(cell.name + "_widths"), "pmos", pmos, 0.0, -1).widths}
+    starts, cursor = {}, {"nmos": 0.0, "pmos": 0.0}
+    for pair in pairs:
+        x = max(cursor.values())
+        for kind, members in zip(("nmos", "pmos"), pair):
+            position = x
+            for device in members:
+                starts[device.name] = position
+                position += sizes[device.name]
+            cursor[kind] = position if members else cursor[kind]
+    lower = Row(cell, "nmos", nmos, 0.0, +1, starts=starts)
+    scratch = Row(common.Cell(cell.name + "_scratch"), "pmos", pmos, 0.0, -1, starts=starts)
     right = max(lower.right, scratch.right)
     rail_risers = [Riser(net, 0.0, 0.0, row.kind)
                    for net, row in (("vss", lower), ("vdd", scratch))
@@ -258,13 +287,13 @@ def draw(cell, devices, order_n, order_p, ports, left_ports=(), right_ports=(), 
     for riser in rail_risers:
         riser.x = right + DEVICE_GAP
         right = riser.x + VIA_HALF
-    tracks = assign(lower.risers + scratch.risers + rail_risers, widths, left_ports, right_ports)
+    tracks = assign(lower.risers + scratch.risers + rail_risers, widths, left_ports, right_ports, apart)
     rows = max(track.row for track in tracks.values()) + 1
     heights = row_heights(tracks, rows)
     channel_bottom = lower.edge + lower.depth + CHANNEL_GAP
     track_y = [channel_bottom + sum(heights[:index]) + heights[index] / 2 for index in range(rows)]
     channel_top = channel_bottom + sum(heights)
-    upper = Row(cell, "pmos", pmos, channel_top + CHANNEL_GAP + scratch.depth, -1)
+    upper = Row(cell, "pmos", pmos, channel_top + CHANNEL_GAP + scratch.depth, -1, starts=starts)
     risers = lower.risers + upper.risers
     for riser in rail_risers:
         row = lower if riser.kind == "nmos" else upper
@@ -344,29 +373,47 @@ def rail(cell, kind, left, right, bottom, height):
 # Channel
 # ------------------------------------------------------------------------------
 
-def assign(risers, widths, left_ports, right_ports):
-    """Each net's track and its row, left-edge first. A port's track runs to its edge alone."""
+def assign(risers, widths, left_ports, right_ports, apart=()):
+    """Each net's track and its row, left-edge first, ports first.
+
+    Nets paired in apart never take neighbouring rows where their spans overlap,
+    so an empty row lies between two latch nodes that switch against each other.
+    """
     spans = {}
     for riser in risers:
         low, high = spans.get(riser.net, (riser.x, riser.x))
         spans[riser.net] = (min(low, riser.x), max(high, riser.x))
     tracks = {net: Track(net, low - VIA_HALF, high + VIA_HALF, width=widths.get(net, common.MIN_WIDTH[TRACK_METAL]))
               for net, (low, high) in spans.items()}
-    ends = []
-    edge = (set(left_ports) | set(right_ports))
+    partners = {}
+    for first, second in apart:
+        partners.setdefault(first, set()).add(second)
+        partners.setdefault(second, set()).add(first)
+    edge = set(left_ports) | set(right_ports)
+    rows = []
+
+    def fits(track, row):
+        if any(left - PAD_SPACE < track.right and track.left < right + PAD_SPACE for left, right, _ in rows[row]):
+            return False
+        for near in (row - 1, row + 1):
+            if 0 <= near < len(rows) and any(net in partners.get(track.net, ()) and left < track.right
+                                             and track.left < right for left, right, net in rows[near]):
+                return False
+        return True
+
+    # A port's track runs on to its edge, so it is packed as reaching it.
+    for net in left_ports:
+        tracks[net].left = -float("inf")
+    for net in right_ports:
+        tracks[net].right = float("inf")
+
     for track in sorted(tracks.values(), key=lambda track: (track.net not in edge, track.left, track.net)):
-        if track.net in edge:
-            track.row = len(ends)
-            ends.append(float("inf"))
-            continue
-        for row, end in enumerate(ends):
-            if end + PAD_SPACE <= track.left:
-                track.row = row
-                ends[row] = track.right
-                break
-        else:
-            track.row = len(ends)
-            ends.append(track.right)
+        choices = [row for row in range(len(rows)) if fits(track, row)]
+        while not choices:
+            rows.append([])
+            choices = [len(rows) - 1] if fits(track, len(rows) - 1) else []
+        track.row = choices[0]
+        rows[track.row].append((track.left, track.right, track.net))
     return tracks
 
 

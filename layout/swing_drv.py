@@ -28,19 +28,32 @@ import rows
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
-# NMOS below the channel and PMOS above it, each row in signal order from din
-# at the left edge. Every device on the wire sits at the right end, next to
-# the wire pad, to keep the cell's own part of the wire short.
+# NMOS below the channel and PMOS above it, in columns that follow the signal
+# from din at the left edge. The two devices of an inverter share a column,
+# so its output crosses the channel straight. The clamp, the pull-down, the
+# kick, the keeper and the hold stack sit at the right end, next to the wire
+# pad, to keep the cell's own part of the wire short.
 
-NMOS = ["XMN1", "XMNK[123]", "XMNG[12]", "XMNC[123]", "XMNW[12]", "XMNQS",
-        "XMNQ2", "XMNQ1", "XMNQ0", "XMND", *[f"XMNH{index}" for index in range(10)]]
-PMOS = ["XMP1", "XMPK[123]", "XMPG[12]", "XMPC[123]", "XMPW[12]", "XMPS", "XMPK", "XMPKK"]
+COLUMNS = [
+    (["XMN1"],                          ["XMP1"]),
+    (["XMNK1"],                         ["XMPK1"]),
+    (["XMNK2"],                         ["XMPK2"]),
+    (["XMNK3"],                         ["XMPK3"]),
+    (["XMNC1"],                         ["XMPC1"]),
+    (["XMNC2"],                         ["XMPC2"]),
+    (["XMNC3"],                         ["XMPC3"]),
+    (["XMNW1", "XMNW2"],                ["XMPW1", "XMPW2"]),
+    (["XMNG1", "XMNG2"],                ["XMPG1", "XMPG2"]),
+    (["XMNQS", "XMNQ2", "XMNQ1", "XMNQ0"], ["XMPKK"]),
+    (["XMND"],                          ["XMPS", "XMPK"]),
+    ([f"XMNH{index}" for index in range(10)], []),
+]
 WIRE_TRACK = 1.0
 
 common.check_netlist(netlist_path, sizes_path)
 ports, devices = rows.read_subckt(netlist_path, "swing_drv")
 cell = common.Cell("swing_drv")
-drawn = rows.draw(cell, devices, NMOS, PMOS, ports, left_ports=["din"], right_ports=["wire"],
+drawn = rows.draw(cell, devices, COLUMNS, ports, left_ports=["din"], right_ports=["wire"],
                   widths={"wire": WIRE_TRACK})
 print(f"swing_drv: {drawn.box.width():.2f} x {drawn.box.height():.2f} um")
 print(common.write_gds(cell, gds_path))

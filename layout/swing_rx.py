@@ -28,21 +28,38 @@ import rows
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
-# The two wire-side devices sit at the left edge next to wire_in, then the
-# latch, its restore windows and the output stage. The bias stack and its
-# decoupling capacitor fill the right end of both rows, where only vb leaves
-# them.
+# Each wire-side device shares a column with the pull-up and restore devices
+# of its own latch node, and the restore window that ends on that node's
+# restore pair runs beside it in three inverter columns: XMNS, then the window
+# from rb, then XMNC, then the window from sb. The window nodes are driven by
+# the smallest devices of the cell, and each fF of wire on them stretches the
+# restore pulse. The inverter of rb and the output stage come after them. The bias stack and its decoupling capacitor fill the right end
+# of both rows, where only vb leaves them. sb and rb switch against each
+# other, so their tracks are kept a row apart.
 
-NMOS = ["XMNS", "XMNC", "XMNXS[123]", "XMNXR[123]", "XMNI", "XMNO", "XMNF[12]", "XMND[12]",
-        r"XMNR\d+", r"XMCAP\d+"]
-PMOS = ["XMPWS", "XMPWR", "XMPXS[123]", "XMPXR[123]", "XMPA[12]", "XMPB[12]", "XMPI", "XMPO",
-        "XMPF[12]", "XMPD[12]", r"XMPR\d+"]
+COLUMNS = [
+    (["XMNS"],                    ["XMPWS", "XMPA1", "XMPA2"]),
+    (["XMNXR1"],                  ["XMPXR1"]),
+    (["XMNXR2"],                  ["XMPXR2"]),
+    (["XMNXR3"],                  ["XMPXR3"]),
+    (["XMNC"],                    ["XMPWR", "XMPB1", "XMPB2"]),
+    (["XMNXS1"],                  ["XMPXS1"]),
+    (["XMNXS2"],                  ["XMPXS2"]),
+    (["XMNXS3"],                  ["XMPXS3"]),
+    (["XMNI"],                    ["XMPI"]),
+    (["XMNO"],                    ["XMPO"]),
+    (["XMNF1", "XMNF2"],          ["XMPF1", "XMPF2"]),
+    (["XMND1"],                   ["XMPD1"]),
+    (["XMND2"],                   ["XMPD2"]),
+    ([r"XMNR\d+", r"XMCAP\d+"],   [r"XMPR\d+"]),
+]
+APART = [("sb", "rb")]
 WIRE_TRACK = 1.0
 
 common.check_netlist(netlist_path, sizes_path)
 ports, devices = rows.read_subckt(netlist_path, "swing_rx")
 cell = common.Cell("swing_rx")
-drawn = rows.draw(cell, devices, NMOS, PMOS, ports, left_ports=["wire_in"], labelled=["dout"],
-                  widths={"wire_in": WIRE_TRACK})
+drawn = rows.draw(cell, devices, COLUMNS, ports, left_ports=["wire_in"], labelled=["dout"],
+                  widths={"wire_in": WIRE_TRACK}, apart=APART)
 print(f"swing_rx: {drawn.box.width():.2f} x {drawn.box.height():.2f} um")
 print(common.write_gds(cell, gds_path))
