@@ -55,7 +55,8 @@ XB2P din   src_b vbuf vbuf sg13_lv_pmos w={{ buffer.wp2 }}u l=0.13u ng=1
 * link
 {% if drawn %}
 * The wire is read at xlink.{{ far_node }}, the gate node of the receiver's
-* input pair (the devices with drain xrx_sense) in the extracted swing_link.
+* wire-gated set device XMNS (the devices with drain xrx_sb) in the
+* extracted swing_link.
 * The piece of net wire that keeps the plain name is the driver's end.
 Xlink din     dout    vdd 0 swing_link
 {% else %}

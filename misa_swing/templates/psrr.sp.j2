@@ -35,8 +35,8 @@
 * and wire_c reach only the pi3 model of the psrr bench.
 *
 * Each wire is read at xlink_NAME.{{ far_node }}, the gate node of the
-* receiver's input pair (the devices with drain xrx_sense) in the extracted
-* swing_link. The piece of net wire that keeps the plain name is the
+* receiver's wire-gated set device XMNS (the devices with drain xrx_sb) in
+* the extracted swing_link. The piece of net wire that keeps the plain name is the
 * driver's end.
 {% endif %}
 * ------------------------------------------------------------------------------
