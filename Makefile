@@ -17,7 +17,7 @@ DECKS    := benches/prbs.sp benches/hold.sp benches/idle.sp benches/psrr.sp \
 GDS      := $(CELLS:%=build/gds/%.gds)
 LAYOUT_LIB := layout/common.py layout/rows.py
 
-.PHONY: all install netlists layout test pi3check run signoff clean
+.PHONY: all install netlists layout test pi3check drawncheck run signoff clean
 
 all: netlists layout
 
@@ -74,6 +74,10 @@ test: install
 pi3check: netlists layout
 	signoff extract signoff/swing_link.toml
 	$(PYTHON) -m misa_swing.pi3check benches/wire_pi3.sp build/extracted cells/swing_link.spice
+
+# the drawn wire between the cells' pins, held to length_um and end_um
+drawncheck: layout
+	$(PYTHON) -m misa_swing.drawn_length build/gds/swing_link.gds $(SIZES)
 
 signoff: netlists layout
 	signoff run signoff/swing_link.toml

@@ -363,11 +363,18 @@ def write_gds(cell, path):
 
 
 def check_netlist(netlist, sizes):
-    """A cell netlist must be the one rendered from the sizes file the script was given."""
+    """A cell netlist must be the one rendered from the sizes file the script was given.
+
+    The header names the sizes file as the render was given it. Both run from the
+    project root, so the two paths are compared from the working folder.
+    """
     netlist, sizes = Path(netlist), Path(sizes)
     if not netlist.is_file():
         raise FileNotFoundError(f"netlist {netlist} not found; render it from {sizes} first")
-    first = netlist.read_text().splitlines()[0]
-    if "misa_swing.netlist" not in first or Path(first.split("misa_swing.netlist")[1].split()[0]).name != sizes.name \
-            or netlist.stat().st_mtime < sizes.stat().st_mtime:
-        raise RuntimeError(f"{netlist} was not rendered from {sizes} after its last change ({first})")
+    lines = netlist.read_text(errors="replace").splitlines()
+    first = lines[0] if lines else ""
+    rendered = first.split("misa_swing.netlist", 1)[1].split() if "misa_swing.netlist" in first else []
+    if not rendered or Path(rendered[0]).resolve() != sizes.resolve():
+        raise RuntimeError(f"{netlist} was not rendered from {sizes} ({first.strip() or 'empty file'})")
+    if netlist.stat().st_mtime < sizes.stat().st_mtime:
+        raise RuntimeError(f"{netlist} is older than {sizes}; render it again")

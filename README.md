@@ -19,10 +19,11 @@ Two commands do all the set-up on a fresh machine.
 |-------------|--------------|
 | `make test` | creates `build/venv` with Python 3.11, installs the package and its dependencies, and runs the tests (pytest) |
 | `make pi3check` | extracts the cells with `signoff extract` and holds the pi3 wire model to the drawn wire: total R and C at least the drawn wire's and at most 10 % above, and its step delay within 3 % of a 50-section ladder |
+| `make drawncheck` | draws the layouts and holds the drawn wire, between the far edges of the driver's and receiver's pins, to `length_um` and at most `end_um` more at each end |
 | `make run`  | the same installs, then builds every netlist, deck and layout from source and runs `signoff run signoff/swing_link.toml` |
 
-`.ci/run` installs the Debian packages it needs, runs `make test` and `make
-pi3check`, prints the pending list and runs the sign-off.
+`.ci/run` installs the Debian packages it needs, runs `make test`, `make
+pi3check` and `make drawncheck`, prints the pending list and runs the sign-off.
 
 The tool's own evaluation is run by hand, outside CI. `misa-swing verify`
 (in `build/venv/bin`) runs every bench over the full set of 45 corners on the
