@@ -204,7 +204,12 @@ def full_verify(sizes, folder, command, rows, jobs=None):
     points = corners.full_set()
     decks = [runner.prepare(bench, corner, [sizes], Path(folder) / f"{bench}_{corner.name}", command)
              for corner in points for bench in BENCHES]
-    batch = runner.run(decks, parallel=jobs)
+    # A deck that ngspice cannot solve fails the point, and the run goes on to
+    # the next final point, because nothing shows that the point passes.
+    batch = runner.run(decks, parallel=jobs, keep_going=True)
+    unsolved = [error for error in batch.errors if error]
+    if unsolved:
+        return False, f"fails: {len(unsolved)} of {len(decks)} decks unsolved, first {unsolved[0]}", batch
     summary = aggregate.aggregate(rows, aggregate.corner_results(points, batch))
     failed = [worst.row.name for worst in summary.worst if not worst.passed and not worst.row.stretch]
     note = "passes every binding row" if summary.passed else f"fails {', '.join(failed) or 'to switch'}"

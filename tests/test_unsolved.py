@@ -264,7 +264,7 @@ def test_unsolved_reference_hand_point_stops_the_run(tmp_path):
     assert not (tmp_path / "timing.json").exists()
 
 
-def test_failing_verify_deck_stops_the_run(tmp_path, monkeypatch):
+def test_failing_verify_deck_fails_the_point_and_the_run_goes_on(tmp_path, monkeypatch):
     asked = []
 
     def prepare(bench, corner, candidates, folder, command, **options):
@@ -274,22 +274,27 @@ def test_failing_verify_deck_stops_the_run(tmp_path, monkeypatch):
         asked.append(keep_going)
         error = f"{decks[0].where()}: ngspice exited with 1: Error: Transient op failed, timestep too small"
         if keep_going:
-            return runner.Batch(decks, [None] * len(decks), errors=[error] * len(decks))
+            return runner.Batch(decks, [None] * len(decks), errors=[error] + [None] * (len(decks) - 1))
         raise runner.RunError(error)
 
     monkeypatch.setattr(runner, "prepare", prepare)
     monkeypatch.setattr(runner, "run", run)
     space = load_space()
+    verified = []
 
     def verify(point):
         sizes = space.candidate("ddc", space.hand_point("ddc"))
-        return size.full_verify(sizes, tmp_path / "verify", "test", [])[:2]
+        passed, note = size.full_verify(sizes, tmp_path / "verify", "test", [])[:2]
+        verified.append((passed, note))
+        return passed, note
 
     evaluate, _ = failing_at(set())
-    with pytest.raises(runner.RunError, match="timestep too small"):
-        search.search(Space(), evaluate, tmp_path / "run", ["a"], 4, 0, 6, seed=1, batch=4,
-                      verify=verify)
-    assert asked == [False]
+    result = search.search(Space(), evaluate, tmp_path / "run", ["a"], 4, 0, 6, seed=1, batch=4,
+                           verify=verify)
+    assert asked and all(asked)
+    assert verified and all(passed is False for passed, _ in verified)
+    assert all("1 of 180 decks unsolved" in note and "timestep too small" in note for _, note in verified)
+    assert result.chosen is None
 
 
 # ------------------------------------------------------------------------------
