@@ -95,7 +95,7 @@ all served by PyPI under these names, so no substitute is used.
 |------|----------|
 | `misa_swing/` | kit metal data, wire model, corner sets, netlist and deck generators, batched runner, bench post-processing, worst-case aggregator, command line |
 | `misa_swing/templates/` | Jinja2 templates of the cells and benches |
-| `design/` | sizes and wire choice of the first link (`sizes.toml`), read by templates and layout scripts, the MJ baseline's hand sizes (`mj_hand.toml`) and the own driver with the tracking receiver (`grd.toml`) |
+| `design/` | sizes of the signed-off link, the full search's winner (`sizes.toml`), read by templates and layout scripts, the first link's hand sizes (`first_link.toml`), the MJ baseline's hand sizes (`mj_hand.toml`), the own driver with the tracking receiver (`grd.toml`) and with the armed receiver (`grd_kick.toml`), and the search space (`search.toml`) |
 | `cells/` | generated cell netlists |
 | `layout/` | KLayout scripts of each cell |
 | `benches/` | sign-off decks and the generated pi3 wire model |

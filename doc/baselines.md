@@ -11,7 +11,7 @@ sizes file, and the netlist generator refuses a name without a template.
 
 | Topology | Template | Size tables | Sizes file |
 |----------|----------|-------------|------------|
-| `ddc` | `misa_swing/templates/drivers/ddc.spice.j2` | `pre1`, `pre2`, `out` | `design/sizes.toml` (the first link) |
+| `ddc` | `misa_swing/templates/drivers/ddc.spice.j2` | `pre1`, `pre2`, `out` | `design/first_link.toml` (the first link) |
 | `mj` | `misa_swing/templates/drivers/mj.spice.j2` | `pre1`, `pre2`, `out`, `boost`, `sense`, `nand`, `nor` | `design/mj_hand.toml` |
 
 Both baselines use the default receiver `swing_rx` and the wire of the first

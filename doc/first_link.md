@@ -1,5 +1,9 @@
 # First link: hand sizing
 
+This document is the record of the first link. Its sizes are kept in
+`design/first_link.toml`, and the signed-off link is now the full search's
+winner (the signed-off link document).
+
 ## 1. Design
 
 The first link is a DDC driver (the `ddc` template, reconstructed as the
@@ -47,7 +51,7 @@ takes the smaller of the kit's offset and the truncated one and its coupling is
 never below the extractor's (at most 4.4 % above it, at 0.3 um on Metal3).
 
 The layout may draw up to 6 um of wire at each end between the shielded run
-and a cell's pad (`end_um` in `design/sizes.toml`), and the model counts that
+and a cell's pad (`end_um` in the sizes file), and the model counts that
 at the run's values per um. The hand calculation for 2012 um at the typical
 variant is given below.
 
@@ -115,7 +119,9 @@ step.
 ## 3. Layout
 
 Each cell is drawn by a KLayout script under `layout/` from SG13_dev PCells,
-with every size read from `design/sizes.toml`. The cells are clean in the
+with every size read from the sizes file, then `design/sizes.toml` and now
+`design/first_link.toml` (the scripts are now `layout/drv_ddc.py` and
+`layout/rx_inverter.py`). The cells are clean in the
 kit's DRC and match their schematics in LVS in the run of section 7.
 
 | Cell | Area | Notes |

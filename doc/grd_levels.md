@@ -42,7 +42,7 @@ The files are listed below.
 | `misa_swing/rxcheck.py` | receiver thresholds and the long-hold transient |
 
 The grd driver and the tracking receiver are in the tool and have no layout.
-The signed-off link is still the first link of `design/sizes.toml`.
+At the time of this study the signed-off link was the first link (now `design/first_link.toml`).
 
 ## 2. DC level study
 

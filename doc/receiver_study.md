@@ -46,8 +46,9 @@ The cells and sizes are listed below.
 | `tests/cases/receiver_study/devices_ff_hot.sp`, `devices_fs_hot.sp` | device currents of section 3 |
 
 The receiver is selected by `[receiver] topology` in the sizes file, and a
-name without a template is refused. The signed-off link keeps its present
-cells (`design/sizes.toml`), and neither `grd_kick` nor `armed` has a layout.
+name without a template is refused. At the time of the study the signed-off
+link was the first link (now `design/first_link.toml`), and neither `grd_kick`
+nor `armed` had a layout; both are now the signed-off link.
 
 ## 2. Schemes
 

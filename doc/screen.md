@@ -10,7 +10,7 @@ thesis's abstract names Vdd, tox, Vth, spacing, width and thickness as the most
 significant parameters for the delay and power of its drivers.
 
 The screen ran on the hand-sized MJ baseline (`design/mj_hand.toml`, run
-`screen_mj`) and on the first link's DDC (`design/sizes.toml`, run
+`screen_mj`) and on the first link's DDC (then `design/sizes.toml`, now `design/first_link.toml`, run
 `screen_ddc`), both at commit 3af9268 with ngspice seed 1. The runs' reports,
 `runs/screen_mj/report.md` and `runs/screen_ddc/report.md`, hold every
 contrast and every run; their `screen.json` files hold the same numbers, from

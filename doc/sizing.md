@@ -11,7 +11,7 @@ in the file are listed below.
 
 | Topology | Base sizes | Receiver | Receiver searched | psrr corner |
 |----------|-----------|----------|-------------------|-------------|
-| ddc | `design/sizes.toml` | inverter | input and output widths | sf_cold |
+| ddc | `design/first_link.toml` | inverter | input and output widths | sf_cold |
 | mj | `design/mj_hand.toml` | inverter | input and output widths | ff_hot |
 | grd_kick | `design/grd_kick.toml` | armed | set, reset, restore, invert, rise and fall widths and the bias source | ss_hot |
 | fullswing (reference) | `design/fullswing.toml` | inverter | input and output widths | tt |
@@ -142,9 +142,10 @@ The winner is written to `runs/NAME/winner.toml`. Only a run over every
 topology of the space with the default objective also writes it to
 `design/winner.toml`, whose `[source]` names the run, the commit and the
 point. A run over a subset of the topologies or with `--objective` never
-writes into `design/` (design review, finding 30). `design/sizes.toml` stays
-the first link's until the winner has a layout, so that layout and LVS never
-meet a topology with no layout script. When no point meets every row, the run
+writes into `design/` (design review, finding 30). `design/sizes.toml` is
+written by hand from the winner once the winner's topologies have layout
+scripts (the signed-off link document), so that layout and LVS never meet a
+topology with no layout script. When no point meets every row, the run
 ends with an error that names the least-violating point of each topology and
 its violated rows, and the report is still written.
 
