@@ -36,6 +36,13 @@ the step of the plan's order of work that will.
        every corner in ``signoff run``. The pi3's total against the
        extraction of the drawn wire is held by ``make pi3check`` in CI, and
        the drawn link's own psrr rows run in ``signoff run`` (finding 14).
+       In the winner's layout the wire's neighbours along the run are the
+       two VSS shields, ``layout/swing_link.py`` stops with an error where
+       Metal2 lies within 8 um of the run, and the cells' rails run at their
+       top and bottom edges, away from the wire pads. ``make drawncheck``
+       holds the drawn length between the pins. The psrr rows on the
+       extracted winner miss at ss_cold and ss_hot (signed-off link
+       document, section 4), and the drawn link's psrr rows are met.
    * - 2
      - The wire corners of the specification reach no element of the
        extracted link, which is extracted once at the typical variant.
@@ -164,7 +171,13 @@ the step of the plan's order of work that will.
      - The fault's row and corner follow the winner. One net name ``wire``,
        labelled at both ends of the drawn wire.
      - The one net name and both labels: LVS of ``swing_link`` in
-       ``signoff run``. The diode fault is not yet built (step 6).
+       ``signoff run``. The diode fault's patch is built
+       (``tests/faults/diode_halved.patch``, the winner's clamp at half
+       width). It moves swing_max, the row the winner's swing leaves, from
+       0.575 to 0.669 V at tt and from 0.696 to 0.776 V at ss_cold on the
+       extracted link, but swing_max already fails without it, so it has no
+       ``[[fault]]`` entry yet and stands in ``signoff/pending`` as a listed
+       miss with those figures.
    * - 12
      - At minimum width the wire's own RC delay reaches the delay limit.
      - medium
@@ -406,7 +419,12 @@ what covers it now.
      - medium
      - The fault names the row the winner's swing moves out of, and no catch
        with a margin of a few mV is relied on.
-     - Not yet covered: the diode fault comes with the winner (step 6).
+     - The diode fault on the winner (finding 11): the halved clamp raises
+       the one-level, swing_max 0.669 V at tt, 0.715 V at sf_cold and
+       0.776 V at ss_cold against 0.575, 0.626 and 0.696 V, with no bit
+       error. It is not caught in CI, because the clean extracted link
+       already misses swing_max at ss_cold and ss_hot; it is a listed miss
+       in ``signoff/pending``, and the design was not changed to catch it.
 
 6. Findings on the search and sign-off of the chosen link
 =========================================================
@@ -448,7 +466,11 @@ table below with what covers them.
        ``bias_attempt3``), the CPU of one deck of each (runs
        ``bias_cpu_stack200``, ``bias_cpu_attempt1``, ``bias_cpu_kept``,
        ``bias_cpu_attempt3``) and ``python -m misa_swing.bias compare`` on
-       them. ``tests/test_bias.py`` holds the acceptance just inside and
+       them. The stack was kept. On the extracted winner, one sign-off deck of
+       each bench costs at ss_cold what it costs at tt with KLU (prbs 102 s,
+       hold 73 s, psrr 173 s; signed-off link document, section 5), and the
+       idle bench solves with the default solver because KLU found no
+       operating point in 9 of its 80 ss_cold mismatch samples. ``tests/test_bias.py`` holds the acceptance just inside and
        just outside 5 mV in both senses and both held states, the idle
        check just inside and just outside 0.95 uA, the CPU ratio around 3,
        missing and garbled reports, and the kept bias's vb at tt against
