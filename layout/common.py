@@ -378,3 +378,12 @@ def check_netlist(netlist, sizes):
         raise RuntimeError(f"{netlist} was not rendered from {sizes} ({first.strip() or 'empty file'})")
     if netlist.stat().st_mtime < sizes.stat().st_mtime:
         raise RuntimeError(f"{netlist} is older than {sizes}; render it again")
+
+
+def drawn_topology(sizes_path, part, layouts):
+    """The topology of the driver or receiver in a sizes file, refused where it has no layout."""
+    topology = read_sizes(sizes_path)[part].get("topology")
+    if topology not in layouts:
+        raise RuntimeError(f"{sizes_path} holds a {topology} {part}, which has no layout "
+                           f"(drawn: {', '.join(layouts)})")
+    return topology

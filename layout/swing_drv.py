@@ -13,11 +13,7 @@ sizes_path   = common.variable("sizes", "design/sizes.toml")
 netlist_path = common.variable("netlist", "cells/swing_drv.spice")
 gds_path     = common.variable("out", "build/gds/swing_drv.gds")
 
-topology = common.read_sizes(sizes_path)["driver"].get("topology")
-LAYOUTS = ("ddc", "grd_kick")
-if topology not in LAYOUTS:
-    raise RuntimeError(f"{sizes_path} holds a {topology} driver, which has no layout "
-                       f"(drawn: {', '.join(LAYOUTS)})")
+topology = common.drawn_topology(sizes_path, "driver", ("ddc", "grd_kick"))
 
 if topology == "ddc":
     import drv_ddc  # noqa: F401  draws and writes the cell on import

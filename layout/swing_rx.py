@@ -13,11 +13,7 @@ sizes_path   = common.variable("sizes", "design/sizes.toml")
 netlist_path = common.variable("netlist", "cells/swing_rx.spice")
 gds_path     = common.variable("out", "build/gds/swing_rx.gds")
 
-topology = common.read_sizes(sizes_path)["receiver"].get("topology")
-LAYOUTS = ("inverter", "armed")
-if topology not in LAYOUTS:
-    raise RuntimeError(f"{sizes_path} holds a {topology} receiver, which has no layout "
-                       f"(drawn: {', '.join(LAYOUTS)})")
+topology = common.drawn_topology(sizes_path, "receiver", ("inverter", "armed"))
 
 if topology == "inverter":
     import rx_inverter  # noqa: F401  draws and writes the cell on import
@@ -33,9 +29,10 @@ import rows
 # restore pair runs beside it in three inverter columns: XMNS, then the window
 # from rb, then XMNC, then the window from sb. The window nodes are driven by
 # the smallest devices of the cell, and each fF of wire on them stretches the
-# restore pulse. The inverter of rb and the output stage come after them. The bias stack and its decoupling capacitor fill the right end
-# of both rows, where only vb leaves them. sb and rb switch against each
-# other, so their tracks are kept a row apart.
+# restore pulse. The inverter of rb and the output stage come after them.
+# The bias stack and its decoupling capacitor fill the right end of both
+# rows, where only vb leaves them. sb and rb switch against each other, so
+# their tracks are kept a row apart.
 
 COLUMNS = [
     (["XMNS"],                    ["XMPWS", "XMPA1", "XMPA2"]),

@@ -13,22 +13,12 @@ from pathlib import Path
 import pytest
 
 from misa_swing import benches, drawn_length, pi3check
+from test_layout_ends import KIT_KLAYOUT, klayout
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design/sizes.toml"
 FIRST_LINK = ROOT / "design/first_link.toml"
-KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/klayout"
 CELLS = {"swing_drv.py": "swing_drv", "swing_rx.py": "swing_rx"}
-
-
-def klayout(script, out, sizes=SIZES, **variables):
-    assert shutil.which("klayout"), "klayout is not on PATH"
-    assert KIT_KLAYOUT.is_dir(), f"no kit klayout folder at {KIT_KLAYOUT}"
-    command = ["klayout", "-zz", "-r", str(ROOT / "layout" / script), "-rd", f"sizes={sizes}", "-rd", f"out={out}"]
-    for name, value in variables.items():
-        command += ["-rd", f"{name}={value}"]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300,
-                          env={**os.environ, "KLAYOUT_PATH": str(KIT_KLAYOUT)})
 
 
 def variant(folder, pattern, replacement, source=SIZES):

@@ -154,3 +154,22 @@ alone on this machine, is listed below.
 With KLU the ss_cold decks cost what the tt decks cost. The whole sign-off took
 125 min of CPU and 22 min on 8 cores, in a run that shared the machine with a
 search.
+
+## 6. Faults
+
+The planted faults of the link are listed below, each a patch in `tests/faults/`
+applied to a copy of the project. The figures of the two sizing faults come
+from the extracted link at the prbs bench's corners, run on a copy with the
+patch applied (`make netlists layout`, `signoff extract`).
+
+| Fault | Patch | Result |
+|-------|-------|--------|
+| `wire_short_vdd` | a Metal1 bar across the kick PMOS's first source strip (vdd) and the drain strip beside it (wire) | fails lvs in `signoff run` |
+| `best_case_aggregator` | the aggregator keeps the best case | fails `tests/test_aggregate.py` in `signoff run` |
+| `diode_halved` | the clamp XMNQ0-2 at 10.0 um in place of 20.0 um | swing_max 0.669 V at tt, 0.715 V at sf_cold, 0.776 V at ss_cold, 0.757 V at ss_hot; no bit error; not in CI |
+| `rx_input_missized` | XMNS at 2.76 um and XMNC at 2.96 um, a factor of four small | delay 406 to 558 ps at every corner; no bit error; not in CI |
+
+The two sizing faults move the rows they must fail, but swing_max and delay
+already fail without them, so no check passes on the clean link and fails with
+the fault. Both stand in `signoff/pending` until the link meets those rows,
+and the design was not changed to catch them.

@@ -296,10 +296,19 @@ row, the crosstalk, qcrit and drawn rows included, which its benches do not
 measure. The verify now judges the rows its four benches measure (commit
 4c6237a, `test_full_verify_judges_only_the_rows_its_benches_measure`), and
 the run was resumed with the same command, which took every search phase from
-its files and started that verify again. At the end of this session the run
-was still in its 45-corner verify of the final points (one of five passed),
-so its report and `design/winner.toml` are not yet written, and no point is
-the winner yet.
+its files and started that verify again. nsga2 8.5 and nsga2 8.23 then
+passed. The verify of nsga2 5.14 stopped the run a second time, because its
+hold deck at ss_m40_lo found no transient operating point with KLU and an
+unsolved verify deck stopped the whole run. Such a deck now fails its point,
+whose note names the deck, and the run goes on to the next final point
+(commit b942af9,
+`test_failing_verify_deck_fails_the_point_and_the_run_goes_on`). The run was
+resumed again with the same command at commit b942af9, at nice 15 beside the
+sign-off work, and nsga2 5.14 is recorded as failed. From that resume the idle
+decks of the verify solve with ngspice's default solver (signed-off link
+document, section 4); an idle operating point is the same either way where
+both converge. The state of the run at the end of the session is given in
+section 10.
 
 The counts and cost of the search are listed below.
 
