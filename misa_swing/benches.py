@@ -108,11 +108,11 @@ def check_max_step(text, where, transient=True):
 # Rendering
 # ------------------------------------------------------------------------------
 
-def check_solver(text, where, klu=True):
-    """A transient deck sets KLU once and an operating-point deck never, so search, verify and sign-off solve alike."""
+def check_solver(text, where):
+    """Every deck sets KLU once, so search, verify and sign-off solve alike."""
     count = sum(1 for line in text.splitlines() if SOLVER.fullmatch(line.strip()))
-    if count != (1 if klu else 0):
-        raise BenchError(f"{where}: {count} '.options klu' lines, {'exactly one' if klu else 'none'} expected")
+    if count != 1:
+        raise BenchError(f"{where}: {count} '.options klu' lines, exactly one expected")
 
 
 def render(bench, command, tool=None, search=False):
@@ -120,7 +120,7 @@ def render(bench, command, tool=None, search=False):
     form = "search" if search else "tool" if tool is not None else "sign-off"
     check_max_step(text, f"{bench} deck, {form} form",
                    transient=bench.removesuffix("_drawn") in TRANSIENT_BENCHES)
-    check_solver(text, f"{bench} deck, {form} form", klu=bench.removesuffix("_drawn") in TRANSIENT_BENCHES)
+    check_solver(text, f"{bench} deck, {form} form")
     return text
 
 

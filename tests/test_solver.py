@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_solver.py    KLU in every transient bench deck
+# test_solver.py    KLU in every bench deck
 # ------------------------------------------------------------------------------
 
 from pathlib import Path
@@ -14,8 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 @pytest.mark.parametrize("bench", benches.BENCHES + benches.DRAWN_BENCHES)
 def test_sign_off_decks_set_klu_once(bench):
     text = benches.render(bench, "test")
-    expected = 0 if bench == "idle" else 1
-    assert sum(1 for line in text.splitlines() if line.strip() == ".options klu") == expected
+    assert sum(1 for line in text.splitlines() if line.strip() == ".options klu") == 1
 
 
 @pytest.mark.parametrize("bench,search", [("prbs", True), ("prbs", False), ("idle", False),
@@ -25,15 +24,14 @@ def test_tool_decks_set_klu_once(tmp_path, bench, search):
     sizes = netlist.load_sizes(ROOT / "design" / "grd_kick.toml")
     deck = runner.prepare(bench, corner, [sizes], tmp_path / bench, "test", search=search)
     text = (deck.folder / runner.DECK).read_text()
-    expected = 0 if bench == "idle" else 1
-    assert sum(1 for line in text.splitlines() if line.strip() == ".options klu") == expected
+    assert sum(1 for line in text.splitlines() if line.strip() == ".options klu") == 1
 
 
 def test_committed_decks_set_klu():
     for path in (ROOT / "benches").glob("*.sp"):
         if path.name == "wire_pi3.sp":
             continue
-        benches.check_solver(path.read_text(), path.name, klu=path.stem != "idle")
+        benches.check_solver(path.read_text(), path.name)
 
 
 @pytest.mark.parametrize("text,count", [("* no solver\n", 0),
@@ -46,9 +44,3 @@ def test_missing_or_doubled_solver_fails(text, count):
 def test_solver_in_a_comment_does_not_count():
     with pytest.raises(benches.BenchError, match="0 '.options klu' lines"):
         benches.check_solver("* .options klu\n", "case")
-
-
-def test_solver_in_an_operating_point_deck_fails():
-    with pytest.raises(benches.BenchError, match="1 '.options klu' lines, none expected"):
-        benches.check_solver(".options klu\n", "case", klu=False)
-    benches.check_solver("* default solver\n", "case", klu=False)

@@ -35,7 +35,7 @@ echo "misa: done = 1"
 {% endif %}
 {% endmacro %}
 
-{#- linear solver of every transient bench -#}
+{#- linear solver of every bench -#}
 {% macro solver() %}
 * KLU in place of ngspice's default sparse solver. At -40 degC the armed
 * receiver's bias stack makes the default solver fill in densely, and KLU gives

@@ -12,10 +12,7 @@
 * ------------------------------------------------------------------------------
 
 {{ batch.setup(tool, setup) -}}
-* ngspice's default solver, not KLU. The bench solves an operating point
-* alone, where KLU failed at ss_cold on the extracted link with mismatch (the
-* same decks converge with the default solver) and saves nothing.
-
+{{ batch.solver() -}}
 * supplies
 Vdrvh vdd_drv_h 0 {vdd}
 Vrxh  vdd_rx_h  0 {vdd}

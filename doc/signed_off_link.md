@@ -131,8 +131,10 @@ deck with ngspice's default solver converges (533 s of CPU) with 0 bit errors,
 swing_min 0.571 V, swing_max 0.707 V, delay 401.2 ps and 0.278 pJ. One of the
 24 PRBS mismatch samples (ss_cold, sample 2) fails the same way; with the
 default solver it has 0 bit errors (416 s of CPU). The other 23 samples have no
-bit error. The idle bench now solves its operating point with the default
-solver, where KLU failed in 9 of its 80 mismatch samples at ss_cold.
+bit error. KLU also finds no operating point in 9 of the 80 idle mismatch
+samples at ss_cold (hold_errors_mismatch). With the default solver all 80
+converge with no held bit lost, but single ss_cold samples then take 20 to
+75 min, so the idle bench keeps KLU and the row stands in `signoff/pending`.
 
 The energy is 2.6 to 2.7 times the full-swing reference's 0.106 pJ per bit on
 the same wire (sizing document section 8), against 2.1 times for the schematic.
@@ -148,7 +150,7 @@ alone on this machine, is listed below.
 | prbs | 101.8 | 102.0 |
 | hold | 73.0 | 72.6 |
 | psrr | 167.1 | 173.3 |
-| idle (default solver) | 5.5 | 25.4 |
+| idle (default solver, sample 0) | 5.5 | 25.4 |
 | prbs_drawn | 113.0 | 9.5 (no operating point) |
 
 With KLU the ss_cold decks cost what the tt decks cost. The whole sign-off took
