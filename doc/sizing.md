@@ -305,7 +305,7 @@ whose note names the deck, and the run goes on to the next final point
 `test_failing_verify_deck_fails_the_point_and_the_run_goes_on`). The run was
 resumed again with the same command at commit b942af9, at nice 15 beside the
 sign-off work, and nsga2 5.14 is recorded as failed. Between that resume and commit
-RESTORE the idle decks of the verify were rendered without KLU, and the
+c5e7bec the idle decks of the verify were rendered without KLU, and the
 verify decks written in that time solved their operating point with
 ngspice's default solver; an idle operating point is the same either way
 where both converge. The state of the run at the end of the session is given in
