@@ -579,3 +579,24 @@ table below with what covers them.
        ``test_subset_run_does_not_write_the_design_winner``,
        ``test_full_run_writes_the_design_winner`` and
        ``test_full_run_is_every_topology_of_the_space``.
+
+7. Finding on the signed-off link
+=================================
+
+The finding below came from a run of the extracted link, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - A half-restored latch left sb and rb low after a 100 mV step
+       (ss_cold), and dout oscillated.
+     - high
+     - Restore held by the node's own delayed copy; dq held while sb is low.
+     - psrr bit and edge rows, ``tests/test_psrr.py``.

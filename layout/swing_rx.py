@@ -25,29 +25,27 @@ import rows
 # Floor plan
 # ------------------------------------------------------------------------------
 # Each wire-side device shares a column with the pull-up and restore devices
-# of its own latch node, and the restore window that ends on that node's
-# restore pair runs beside it in three inverter columns: XMNS, then the window
-# from rb, then XMNC, then the window from sb. The window nodes are driven by
-# the smallest devices of the cell, and each fF of wire on them stretches the
-# restore pulse. The inverter of rb and the output stage come after them.
-# The bias stack and its decoupling capacitor fill the right end of both
-# rows, where only vb leaves them. sb and rb switch against each other, so
-# their tracks are kept a row apart.
+# of its own latch node, and the two inverters that delay that node and gate
+# its restore pair run beside it: XMNS and the delay from sb, then XMNC and
+# the delay from rb. The delay nodes are driven by the smallest devices of the
+# cell, and each fF of wire on them shifts the restore. The inverter of rb, the
+# gate of the arming signal and the output stage come after them, the gate
+# before the output so that sb and rbn reach it without a longer track. The bias stack and its decoupling
+# capacitor fill the right end of both rows, where only vb leaves them. sb and
+# rb switch against each other, so their tracks are kept a row apart.
 
 COLUMNS = [
     (["XMNS"],                    ["XMPWS", "XMPA1", "XMPA2"]),
-    (["XMNXR1"],                  ["XMPXR1"]),
-    (["XMNXR2"],                  ["XMPXR2"]),
-    (["XMNXR3"],                  ["XMPXR3"]),
-    (["XMNC"],                    ["XMPWR", "XMPB1", "XMPB2"]),
     (["XMNXS1"],                  ["XMPXS1"]),
     (["XMNXS2"],                  ["XMPXS2"]),
-    (["XMNXS3"],                  ["XMPXS3"]),
+    (["XMNC"],                    ["XMPWR", "XMPB1", "XMPB2"]),
+    (["XMNXR1"],                  ["XMPXR1"]),
+    (["XMNXR2"],                  ["XMPXR2"]),
     (["XMNI"],                    ["XMPI"]),
     (["XMNO"],                    ["XMPO"]),
     (["XMNF1", "XMNF2"],          ["XMPF1", "XMPF2"]),
     (["XMND1"],                   ["XMPD1"]),
-    (["XMND2"],                   ["XMPD2"]),
+    (["XMND2", "XMND3"],          ["XMPD2"]),
     ([r"XMNR\d+", r"XMCAP\d+"],   [r"XMPR\d+"]),
 ]
 APART = [("sb", "rb")]

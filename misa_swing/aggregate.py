@@ -22,6 +22,12 @@ LIMITS       = ROOT / "signoff/swing_link.limits.toml"
 PROJECT_ROWS = ROOT / "signoff/swing_link.toml"
 TOOL_BENCHES = ("prbs", "idle", "hold", "psrr")
 
+# figures that only the sign-off form of their bench prints
+SIGNOFF_FIGURES = {
+    "psrr.disturbed_bit_errors":  "the tool's forms of the psrr bench write no dout",
+    "psrr.disturbed_extra_edges": "the tool's forms of the psrr bench write no dout",
+}
+
 
 class AggregateError(Exception):
     pass
@@ -145,6 +151,8 @@ def measured_rows(rows, bench_names):
             left.append((row, f"no {bench} bench in the tool yet"))
         elif bench not in bench_names:
             left.append((row, f"the {bench} bench was not asked for"))
+        elif row.figure in SIGNOFF_FIGURES:
+            left.append((row, SIGNOFF_FIGURES[row.figure]))
         else:
             kept.append(row)
     return kept, left

@@ -33,6 +33,8 @@ MAX_STEP_PS = 20
 
 # linear solver line of every deck
 SOLVER = re.compile(r"\.options\s+klu", re.IGNORECASE)
+SHUNT_OHM = "1e14"
+SHUNT = re.compile(r"\.options\s+rshunt\s*=\s*1e14", re.IGNORECASE)
 
 # Benches with a shorter search form, which takes the same step
 SEARCH_BENCHES = ("prbs", "psrr")
@@ -109,10 +111,14 @@ def check_max_step(text, where, transient=True):
 # ------------------------------------------------------------------------------
 
 def check_solver(text, where):
-    """Every deck sets KLU once, so search, verify and sign-off solve alike."""
-    count = sum(1 for line in text.splitlines() if SOLVER.fullmatch(line.strip()))
+    """Every deck sets KLU and the node shunts once, so search, verify and sign-off solve alike."""
+    lines = [line.strip() for line in text.splitlines()]
+    count = sum(1 for line in lines if SOLVER.fullmatch(line))
     if count != 1:
         raise BenchError(f"{where}: {count} '.options klu' lines, exactly one expected")
+    count = sum(1 for line in lines if SHUNT.fullmatch(line))
+    if count != 1:
+        raise BenchError(f"{where}: {count} '.options rshunt={SHUNT_OHM}' lines, exactly one expected")
 
 
 def render(bench, command, tool=None, search=False):

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# post.py    figures of the prbs and hold benches
+# post.py    figures of the prbs, hold and psrr benches
 # ------------------------------------------------------------------------------
 
 import math
@@ -126,6 +126,25 @@ def wire_delays(time, wire, edges, ends):
     return delays
 
 
+def sampling_latency(edges, delays, first_compared, period):
+    # median delay of the preamble's edges, else of every edge found
+    preamble = [d for (when, _), (d, found) in zip(edges, delays) if found and when < first_compared]
+    found = [d for d, ok in delays if ok]
+    if preamble:
+        latency = float(np.median(preamble))
+    elif found:
+        latency = float(np.median(found))
+    else:
+        latency = 0.0
+    return min(latency, LATENCY_BITS * period)
+
+
+def sampling_time(index, offset, latency, start_ns, bit_ns):
+    # dout is read mid-bit, one latency after the bit's din edge
+    period = bit_ns * 1e-9
+    return start_ns * 1e-9 + index * period + offset + latency + period / 2
+
+
 # ------------------------------------------------------------------------------
 # PRBS bench
 # ------------------------------------------------------------------------------
@@ -200,23 +219,14 @@ def analyse_prbs(waves, bits=None, preamble=prbs.PREAMBLE, compared=prbs.COMPARE
     edges, starts, offset = input_edges(waves, bits, start_ns, bit_ns, 0, half)
     delays = edge_delays(waves, edges, half)
     first_compared = (start_ns + preamble * bit_ns) * 1e-9 + offset
-    preamble_delays = [d for (when, _), (d, found) in zip(edges, delays) if found and when < first_compared]
-    found_delays = [d for d, found in delays if found]
-    if preamble_delays:
-        latency = float(np.median(preamble_delays))
-    elif found_delays:
-        latency = float(np.median(found_delays))
-    else:
-        latency = 0.0
-    latency = min(latency, LATENCY_BITS * period)
+    latency = sampling_latency(edges, delays, first_compared, period)
 
     # bits sampled at dout, wire levels at bit ends
     errors, highs, lows = 0, [], []
     for index in range(preamble, preamble + compared):
-        begin = start_ns * 1e-9 + index * period + offset
-        level = sample(time, waves["dout"], begin + latency + period / 2) > half
+        level = sample(time, waves["dout"], sampling_time(index, offset, latency, start_ns, bit_ns)) > half
         errors += int(level != bool(bits[index]))
-        wire = sample(time, waves["wire_in"], begin + period)
+        wire = sample(time, waves["wire_in"], start_ns * 1e-9 + index * period + offset + period)
         (highs if bits[index] else lows).append(wire)
     if not highs or not lows:
         raise PostError("compared bits hold only one level")
@@ -361,8 +371,9 @@ def analyse_hold(waves, start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
 
 PSRR_LINKS = ("ref", "up", "down", "rip")
 PSRR_STEP_LINKS = ("ref", "up", "down")
+PSRR_DISTURBED = ("up", "down", "rip")
 PSRR_COLUMNS = ("time", "din", *(f"wire_{link}" for link in PSRR_LINKS),
-                *(f"vdd_{link}" for link in PSRR_LINKS))
+                *(f"vdd_{link}" for link in PSRR_LINKS), *(f"dout_{link}" for link in PSRR_LINKS))
 STEP_V = 0.1
 STEP_EDGE_NS = 0.1
 STEP_BITS = 32
@@ -373,6 +384,10 @@ RIPPLE_BITS = 64
 # The disturbance must be in the deck as defined, so each applied vdd is
 # held to its nominal form at every sampling instant within this.
 SUPPLY_TOLERANCE_V = 2e-3
+
+# dout edge thresholds, as fractions of the link's own vdd
+DOUT_LOW = 0.3
+DOUT_HIGH = 0.7
 
 
 @dataclass
@@ -490,6 +505,120 @@ def analyse_psrr_step(waves, bits=None, timing=None, start_ns=prbs.START_NS, bit
 
 
 # ------------------------------------------------------------------------------
+# Receiver output under supply disturbance
+# ------------------------------------------------------------------------------
+
+@dataclass
+class LinkOutput:
+    bit_errors: int
+    bits_checked: int
+    din_edges: int
+    dout_edges: int
+
+    @property
+    def extra_edges(self):
+        return abs(self.dout_edges - self.din_edges)
+
+
+@dataclass
+class PsrrSignoffFigures:
+    supply: PsrrFigures
+    outputs: dict         # LinkOutput by link
+
+    @property
+    def disturbed_bit_errors(self):
+        return max(self.outputs[link].bit_errors for link in PSRR_DISTURBED)
+
+    @property
+    def disturbed_extra_edges(self):
+        return max(self.outputs[link].extra_edges for link in PSRR_DISTURBED)
+
+    def lines(self):
+        lines = self.supply.lines()
+        reference = self.outputs["ref"]
+        lines += [f"bits_checked = {reference.bits_checked}", f"din_edges = {reference.din_edges}"]
+        for link in PSRR_LINKS:
+            output = self.outputs[link]
+            lines += [
+                f"{link}_bit_errors = {output.bit_errors}",
+                f"{link}_dout_edges = {output.dout_edges}",
+                f"{link}_extra_edges = {output.extra_edges}",
+            ]
+        lines += [
+            f"disturbed_bit_errors = {self.disturbed_bit_errors}",
+            f"disturbed_extra_edges = {self.disturbed_extra_edges}",
+        ]
+        return lines
+
+
+def logic_edges(time, level, low=DOUT_LOW, high=DOUT_HIGH):
+    """Times at which level passes to the far threshold from the other one.
+
+    A glitch or slow ramp across mid-rail counts once, and a level that
+    stays between the thresholds adds no edge.
+    """
+    marks = np.where(level >= high, 1, np.where(level <= low, -1, 0))
+    held = np.nonzero(marks)[0]
+    if not len(held):
+        return []
+    states = marks[held]
+    changed = np.nonzero(states[1:] != states[:-1])[0] + 1
+    return [(float(time[held[index]]), int(states[index])) for index in changed]
+
+
+def link_output(waves, link, bits, preamble=prbs.PREAMBLE, start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
+    """Bit errors and edges of one link's dout, over the bits after the preamble.
+
+    dout is read as a fraction of the link's own vdd. Bits are sampled as the
+    prbs bench samples them. dout edges are counted between the sampling
+    instants of the last preamble bit and the last bit, and din edges over
+    the same span one latency earlier, so a link that follows din exactly
+    gives as many of each.
+    """
+    names = ("time", "din", "vdd_ref", f"dout_{link}", f"vdd_{link}")
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise PostError(f"waveforms have no {', '.join(missing)}")
+    compared = min(prbs.COMPARED, len(bits) - preamble)
+    if preamble < 1 or compared < 1:
+        raise PostError(f"a pattern of {len(bits)} bits holds no compared bit after {preamble} preamble bits")
+    time = waves["time"]
+    vdd = waves[f"vdd_{link}"]
+    if np.any(vdd <= 0):
+        raise PostError(f"vdd_{link} is not positive")
+    level = waves[f"dout_{link}"] / vdd
+    period = bit_ns * 1e-9
+
+    reference = float(np.median(waves["vdd_ref"]))
+    if reference <= 0:
+        raise PostError("vdd_ref is not positive")
+    edges, _, offset = input_edges(waves, bits, start_ns, bit_ns, 0, reference / 2)
+    delays = edge_delays({"time": time, "dout": level}, edges, 0.5)
+    first_compared = (start_ns + preamble * bit_ns) * 1e-9 + offset
+    latency = sampling_latency(edges, delays, first_compared, period)
+
+    # bits after the preamble
+    errors = 0
+    for index in range(preamble, preamble + compared):
+        when = sampling_time(index, offset, latency, start_ns, bit_ns)
+        errors += int((sample(time, level, when) > 0.5) != bool(bits[index]))
+
+    # edges over the same bits
+    begin = sampling_time(preamble - 1, offset, latency, start_ns, bit_ns)
+    end = sampling_time(preamble + compared - 1, offset, latency, start_ns, bit_ns)
+    din_edges = sum(1 for when, _ in edges if begin - latency < when <= end - latency)
+    dout_edges = sum(1 for when, _ in logic_edges(time, level) if begin < when <= end)
+    return LinkOutput(errors, compared, din_edges, dout_edges)
+
+
+def analyse_psrr_signoff(waves, bits=None, timing=None, start_ns=prbs.START_NS, bit_ns=prbs.BIT_NS):
+    bits = psrr_bits() if bits is None else bits
+    supply = analyse_psrr(waves, bits, timing, start_ns, bit_ns)
+    outputs = {link: link_output(waves, link, bits, prbs.PREAMBLE, start_ns, bit_ns) for link in PSRR_LINKS}
+    return PsrrSignoffFigures(supply, outputs)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -505,13 +634,14 @@ HEADERS = {
              probe("vdd")),
     "psrr": (probe("time"), probe("din_ref"),
              *(probe(f"wire_in_{link}", f"wire_{link}") for link in PSRR_LINKS),
-             *(probe(f"vdd_{link}") for link in PSRR_LINKS)),
+             *(probe(f"vdd_{link}") for link in PSRR_LINKS),
+             *(probe(f"dout_{link}") for link in PSRR_LINKS)),
 }
 
 ANALYSES = {
     "prbs": (analyse_prbs, COLUMNS),
     "hold": (analyse_hold, HOLD_COLUMNS),
-    "psrr": (analyse_psrr, PSRR_COLUMNS),
+    "psrr": (analyse_psrr_signoff, PSRR_COLUMNS),
 }
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from misa_swing.aggregate import AggregateError, CornerFigures, Row, aggregate, load_rows, worst_case
+from misa_swing.aggregate import (AggregateError, CornerFigures, Row, aggregate, load_rows, measured_rows,
+                                  worst_case)
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "swing_link.limits.toml"
@@ -127,6 +128,15 @@ def test_project_rows_load():
     assert (rows["delay"].sense, rows["delay"].limit) == ("max", 350)
     assert rows["psrr_step"].sense == "max"
     assert rows["hold_first_delay"].sense == "max"
+
+
+def test_dout_rows_of_the_psrr_bench_are_left_to_sign_off():
+    rows = load_rows(LIMITS, CONFIG)
+    kept, left = measured_rows(rows, ("psrr",))
+    reasons = {row.name: reason for row, reason in left}
+    assert "write no dout" in reasons["psrr_bit_errors"]
+    assert "write no dout" in reasons["psrr_extra_edges"]
+    assert {"psrr_step", "psrr_ripple"} <= {row.name for row in kept}
 
 
 def test_min_and_max_give_two_rows(tmp_path):

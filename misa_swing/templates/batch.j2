@@ -40,6 +40,11 @@ echo "misa: done = 1"
 * KLU in place of ngspice's default sparse solver. At -40 degC the armed
 * receiver's bias stack makes the default solver fill in densely, and KLU gives
 * the same figures for about a third of the CPU.
+* rshunt puts 100 Tohm from every node to ground. At ss_cold the nodes between
+* off devices, such as those of the driver's clamp stack, carry femtoamps, and
+* without the shunt KLU finds no operating point for some extracted layouts.
+* The shunts draw under 0.1 nA in all.
 .options klu
+.options rshunt=1e14
 
 {% endmacro %}

@@ -13,8 +13,14 @@
 * The reference link keeps vdd steady. The others get a {{ step_mv }} mV step up,
 * a {{ step_mv }} mV step down ({{ edge_ps }} ps edges, at {{ step_ns }} ns) or {{ ripple_mhz }} MHz ripple of
 * {{ ripple_pp_mv }} mV peak to peak (from {{ ripple_ns }} ns). The wire is read at each receiver
-* input at bit ends, against the reference link. The waveforms go to
-* {{ "psrr_N.raw" if tool else "psrr_waves.txt" }} for python3 -m misa_swing.post psrr.
+* input at bit ends, against the reference link.
+{% if tool %}
+* The waveforms go to psrr_N.raw.
+{% else %}
+* Each dout is sampled against the pattern and its edges are counted against
+* those of din, so a receiver upset by the supply shows. The waveforms go to
+* psrr_waves.txt for python3 -m misa_swing.post psrr.
+{% endif %}
 {% else %}
 * Three links see the same PRBS7 din, each from its own input buffer on vbuf.
 * The reference link keeps vdd steady. The others get a {{ step_mv }} mV step up
@@ -79,6 +85,9 @@ Cload_{{ link }} dout_{{ link }}    0                  {{ load_ff }}f
 {% set vectors %}v(din_ref){% for link in links %} wire_{{ link }}{% endfor %}{% for link in links %} v(vdd_{{ link }}){% endfor %}{% endset %}
 {% else %}
 {% set vectors %}v(din_ref){% for link in links %} v(wire_in_{{ link }}){% endfor %}{% for link in links %} v(vdd_{{ link }}){% endfor %}{% endset %}
+{% endif %}
+{% if not tool %}
+{% set vectors %}{{ vectors }}{% for link in links %} v(dout_{{ link }}){% endfor %}{% endset %}
 {% endif %}
 {% call(index) batch.control(tool, candidates) %}
 {% if tool %}

@@ -7,8 +7,10 @@
 * current source, so vb sits 0.09 to 0.20 V above the wire's held high level.
 * The reset device is then nearly off with the wire high and has that much
 * more overdrive when the wire falls. Each latch node has a weak PMOS pull-up
-* gated by the other node, and a PMOS pair restores it for three inverter
-* delays after the other node falls.
+* gated by the other node, and a PMOS pair that restores it while the other
+* node is low and its own copy two inverter delays on is still low. The pair
+* therefore stays off for two delays after its node is pulled down, and once
+* started it runs until the node is high, however slowly the node rises.
 *
 * The stack is kept short and fed a proportionally larger current, because at
 * -40 degC the nanoamp nodes of a long stack make ngspice's sparse matrix fill
@@ -17,8 +19,10 @@
 * dout is driven straight from the latch. sb gates a strong pull-up and rbn
 * (rb inverted by a high-threshold inverter) a strong pull-down, and each is
 * in series with a device gated by dq, a delayed copy of dout, so only the
-* driver for the next edge is armed. A weak pair from sb and rbn holds dout in
-* both held states.
+* driver for the next edge is armed. dq falls only while sb is high and rises
+* only while rb is high, so with sb and rb both low it holds, and the output
+* cannot run as a ring through its own arming delay. A weak pair from sb and
+* rbn holds dout in both held states.
 
 .subckt swing_rx wire_in dout vdd vss
 
@@ -42,23 +46,19 @@ XMNC rb vb      wire_in vss sg13_lv_nmos w={{ um(r.reset.wn) }} l={{ um(r.l) }} 
 XMPWS sb rb vdd vdd sg13_lv_pmos w={{ um(r.weak.wp) }} l={{ um(r.weak.l) }} ng=1
 XMPWR rb sb vdd vdd sg13_lv_pmos w={{ um(r.weak.wp) }} l={{ um(r.weak.l) }} ng=1
 
-* restore windows, three stages from each node
+* restore, two stages from each node
 XMNXS1 w1s sb  vss vss sg13_lv_nmos w={{ um(r.tap.wn) }} l={{ um(r.l) }} ng=1
 XMPXS1 w1s sb  vdd vdd sg13_lv_pmos w={{ um(r.tap.wp) }} l={{ um(r.l) }} ng=1
 XMNXS2 w2s w1s vss vss sg13_lv_nmos w={{ um(r.window.wn) }} l={{ um(r.window.l) }} ng=1
 XMPXS2 w2s w1s vdd vdd sg13_lv_pmos w={{ um(r.window.wp) }} l={{ um(r.window.l) }} ng=1
-XMNXS3 sbx w2s vss vss sg13_lv_nmos w={{ um(r.window.wn) }} l={{ um(r.window.l) }} ng=1
-XMPXS3 sbx w2s vdd vdd sg13_lv_pmos w={{ um(r.window.wp) }} l={{ um(r.window.l) }} ng=1
 XMNXR1 w1r rb  vss vss sg13_lv_nmos w={{ um(r.tap.wn) }} l={{ um(r.l) }} ng=1
 XMPXR1 w1r rb  vdd vdd sg13_lv_pmos w={{ um(r.tap.wp) }} l={{ um(r.l) }} ng=1
 XMNXR2 w2r w1r vss vss sg13_lv_nmos w={{ um(r.window.wn) }} l={{ um(r.window.l) }} ng=1
 XMPXR2 w2r w1r vdd vdd sg13_lv_pmos w={{ um(r.window.wp) }} l={{ um(r.window.l) }} ng=1
-XMNXR3 rbx w2r vss vss sg13_lv_nmos w={{ um(r.window.wn) }} l={{ um(r.window.l) }} ng=1
-XMPXR3 rbx w2r vdd vdd sg13_lv_pmos w={{ um(r.window.wp) }} l={{ um(r.window.l) }} ng=1
 XMPA1 sa rb  vdd vdd sg13_lv_pmos w={{ um(r.restore.wp) }} l={{ um(r.l) }} ng=1
-XMPA2 sb rbx sa  vdd sg13_lv_pmos w={{ um(r.restore.wp) }} l={{ um(r.l) }} ng=1
+XMPA2 sb w2s sa  vdd sg13_lv_pmos w={{ um(r.restore.wp) }} l={{ um(r.l) }} ng=1
 XMPB1 ra sb  vdd vdd sg13_lv_pmos w={{ um(r.restore.wp) }} l={{ um(r.l) }} ng=1
-XMPB2 rb sbx ra  vdd sg13_lv_pmos w={{ um(r.restore.wp) }} l={{ um(r.l) }} ng=1
+XMPB2 rb w2r ra  vdd sg13_lv_pmos w={{ um(r.restore.wp) }} l={{ um(r.l) }} ng=1
 
 * rb inverted, high threshold
 XMNI rbn rb vss vss sg13_lv_nmos w={{ um(r.invert.wn) }} l={{ um(r.l) }} ng=1
@@ -74,10 +74,11 @@ XMPF2 dout dq  fu  vdd sg13_lv_pmos w={{ um(r.rise.wp) }} l={{ um(r.l) }} ng={{ 
 XMNF1 dout rbn fd  vss sg13_lv_nmos w={{ um(r.fall.wn) }} l={{ um(r.l) }} ng={{ r.fall.ng_n }}
 XMNF2 fd   dq  vss vss sg13_lv_nmos w={{ um(r.fall.wn) }} l={{ um(r.l) }} ng={{ r.fall.ng_n }}
 
-* arming delay
+* arming delay, its fall held while sb is low
 XMND1 dq1 dout vss vss sg13_lv_nmos w={{ um(r.window.wn) }} l={{ um(r.window.l) }} ng=1
 XMPD1 dq1 dout vdd vdd sg13_lv_pmos w={{ um(r.window.wp) }} l={{ um(r.window.l) }} ng=1
-XMND2 dq  dq1  vss vss sg13_lv_nmos w={{ um(r.window.wn) }} l={{ um(r.window.l) }} ng=1
-XMPD2 dq  dq1  vdd vdd sg13_lv_pmos w={{ um(r.window.wp) }} l={{ um(r.window.l) }} ng=1
+XMPD2 dq  dq1  vdd vdd sg13_lv_pmos w={{ um(r.arm.wp) }} l={{ um(r.l) }} ng=1
+XMND2 dq  dq1  dn  vss sg13_lv_nmos w={{ um(r.arm.wn) }} l={{ um(r.l) }} ng=1
+XMND3 dn  sb   vss vss sg13_lv_nmos w={{ um(r.arm.wn) }} l={{ um(r.l) }} ng=1
 
 .ends swing_rx

@@ -19,9 +19,13 @@ holds the wire up into a stack of ten diode-connected minimum NMOS.
 The receiver senses the wire with a wire-gated set NMOS (XMNS) and a
 common-gate reset NMOS (XMNC) whose gate is a bias `vb` set by a long PMOS
 source into a 100-device copy of the driver's hold device, decoupled by an
-8/8 um NMOS capacitor. The latch nodes `sb` and `rb` have weak pull-ups and are
-restored by PMOS pairs for three inverter delays after the other node falls.
-`dout` is driven from the latch by armed pull-up and pull-down stages.
+8/8 um NMOS capacitor. The latch nodes `sb` and `rb` have weak pull-ups. A
+PMOS pair restores each node while the other node is low, and is held off by
+the node's own copy two inverter delays later, so it stays off while the wire
+pulls its node down and, once on, runs until the node is high. `dout` is
+driven from the latch by armed pull-up and pull-down stages. The arming signal
+`dq` falls only while `sb` is high and rises only while `rb` is high, so if
+both latch nodes are low it holds and `dout` cannot oscillate.
 
 The ports are listed below.
 
@@ -52,10 +56,11 @@ gives them. All lengths are 0.13 um unless a length is given.
 | set, reset | XMNS, XMNC | 11.03 (ng 8), 11.85 (ng 6) |
 | weak pull-ups | XMPWS, XMPWR | 0.15 l 2.0 |
 | restore | XMPA1-2, XMPB1-2 | 1.89 |
-| windows | XMNXS1-3, XMNXR1-3 and PMOS | tap 0.15 / 0.3, then 0.3 / 0.6 l 0.5 |
+| restore delays | XMNXS1-2, XMNXR1-2 and PMOS | tap 0.15 / 0.3, then 0.3 / 0.6 l 0.5 |
 | rb inverter | XMNI, XMPI | 0.32 / 2.98 |
 | output | XMPF1-2, XMNF1-2, XMPO, XMNO | 9.44 (ng 2), 4.13, 0.3 / 0.3 |
-| arming delay | XMND1-2, XMPD1-2 | 0.3 / 0.6 l 0.5 |
+| arming delay | XMND1, XMPD1 | 0.3 / 0.6 l 0.5 |
+| arming gate | XMND2-3, XMPD2-3 | 0.6 / 0.6 |
 | wire | Metal3 | 1.45 wide, 1.11 to each shield, 2000 long |
 
 Three drawn widths differ from the sizes file by less than the 1 % that LVS
@@ -71,8 +76,8 @@ run` are listed below.
 | Cell | Size (um) | Area (um2) |
 |------|-----------|------------|
 | `swing_drv` | 96.40 x 23.62 | 2277 |
-| `swing_rx` | 386.53 x 24.74 | 9563 |
-| `swing_link` | 2488.53 x 24.74 | 61566 |
+| `swing_rx` | 382.81 x 24.74 | 9471 |
+| `swing_link` | 2484.80 x 24.74 | 61474 |
 
 The receiver's length is set by the ten 15 um-long bias PMOS in one row. The
 drawn wire between the pins is 2008.6 um (`make drawncheck`), with 4.30 um of
@@ -81,81 +86,84 @@ wire at each end. The pi3 model against Magic's extraction of the drawn wire
 delay ratio of 0.9971.
 
 The extraction puts 3.4 to 11 fF of wiring on each of the driver's timing
-nodes, 3.5 to 4 fF on each restore-window node of the receiver, 17 fF on `sb`
-and 15 fF on `rb`. The search simulated the schematic, which carries none of
-this, and the misses of section 4 come from it. Lumped capacitors on the
-schematic receiver at ss_hot showed the mechanism: about 9 fF on each
-restore-window node alone loses 94 bits, 3 fF passes, and 4 fF together with
-17 fF on both latch nodes loses 107 bits. The layout's column floor plan,
-a free track row between `sb` and `rb`, and each restore window drawn beside
-its restore pair brought the window nodes from 5 to 9 fF down to 3.5 to 4 fF
-and removed every bit error of the pi3 benches.
+nodes, 3.3 to 3.7 fF on each restore delay node of the receiver, 18.6 fF on
+`sb` and 13.5 fF on `rb`. The search simulated the schematic, which carries
+none of this, and the misses of section 4 come from it. The column floor plan
+keeps each delay chain beside the restore pair that it gates and a free track
+row between `sb` and `rb`, and the gate of the arming signal sits at the far
+end of the output stage, so that only `sb` and `dq` run to it.
 
 ## 4. Sign-off figures
 
-The figures below are from `signoff run signoff/swing_link.toml` at commit
-9e27740, run locally on this machine (the run made before the closing CI run).
-Each row holds at every corner on the extracted cells joined by the pi3 wire of
-the corner's variant.
+The figures below are from a local `signoff run signoff/swing_link.toml` on
+the cells, layouts and benches of the commit that gave the receiver its
+present restore and arming (verdict SIGNOFF OPEN, every miss in
+`signoff/pending`). Each row holds at every corner on the extracted cells
+joined by the pi3 wire of the corner's variant.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot | Result |
 |-----|-------|----|---------|--------|---------|--------|---------|--------|--------|
 | bit_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| swing_min (V) | >= 0.35 | 0.481 | 0.576 | 0.465 | 0.477 | 0.368 | 0.552 | 0.390 | met |
-| swing_max (V) | <= 0.65 | 0.575 | 0.696 | 0.664 | 0.512 | 0.448 | 0.626 | 0.515 | missed |
-| delay (ps) | <= 350 | 301.2 | 371.8 | 393.2 | 249.8 | 265.9 | 285.2 | 332.4 | missed |
-| energy (pJ/bit) | <= 0.3 | 0.284 | 0.290 | 0.290 | 0.279 | 0.286 | 0.286 | 0.285 | met |
-| psrr_step | <= 0.3 | 0.196 | 0.557 | 1.100 | 0.149 | 0.124 | 0.217 | 0.230 | missed |
-| psrr_ripple | <= 0.3 | 0.135 | 0.326 | 0.572 | 0.128 | 0.108 | 0.147 | 0.146 | missed |
-| idle_current (uA) | <= 1 | 0.151 | 0.101 | 0.126 | 0.245 | 0.857 | 0.159 | 0.366 | met |
+| swing_min (V) | >= 0.35 | 0.480 | 0.575 | 0.465 | 0.477 | 0.368 | 0.551 | 0.389 | met |
+| swing_max (V) | <= 0.65 | 0.573 | 0.695 | 0.664 | 0.512 | 0.447 | 0.626 | 0.514 | missed |
+| delay (ps) | <= 350 | 300.9 | 377.2 | 376.6 | 250.5 | 266.8 | 284.7 | 328.3 | missed |
+| energy (pJ/bit) | <= 0.3 | 0.276 | 0.282 | 0.282 | 0.270 | 0.277 | 0.277 | 0.276 | met |
+| psrr_step | <= 0.3 | 0.195 | 0.555 | 1.111 | 0.148 | 0.124 | 0.217 | 0.229 | missed |
+| psrr_ripple | <= 0.3 | 0.135 | 0.323 | 0.579 | 0.127 | 0.108 | 0.147 | 0.145 | missed |
+| psrr_bit_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| psrr_extra_edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| idle_current (uA) | <= 1 | 0.151 | 0.101 | 0.125 | 0.245 | 0.818 | 0.159 | 0.349 | met |
 | hold_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | hold_first_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| hold_first_delay (ps) | <= 350 | 304.6 | 371.8 | 381.4 | 257.5 | 270.5 | 286.7 | 328.9 | missed |
+| hold_first_delay (ps) | <= 350 | 301.3 | 377.2 | 376.6 | 254.6 | 267.9 | 284.7 | 325.7 | missed |
 
-The drawn-link rows run the extracted `swing_link` with its drawn wire. They
-are listed below.
+The psrr_bit_errors and psrr_extra_edges rows count, on each link of the
+psrr bench that sees a step or ripple, the bits of dout that differ from the
+pattern and the dout edges beyond those of din, over the 66 bits after the
+preamble. The drawn-link rows run the extracted `swing_link` with its drawn
+wire. They are listed below.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot | Result |
 |-----|-------|----|---------|--------|---------|--------|---------|--------|--------|
-| drawn_bit_errors | 0 | 0 | no value | 73 | 0 | 0 | 0 | 0 | missed |
-| drawn_swing_min (V) | >= 0.35 | 0.486 | no value | 0.459 | 0.494 | 0.383 | 0.558 | 0.392 | missed |
-| drawn_swing_max (V) | <= 0.65 | 0.590 | no value | 0.674 | 0.536 | 0.475 | 0.644 | 0.532 | missed |
-| drawn_delay (ps) | <= 350 | 348.6 | no value | 1680 | 307.7 | 319.4 | 328.7 | 377.5 | missed |
-| drawn_energy (pJ/bit) | <= 0.3 | 0.277 | no value | 0.314 | 0.277 | 0.284 | 0.279 | 0.277 | missed |
-| drawn_psrr_step | <= 0.3 | 0.214 | | | | | 0.245 | | met |
-| drawn_psrr_ripple | <= 0.3 | 0.147 | | | | 0.128 | | | met |
+| drawn_bit_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| drawn_swing_min (V) | >= 0.35 | 0.484 | 0.570 | 0.459 | 0.494 | 0.382 | 0.557 | 0.391 | met |
+| drawn_swing_max (V) | <= 0.65 | 0.589 | 0.706 | 0.674 | 0.536 | 0.474 | 0.642 | 0.531 | missed |
+| drawn_delay (ps) | <= 350 | 348.1 | 408.7 | 402.4 | 308.3 | 320.4 | 330.6 | 373.0 | missed |
+| drawn_energy (pJ/bit) | <= 0.3 | 0.269 | 0.270 | 0.270 | 0.268 | 0.275 | 0.271 | 0.269 | met |
+| drawn_psrr_step | <= 0.3 | 0.211 |  |  |  |  | 0.241 |  | met |
+| drawn_psrr_ripple | <= 0.3 | 0.144 |  |  |  | 0.128 |  |  | met |
+| drawn_psrr_bit_errors | 0 | 0 | 0 | 0 |  |  | 0 |  | met |
+| drawn_psrr_extra_edges | 0 | 0 | 0 | 0 |  |  | 0 |  | met |
 
-At ss_cold the drawn-link prbs deck gives no value, because ngspice with KLU
-finds no transient operating point for the extracted `swing_link`. The same
-deck with ngspice's default solver converges (533 s of CPU) with 0 bit errors,
-swing_min 0.571 V, swing_max 0.707 V, delay 401.2 ps and 0.278 pJ. One of the
-24 PRBS mismatch samples (ss_cold, sample 2) fails the same way; with the
-default solver it has 0 bit errors (416 s of CPU). The other 23 samples have no
-bit error. KLU also finds no operating point in 9 of the 80 idle mismatch
-samples at ss_cold (hold_errors_mismatch). With the default solver all 80
-converge with no held bit lost, but single ss_cold samples then take 20 to
-75 min, so the idle bench keeps KLU and the row stands in `signoff/pending`.
+Every bench sets KLU and a 100 Tohm shunt from each node to ground. Without
+the shunt KLU finds no operating point at ss_cold for some extracted layouts,
+because the nodes between off devices carry only femtoamps there. With it,
+one of the 80 idle mismatch samples (ss_cold, sample 20) still gives no value
+(hold_errors_mismatch), and the other 79 lose no held bit. The 24 PRBS
+mismatch samples have no bit error.
 
-The energy is 2.6 to 2.7 times the full-swing reference's 0.106 pJ per bit on
+The energy is 2.5 to 2.7 times the full-swing reference's 0.106 pJ per bit on
 the same wire (sizing document section 8), against 2.1 times for the schematic.
 
 ## 5. Cost of the ss_cold decks
 
 The 200-device bias was kept (receiver study section 4, design review finding
-26). The CPU of one sign-off deck of each bench on the extracted cells, run
-alone on this machine, is listed below.
+26). The CPU of one sign-off deck of each bench on the extracted cells is
+listed below. All twelve decks ran at once, together with eleven fault decks,
+on the 8 cores of this machine, so the figures are larger than those of a
+deck run alone and are meant for the comparison of tt with ss_cold.
 
 | Bench | tt (s) | ss_cold (s) |
 |-------|--------|-------------|
-| prbs | 101.8 | 102.0 |
-| hold | 73.0 | 72.6 |
-| psrr | 167.1 | 173.3 |
-| idle (default solver, sample 0) | 5.5 | 25.4 |
-| prbs_drawn | 113.0 | 9.5 (no operating point) |
+| prbs | 391.9 | 389.1 |
+| hold | 120.4 | 120.7 |
+| psrr | 263.4 | 281.2 |
+| idle | 6.5 | 9.6 |
+| prbs_drawn | 391.0 | 395.2 |
+| psrr_drawn | 272.8 | 281.2 |
 
-With KLU the ss_cold decks cost what the tt decks cost. The whole sign-off took
-125 min of CPU and 22 min on 8 cores, in a run that shared the machine with a
-search.
+With KLU and the node shunts the ss_cold decks cost what the tt decks cost.
+The spec part of the sign-off took 648 s on 8 cores.
 
 ## 6. Faults
 
@@ -168,10 +176,13 @@ patch applied (`make netlists layout`, `signoff extract`).
 |-------|-------|--------|
 | `wire_short_vdd` | a Metal1 bar across the kick PMOS's first source strip (vdd) and the drain strip beside it (wire) | fails lvs in `signoff run` |
 | `best_case_aggregator` | the aggregator keeps the best case | fails `tests/test_aggregate.py` in `signoff run` |
-| `diode_halved` | the clamp XMNQ0-2 at 10.0 um in place of 20.0 um | swing_max 0.669 V at tt, 0.715 V at sf_cold, 0.776 V at ss_cold, 0.757 V at ss_hot; no bit error; not in CI |
-| `rx_input_missized` | XMNS at 2.76 um and XMNC at 2.96 um, a factor of four small | delay 406 to 558 ps at every corner; no bit error; not in CI |
+| `diode_halved` | the clamp XMNQ0-2 at 10.0 um in place of 20.0 um | swing_max 0.655 V at tt, 0.703 V at sf_cold, 0.775 V at ss_cold, 0.757 V at ss_hot; no bit error; not in CI |
+| `rx_input_missized` | XMNS at 2.76 um and XMNC at 2.96 um, a factor of four small | delay 382 to 564 ps at every corner; no bit error; not in CI |
+| `latch_timed_restore` | restore pairs gated by the other node's copy three inverters on, dq ungated | psrr_bit_errors 30 and psrr_extra_edges 31 at ss_hot (drawn link 25 and 29), none at ss_cold; not in CI |
 
 The two sizing faults move the rows they must fail, but swing_max and delay
 already fail without them, so no check passes on the clean link and fails with
-the fault. Both stand in `signoff/pending` until the link meets those rows,
-and the design was not changed to catch them.
+the fault. The latch fault fails rows that the clean link meets, but the spec
+check as a whole is open on the clean link. All three stand in
+`signoff/pending` until the spec check passes on the clean link, and the
+design was not changed to catch them.

@@ -96,8 +96,13 @@ a tenth of the time points (14,603 against 138,800 in the prbs deck at tt).
 Every bench deck, in the sign-off, tool and search forms, sets `.options klu`,
 so ngspice solves with KLU in place of its default solver (SPARSE 1.3). At
 −40 °C the armed receiver's 100-device bias stack makes the default solver fill
-in densely, and KLU orders the matrix for less fill-in. A rendered deck that
-does not hold exactly one such line is an error before it is written.
+in densely, and KLU orders the matrix for less fill-in. Every deck also sets
+`.options rshunt=1e14`, a 100 Tohm shunt from each node to ground. At ss_cold
+the nodes between off devices, such as those of the driver's clamp stack,
+carry only femtoamps, and without the shunt KLU finds no operating point for
+some extracted layouts of the link. A rendered deck that does not hold exactly
+one of each line is an error before it is written. The figures in the table
+below were taken before the shunt was added.
 
 The CPU of one deck of the chosen link with each solver and the largest change
 of its figures are listed below. The CPU comes from runs `bias_cpu_kept`
@@ -226,7 +231,8 @@ corners for a max row and the least for a min row, and the first corner wins a
 tie. The margin is limit minus value for a max row and value minus limit for a
 min row, so it is negative where the row fails. A corner that did not switch
 makes the candidate infeasible. The mismatch rows of the sign-off configuration
-are not aggregated by the tool, which runs mean models.
+are not aggregated by the tool, which runs mean models. Nor are the rows on the
+psrr bench's `dout` figures (section 6), which only the sign-off decks write.
 
 ## 6. Supply attenuation bench
 
@@ -249,6 +255,30 @@ every sampling instant (within 2 mV) and fails the run where it differs. The
 figures were held to a closed form on a wire held only by a 300 Ω and 100 Ω
 divider, which gives 0.25 for both steps and 0.25 times the largest sampled
 sine for the ripple (`tests/test_psrr.py`).
+
+The sign-off decks (psrr and psrr_drawn) also write `dout` of every copy, so
+that a receiver upset by the supply shows even where the wire recovers. Each
+`dout` is read as a fraction of its own copy's `vdd` and sampled as the prbs
+bench samples it, mid-bit and one latency after din, with the latency taken
+from the 16 preamble bits. The 66 bits after the preamble are compared. An
+edge of `dout` counts when it passes from below 30 % of `vdd` to above 70 %, or
+back, so a `dout` that sits mid-rail adds no edge. Edges are counted between
+the sampling instants of the last preamble bit and of the last bit, and the
+din edges over the same span one latency earlier, so a copy that follows din
+gives equal counts. The figures are listed below.
+
+| Figure | Definition |
+|--------|------------|
+| `bits_checked`, `din_edges` | bits compared, and din edges among them |
+| `ref_bit_errors`, `up_bit_errors`, `down_bit_errors`, `rip_bit_errors` | bits at each copy's `dout` that differ from the pattern |
+| `ref_dout_edges`, `up_dout_edges`, `down_dout_edges`, `rip_dout_edges` | `dout` edges of each copy over the compared bits |
+| `ref_extra_edges`, `up_extra_edges`, `down_extra_edges`, `rip_extra_edges` | `dout` edges less din edges of each copy, in absolute value |
+| `disturbed_bit_errors` | the greatest bit errors of the up, down and rip copies |
+| `disturbed_extra_edges` | the greatest extra edges of the up, down and rip copies |
+
+The reference copy's figures do not enter the worst case, because the prbs
+bench already holds the undisturbed link. The tool's forms of the bench write
+no `dout` and give only the coefficients.
 
 ## 7. verify
 

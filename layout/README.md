@@ -87,16 +87,16 @@ The columns of the two row cells are listed in the table below, from the left ed
 | Cell      | Columns |
 | --------- | ------- |
 | swing_drv | XMN1/XMP1, XMNKn/XMPKn (n = 1 to 3), XMNCn/XMPCn (n = 1 to 3), XMNW1-2/XMPW1-2, XMNG1-2/XMPG1-2, XMNQS XMNQ2 XMNQ1 XMNQ0/XMPKK, XMND/XMPS XMPK, XMNH0-9 alone |
-| swing_rx  | XMNS/XMPWS XMPA1 XMPA2, XMNXRn/XMPXRn (n = 1 to 3), XMNC/XMPWR XMPB1 XMPB2, XMNXSn/XMPXSn (n = 1 to 3), XMNI/XMPI, XMNO/XMPO, XMNF1-2/XMPF1-2, XMND1/XMPD1, XMND2/XMPD2, XMNR0-99 XMCAP0/XMPR0-9 |
+| swing_rx  | XMNS/XMPWS XMPA1 XMPA2, XMNXSn/XMPXSn (n = 1, 2), XMNC/XMPWR XMPB1 XMPB2, XMNXRn/XMPXRn (n = 1, 2), XMNI/XMPI, XMNO/XMPO, XMNF1-2/XMPF1-2, XMND1/XMPD1, XMND2-3/XMPD2, XMNR0-99 XMCAP0/XMPR0-9 |
 
-swing_drv follows the signal from din at the left edge. The clamp, the pull-down, the kick, the keeper and the hold stack sit at the right end, next to the wire pad. In swing_rx each wire-side device shares a column with the pull-up and restore devices of its own latch node, and the restore window that ends on that node's restore pair runs beside it. The bias stack and its decoupling capacitor fill the right end, where only vb leaves them, and the ten 15 um PMOS of the stack set the cell's length.
+swing_drv follows the signal from din at the left edge. The clamp, the pull-down, the kick, the keeper and the hold stack sit at the right end, next to the wire pad. In swing_rx each wire-side device shares a column with the pull-up and restore devices of its own latch node, and the two inverters that delay that node, which gate its own restore pair, run beside it. The bias stack and its decoupling capacitor fill the right end, where only vb leaves them, and the ten 15 um PMOS of the stack set the cell's length.
 
 The results for `design/sizes.toml` are listed in the table below. The sizes are the bounding boxes of the GDS written by `make layout`.
 
 | Cell      | Ports | Tracks | Own wire track (um) | Size (um) |
 | --------- | ----- | ------ | ------------------- | --------- |
 | swing_drv | din pad at the left edge, wire pad at the right edge | 26 nets in 6 rows | 62.2 x 1.0 | 96.40 x 23.62 |
-| swing_rx  | wire_in pad at the left edge, dout on its track | 127 nets in 6 rows | 21.0 x 1.0 | 386.53 x 24.74 |
+| swing_rx  | wire_in pad at the left edge, dout on its track | 126 nets in 6 rows | 18.0 x 1.0 | 382.81 x 24.74 |
 
 ## 7. First-link cells
 
@@ -131,7 +131,7 @@ The results are listed in the table below. The lengths and the bounding box come
 | wire end at swing_drv (1.5 um of it the driver's own pad) | 4.30 um |
 | wire end at swing_rx (1.5 um of it the receiver's own pad) | 4.30 um |
 | drawn wire between the pins' far edges | 2008.60 um |
-| bounding box | 2488.53 x 24.74 um (61566 um2) |
+| bounding box | 2484.80 x 24.74 um (61474 um2) |
 | drawn wire, less the cells' own, resistance | 121.8 ohm |
 | drawn wire, less the cells' own, to vss | 197.1 fF |
 | drawn wire, less the cells' own, to vdd | 0.07 fF |
