@@ -467,11 +467,10 @@ table below with what covers them.
        ``bias_cpu_stack200``, ``bias_cpu_attempt1``, ``bias_cpu_kept``,
        ``bias_cpu_attempt3``) and ``python -m misa_swing.bias compare`` on
        them. The stack was kept. On the extracted winner, one sign-off deck of
-       each bench costs at ss_cold what it costs at tt with KLU (prbs 102 s,
-       hold 73 s, psrr 173 s; signed-off link document, section 5). KLU finds
-       no operating point in 9 of the 80 idle mismatch samples at ss_cold;
-       the default solver converges but takes up to 75 min for one sample,
-       so that row stands in ``signoff/pending``. ``tests/test_bias.py`` holds the acceptance just inside and
+       each bench costs at ss_cold what it costs at tt with KLU and the node
+       shunts (signed-off link document, section 5). KLU finds no operating
+       point in 1 of the 80 idle mismatch samples at ss_cold, so that row
+       stands in ``signoff/pending``. ``tests/test_bias.py`` holds the acceptance just inside and
        just outside 5 mV in both senses and both held states, the idle
        check just inside and just outside 0.95 uA, the CPU ratio around 3,
        missing and garbled reports, and the kept bias's vb at tt against
