@@ -468,7 +468,7 @@ table below with what covers them.
        ``bias_cpu_attempt3``) and ``python -m misa_swing.bias compare`` on
        them. The stack was kept. On the extracted winner, one sign-off deck of
        each bench costs at ss_cold what it costs at tt with KLU and the node
-       shunts (signed-off link document, section 5). KLU finds no operating
+       shunts (signed-off link document, section 6). KLU finds no operating
        point in 1 of the 80 idle mismatch samples at ss_cold, so that row
        stands in ``signoff/pending``. ``tests/test_bias.py`` holds the acceptance just inside and
        just outside 5 mV in both senses and both held states, the idle

@@ -145,7 +145,44 @@ mismatch samples have no bit error.
 The energy is 2.5 to 2.7 times the full-swing reference's 0.106 pJ per bit on
 the same wire (sizing document section 8), against 2.1 times for the schematic.
 
-## 5. Cost of the ss_cold decks
+## 5. Conditions of the figures
+
+The figures of section 4 hold for the source, load and supplies of the
+benches, which are listed below.
+
+| Condition | In the benches |
+|-----------|----------------|
+| din source | two lv inverters, 1/2 um then 2/4 um (NMOS/PMOS width, l 0.13 um), driven from a pattern with 20 ps edges and supplied from their own steady 1.2 V |
+| dout load | 20 fF |
+| supply of the psrr rows | only the link's vdd is stepped by 100 mV or rippled at 100 MHz, 50 mV amplitude; din's inverters stay on their steady supply |
+| start | the DC operating point, with the receiver's bias settled |
+
+The delay is read from din at the link's pin, so it depends on the edge that
+the source gives and on the load that dout drives. At tt the drawn link's
+delay is 348.1 ps, 1.9 ps inside the limit. With the kit's `sg13g2_buf_1`
+driving din in place of the two inverters, the drawn link's delay at tt is
+375.9 ps, and with 25 fF on dout it is 351.8 ps. A weaker source or a heavier
+load therefore misses the delay row.
+
+The supply coefficients hold for a link whose din logic is on an undisturbed
+supply. With din's inverters on the same stepped supply as the link, the
+drawn link's step coefficient is 0.327 at tt and 0.368 at sf_cold, over the
+0.3 limit. The ripple starts at 18 ns and so meets the data at one phase
+only. The ripple coefficients are for that phase, and other phases were not
+run and can give larger coefficients.
+
+These delay and coefficient figures come from the prbs_drawn and psrr_drawn
+decks of commit a32aa9c, changed only as stated and run locally on the
+extracted `swing_link`.
+
+At power-up the receiver's bias vb settles to within 5 mV of its DC value
+6.4 to 13.6 us after vdd reaches 1.2 V (receiver study section 4.3). Until
+then the reset device has less drive than in the benches, so it cannot pull
+rb low in time, and bits sent in the first microseconds after a fast
+power-up can be lost. dout can also show the wrong level until the first
+edges after that. Data must not be sent before the bias has settled.
+
+## 6. Cost of the ss_cold decks
 
 The 200-device bias was kept (receiver study section 4, design review finding
 26). The CPU of one sign-off deck of each bench on the extracted cells is
@@ -165,7 +202,7 @@ deck run alone and are meant for the comparison of tt with ss_cold.
 With KLU and the node shunts the ss_cold decks cost what the tt decks cost.
 The spec part of the sign-off took 648 s on 8 cores.
 
-## 6. Faults
+## 7. Faults
 
 The planted faults of the link are listed below, each a patch in `tests/faults/`
 applied to a copy of the project. The figures of the two sizing faults come
