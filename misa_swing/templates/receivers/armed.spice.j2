@@ -19,10 +19,10 @@
 * dout is driven straight from the latch. sb gates a strong pull-up and rbn
 * (rb inverted by a high-threshold inverter) a strong pull-down, and each is
 * in series with a device gated by dq, a delayed copy of dout, so only the
-* driver for the next edge is armed. dq falls only while sb is high and rises
-* only while rb is high, so with sb and rb both low it holds, and the output
-* cannot run as a ring through its own arming delay. A weak pair from sb and
-* rbn holds dout in both held states.
+* driver for the next edge is armed. dq falls only while sb is high, so with
+* sb and rb both low the pull-up is never armed again, dout settles low, and
+* the output cannot run as a ring through its own arming delay. A weak pair
+* from sb and rbn holds dout in both held states.
 
 .subckt swing_rx wire_in dout vdd vss
 

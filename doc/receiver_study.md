@@ -36,8 +36,8 @@ restored. A weak pair (0.3 um) from sb and rbn holds dout in both held states.
 The figures of this study are for the receiver as it was studied, at commit
 d4b7a24. The `armed` template has since changed in two places (signed-off
 link document, section 1). Each restore pair is now gated by its own node's copy two
-inverters on in place of the other node's copy three inverters on, and dq is
-held while sb and rb are both low.
+inverters on in place of the other node's copy three inverters on, and dq
+falls only while sb is high.
 
 The cells and sizes are listed below.
 

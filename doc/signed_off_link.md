@@ -24,8 +24,8 @@ PMOS pair restores each node while the other node is low, and is held off by
 the node's own copy two inverter delays later, so it stays off while the wire
 pulls its node down and, once on, runs until the node is high. `dout` is
 driven from the latch by armed pull-up and pull-down stages. The arming signal
-`dq` falls only while `sb` is high and rises only while `rb` is high, so if
-both latch nodes are low it holds and `dout` cannot oscillate.
+`dq` falls only while `sb` is high, so if both latch nodes are low the pull-up
+is never armed again, `dout` settles low and cannot oscillate.
 
 The ports are listed below.
 
@@ -60,7 +60,7 @@ gives them. All lengths are 0.13 um unless a length is given.
 | rb inverter | XMNI, XMPI | 0.32 / 2.98 |
 | output | XMPF1-2, XMNF1-2, XMPO, XMNO | 9.44 (ng 2), 4.13, 0.3 / 0.3 |
 | arming delay | XMND1, XMPD1 | 0.3 / 0.6 l 0.5 |
-| arming gate | XMND2-3, XMPD2-3 | 0.6 / 0.6 |
+| arming gate | XMND2-3, XMPD2 | 0.6 / 0.6 |
 | wire | Metal3 | 1.45 wide, 1.11 to each shield, 2000 long |
 
 Three drawn widths differ from the sizes file by less than the 1 % that LVS
