@@ -28,11 +28,12 @@ import rows
 # of its own latch node, and the two inverters that delay that node and gate
 # its restore pair run beside it: XMNS and the delay from sb, then XMNC and
 # the delay from rb. The delay nodes are driven by the smallest devices of the
-# cell, and each fF of wire on them shifts the restore. The inverter of rb, the
-# gate of the arming signal and the output stage come after them, the gate
-# before the output so that sb and rbn reach it without a longer track. The bias stack and its decoupling
-# capacitor fill the right end of both rows, where only vb leaves them. sb and
-# rb switch against each other, so their tracks are kept a row apart.
+# cell, and each fF of wire on them shifts the restore. The inverter of rb and
+# the output stage come after them, and the gate of the arming signal comes
+# last, beside the arming delay, so that rb and rbn stay short and only sb and
+# dq run to it. The bias stack and its decoupling capacitor fill the right end
+# of both rows, where only vb leaves them. sb and rb switch against each
+# other, so their tracks are kept a row apart.
 
 COLUMNS = [
     (["XMNS"],                    ["XMPWS", "XMPA1", "XMPA2"]),
