@@ -34,7 +34,7 @@ MAX_STEP_PS = 20
 # linear solver line of every deck
 SOLVER = re.compile(r"\.options\s+klu", re.IGNORECASE)
 SHUNT_OHM = "1e14"
-SHUNT = re.compile(r"\.options\s+rshunt\s*=\s*1e14", re.IGNORECASE)
+SHUNT = re.compile(rf"\.options\s+rshunt\s*=\s*{re.escape(SHUNT_OHM)}", re.IGNORECASE)
 
 # Benches with a shorter search form, which takes the same step
 SEARCH_BENCHES = ("prbs", "psrr")

@@ -98,7 +98,7 @@ end of the output stage, so that only `sb` and `dq` run to it.
 The figures below are from a local `signoff run signoff/swing_link.toml` on
 the cells, layouts and benches of the commit that gave the receiver its
 present restore and arming (verdict SIGNOFF OPEN, every miss in
-`signoff/pending`). Each row holds at every corner on the extracted cells
+`signoff/pending`). `.ci/run` at a32aa9c gave the same figures. Each row holds at every corner on the extracted cells
 joined by the pi3 wire of the corner's variant.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot | Result |
