@@ -61,3 +61,12 @@ def test_missing_doubled_or_other_shunt_fails(text, count):
 
 def test_solver_takes_klu_and_shunt():
     benches.check_solver(".options klu\n" + SHUNT, "case")
+
+
+@pytest.mark.parametrize("bench", benches.BENCHES + benches.DRAWN_BENCHES)
+def test_transient_decks_settle_by_transient_when_the_operating_point_fails(bench):
+    text = benches.render(bench, "test")
+    count = sum(1 for line in text.splitlines() if line.strip() == "optran 1 1 1 1n 20u 0")
+    # the idle bench reads currents at the operating point, which a settling
+    # transient would not give
+    assert count == (0 if bench == "idle" else 1)

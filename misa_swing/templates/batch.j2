@@ -1,6 +1,13 @@
 {#- control block of every bench, in the sign-off or the tool's form -#}
-{% macro control(tool, candidates) %}
+{% macro control(tool, candidates, settle=false) %}
 .control
+{% if settle %}
+* If the operating point fails, ngspice settles the circuit by a transient
+* of 20 us at full supply in 1 ns steps, longer than the receiver's bias
+* takes to settle. Its own default of 100 ns steps fails on the extracted
+* link at ss_cold, and 2 us leaves the bias unsettled and the link stuck.
+optran 1 1 1 1n 20u 0
+{% endif %}
 {% if tool %}
 set num_threads=1
 set filetype=binary

@@ -53,7 +53,7 @@ Esrc{{ link.suffix }} src{{ link.suffix }} 0 pat{{ link.suffix }} 0 {vdd}
 {% endfor %}
 
 {% set probes %}{% for link in links %}v(din_{{ link.suffix }}) v(dout_{{ link.suffix }}) {% endfor %}v(vdd){% endset %}
-{% call(index) batch.control(tool, candidates) %}
+{% call(index) batch.control(tool, candidates, settle=true) %}
 {% if tool %}
 tran 2p {{ stop_ns }}n 0 {{ max_step_ps }}p
 write hold_{{ index }}.raw {{ probes }}

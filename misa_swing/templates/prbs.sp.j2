@@ -66,7 +66,7 @@ Xrx   wire_in dout    vdd 0 swing_rx
 {% endif %}
 Cload dout    0       {{ load_ff }}f
 
-{% call(index) batch.control(tool, candidates) %}
+{% call(index) batch.control(tool, candidates, settle=true) %}
 {% if tool %}
 tran 2p {{ stop_ns }}n 0 {{ max_step_ps }}p
 write prbs_{{ index }}.raw v(din) v(dout) v(wire_in) i(vdd) v(vdd)

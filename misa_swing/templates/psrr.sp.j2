@@ -89,7 +89,7 @@ Cload_{{ link }} dout_{{ link }}    0                  {{ load_ff }}f
 {% if not tool %}
 {% set vectors %}{{ vectors }}{% for link in links %} v(dout_{{ link }}){% endfor %}{% endset %}
 {% endif %}
-{% call(index) batch.control(tool, candidates) %}
+{% call(index) batch.control(tool, candidates, settle=true) %}
 {% if tool %}
 tran 2p {{ stop_ns }}n 0 {{ max_step_ps }}p
 write psrr_{{ index }}.raw {{ vectors }}

@@ -137,9 +137,13 @@ wire. They are listed below.
 
 Every bench sets KLU and a 100 Tohm shunt from each node to ground. Without
 the shunt KLU finds no operating point at ss_cold for some extracted layouts,
-because the nodes between off devices carry only femtoamps there. With it,
-one of the 80 idle mismatch samples (ss_cold, sample 20) still gives no value
-(hold_errors_mismatch), and the other 79 lose no held bit. The 24 PRBS
+because the nodes between off devices carry only femtoamps there. Because
+Magic names the extracted nodes differently from run to run, the shunt alone
+still fails for some orders of the nodes, so the prbs, hold and psrr decks
+fall back to settling the circuit by a 20 us transient (tool document,
+section 3). The figures above came from operating points. One of the 80 idle
+mismatch samples (ss_cold, sample 20) gives no value (hold_errors_mismatch),
+and the other 79 lose no held bit. The 24 PRBS
 mismatch samples have no bit error.
 
 The energy is 2.5 to 2.7 times the full-swing reference's 0.106 pJ per bit on

@@ -104,6 +104,19 @@ some extracted layouts of the link. A rendered deck that does not hold exactly
 one of each line is an error before it is written. The figures in the table
 below were taken before the shunt was added.
 
+The shunt alone does not make the ss_cold operating point certain. Magic names
+the nodes of the extracted link differently from one extraction to the next,
+and with some orders of the nodes KLU still finds no operating point. The
+prbs, hold and psrr decks therefore set `optran 1 1 1 1n 20u 0`. Where the
+operating point fails, ngspice settles the circuit by a transient of 20 us at
+full supply in 1 ns steps, longer than the 13.6 us that the receiver's bias
+takes at worst (receiver study section 4.3). On three orders of the extracted
+link that failed at ss_cold, the drawn prbs deck then gave no bit error and a
+delay of 402.7 ps, against 408.7 ps from the operating point of an order that
+converged. The idle deck reads currents at the operating point, which a
+settling transient does not give (one such run read 39 uA), so it has no
+fallback.
+
 The CPU of one deck of the chosen link with each solver and the largest change
 of its figures are listed below. The CPU comes from runs `bias_cpu_kept`
 (default solver) and `bias_cpu_klu` (KLU), measured as section 3.1 gives. The
